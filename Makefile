@@ -22,11 +22,28 @@ LEAF_OF_res_segment := res_segment
 CELL_VIEWS := $(LEAVES:%=build/cells/%.spice)
 MAG_VIEWS := $(LEAVES:%=build/mag/%.mag)
 
-.PHONY: all views test signoff update clean review
+LIMITS := signoff/lowpass.limits.toml
+DEVICES := models/devices.tcl
+WORKERS ?= $(shell nproc)
+SWEEPS := build/sweep/complete
+FITS := build/models/sky130A.fits.tcl
 
-all: views
+.PHONY: all views fits test signoff update clean review benchmark
+
+all: fits views
 
 views: $(CELL_VIEWS) $(MAG_VIEWS)
+
+fits: $(FITS)
+
+# Device sweeps, one ngspice session a corner
+$(SWEEPS): $(LIMITS) $(DEVICES) susize/lib/sweep.tcl susize/lib/spice.tcl susize/lib/spec.tcl
+	$(SUSIZE) sweep --limits $(LIMITS) --devices $(DEVICES) --out build/sweep --workers $(WORKERS)
+	touch $@
+
+# Weak-inversion fits of every corner
+$(FITS): $(SWEEPS) susize/lib/fit.tcl
+	$(SUSIZE) fit --limits $(LIMITS) --devices $(DEVICES) --sweeps build/sweep --out $@
 
 # Schematics from the templates
 .SECONDEXPANSION:
@@ -39,7 +56,7 @@ build/mag/%.mag: layout/leaf/$$(LEAF_OF_$$*).tcl layout/leaf/common.tcl layout/d
 	CELL=$* SIZES=$(LEAF_SIZES) OUT=$@ $(MAGIC) layout/draw.tcl </dev/null >build/log/draw-$*.log 2>&1 \
 		|| { tail -n 20 build/log/draw-$*.log; exit 1; }
 
-test:
+test: $(FITS)
 	tclsh tests/all.tcl
 
 signoff: views
@@ -52,9 +69,13 @@ REVIEW_RUNS := pfet_floor:ff:85 pfet_mismatch:ff_mm:85 \
 review:
 	@for run in $(REVIEW_RUNS); do set -- $${run//:/ }; benches/review/run.sh benches/review/$$1.sp $$2 $$3 || exit 1; done
 
+# Time the sweeps and fits, outside CI
+benchmark:
+	tclsh scripts/benchmark.tcl docs/benchmarks.md
+
 # Copy built views over the committed ones
-update: views
-	@echo "update: no committed view is built yet"
+update: fits
+	cp $(FITS) models/sky130A.fits.tcl
 
 clean:
 	rm -rf build

@@ -1,2 +1,5 @@
 package ifneeded susize::cell 0.1 [list source [file join $dir cell.tcl]]
 package ifneeded susize::spec 0.1 [list source [file join $dir spec.tcl]]
+package ifneeded susize::spice 0.1 [list source [file join $dir spice.tcl]]
+package ifneeded susize::sweep 0.1 [list source [file join $dir sweep.tcl]]
+package ifneeded susize::fit 0.1 [list source [file join $dir fit.tcl]]

@@ -1,0 +1,329 @@
+# Fit tests
+
+package require tcltest
+namespace import tcltest::*
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root susize lib]
+package require susize::fit
+set cases [file join $root tests cases fit]
+set scratch [makeDirectory fit-scratch]
+
+proc read_dict {path} {
+    set handle [open $path]
+    set body {}
+    foreach line [split [read $handle] \n] {
+        if {![string match {#*} $line]} {
+            append body $line \n
+        }
+    }
+    close $handle
+    return $body
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value / $expected - 1) <= $tolerance}
+}
+
+# Write text to a scratch file and return its path
+proc scratch_file {name text} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# A transfer curve of an ideal weak-inversion device: ID = I0 exp(VG/(n UT))
+proc exponential {n i0 from step count} {
+    set ut 0.025865
+    set vg {}
+    set id {}
+    for {set k 0} {$k < $count} {incr k} {
+        set v [expr {$from + $step * $k}]
+        lappend vg $v
+        lappend id [expr {$i0 * exp($v / ($n * $ut))}]
+    }
+    return [list $vg $id]
+}
+
+set devices [susize::sweep::read_devices [file join $cases devices.tcl]]
+set truth [read_dict [file join $cases truth.tcl]]
+set expected [read_dict [file join $cases expected.tcl]]
+set synthetic [susize::fit::fit_corner [file join $cases synthetic.raw] $devices {name tt_027C_0v80 temp 27}]
+
+# Synthetic curves of known parameters
+foreach name [dict keys $truth] {
+    test synthetic-$name "the fit recovers every parameter of $name within 1 %" -body {
+        set fit [dict get $synthetic $name]
+        set misses {}
+        foreach key {n vt0 ispec va_1n va_10n st sf ef} {
+            if {![near [dict get $fit $key] [dict get $truth $name $key] 0.01]} {
+                lappend misses $key [dict get $fit $key]
+            }
+        }
+        dict for {key value} [dict get $expected $name] {
+            if {![near [dict get $fit $key] $value 0.01]} {
+                lappend misses $key [dict get $fit $key]
+            }
+        }
+        set misses
+    } -result {}
+}
+
+test synthetic-kappa {kappa is the inverse of n} -body {
+    set fit [dict get $synthetic nfet_rail_w4_l0p5]
+    near [expr {[dict get $fit kappa] * [dict get $fit n]}] 1 1e-9
+} -result 1
+
+test synthetic-rail-no-junction {a rail device has no junction figures} -body {
+    set fit [dict get $synthetic nfet_rail_w4_l0p5]
+    list [dict exists $fit ij_1n] [dict exists $fit gj_1n]
+} -result {0 0}
+
+# The thermal voltage against kT/q by hand at 27 C: 1.380649e-23 * 300.15 / 1.602177e-19
+test thermal-voltage {UT at 27 C is 25.865 mV} -body {
+    near [susize::fit::thermal_voltage 27] 0.0258649 1e-4
+} -result 1
+
+# EKV current against its two asymptotes by hand
+test ekv-weak-inversion {deep in weak inversion the EKV current is IS exp((VG - VT0)/(n UT))} -body {
+    set ut 0.025865
+    set current [susize::fit::ekv_current -0.1 0.4 1.4 0.5 1e-7 2.0 $ut]
+    near $current [expr {2e-7 * exp((-0.1 - 0.5) / (1.4 * $ut))}] 1e-3
+} -result 1
+
+test ekv-strong-inversion {far above threshold the EKV current is IS ((VG - VT0)/(2 n UT))^2} -body {
+    set ut 0.025865
+    set current [susize::fit::ekv_current 1.5 2.0 1.4 0.5 1e-7 2.0 $ut]
+    near $current [expr {2e-7 * ((1.5 - 0.5) / (2 * 1.4 * $ut)) ** 2}] 0.01
+} -result 1
+
+# Fit window
+test window-ten-points {ten points inside the window are enough} -body {
+    lassign [exponential 1.3 1e-11 0.0 0.005 10] vg id
+    set vg [linsert $vg 0 -0.1]
+    set id [linsert $id 0 1e-16]
+    dict get [susize::fit::fit_transfer $vg $id 0.4 1.0 0.025865] points
+} -result 10
+
+test window-nine-points {nine points inside the window fail} -body {
+    lassign [exponential 1.3 1e-11 0.0 0.005 9] vg id
+    set vg [linsert $vg 0 -0.1]
+    set id [linsert $id 0 1e-16]
+    susize::fit::fit_transfer $vg $id 0.4 1.0 0.025865
+} -returnCodes error -match glob -result {only 9 sweep points lie inside the fit window*}
+
+test window-floor-first {the window starts at ten times the least current when it comes first} -body {
+    lassign [exponential 1.3 3e-12 0.0 0.005 200] vg id
+    format %.3g [dict get [susize::fit::fit_transfer $vg $id 0.4 1.0 0.025865] low]
+} -result 3e-11
+
+test window-floor-middle {the window starts at ten times the least current when it comes after a fall} -body {
+    lassign [exponential 1.3 3e-12 0.0 0.005 200] vg id
+    set falling [lmap value [lreverse [lrange $id 1 20]] {expr {$value * 2}}]
+    set id [concat $falling $id]
+    set vg [concat [lmap k [lrange $vg 0 19] {expr {$k - 0.1}}] $vg]
+    format %.3g [dict get [susize::fit::fit_transfer $vg $id 0.4 1.0 0.025865] low]
+} -result 3e-11
+
+test window-floor-least {the window starts at 10 pA above a lower floor} -body {
+    lassign [exponential 1.3 1e-13 0.0 0.005 300] vg id
+    format %.3g [dict get [susize::fit::fit_transfer $vg $id 0.4 1.0 0.025865] low]
+} -result 1e-11
+
+test window-top {the window ends at 1 uA a square} -body {
+    lassign [exponential 1.3 1e-12 0.0 0.005 300] vg id
+    dict get [susize::fit::fit_transfer $vg $id 0.4 0.5 0.025865] high
+} -result 5e-7
+
+test transfer-negative-current {a current that is not positive fails} -body {
+    lassign [exponential 1.3 1e-12 0.0 0.005 100] vg id
+    lset id 3 -1e-15
+    susize::fit::fit_transfer $vg $id 0.4 1.0 0.025865
+} -returnCodes error -result {the drain current is not positive everywhere in the transfer sweep}
+
+# Slope factor bounds
+test slope-factor-above {a slope factor just above 5 fails} -body {
+    lassign [exponential 5.1 1e-11 0.0 0.005 200] vg id
+    susize::fit::fit_transfer $vg $id 0.4 100.0 0.025865
+} -returnCodes error -match glob -result {the fitted slope factor 5.1 is outside 0.8 to 5}
+
+test slope-factor-below {a slope factor just below 0.8 fails} -body {
+    lassign [exponential 0.78 1e-11 0.0 0.002 200] vg id
+    susize::fit::fit_transfer $vg $id 0.4 100.0 0.025865
+} -returnCodes error -match glob -result {the fitted slope factor 0.78 is outside 0.8 to 5}
+
+test slope-factor-inside {slope factors just inside both bounds fit} -body {
+    lassign [exponential 4.9 1e-11 0.0 0.005 200] vg id
+    set high [dict get [susize::fit::fit_transfer $vg $id 0.4 100.0 0.025865] n]
+    lassign [exponential 0.82 1e-11 0.0 0.002 200] vg id
+    set low [dict get [susize::fit::fit_transfer $vg $id 0.4 100.0 0.025865] n]
+    list [near $high 4.9 0.01] [near $low 0.82 0.01]
+} -result {1 1}
+
+# Bias crossing
+test crossing-last-rise {the bias is the last rising crossing, after a bump below it} -body {
+    set vg {0.0 0.1 0.2 0.3 0.4 0.5}
+    set id {1e-10 2e-9 5e-10 8e-10 2e-9 4e-9}
+    format %.4f [susize::fit::crossing $vg $id 1e-9]
+} -result 0.3244
+
+test crossing-single {a single rising crossing is interpolated in ln(ID)} -body {
+    format %.4f [susize::fit::crossing {0.0 0.1} {1e-10 1e-8} 1e-9]
+} -result 0.0500
+
+test crossing-never {a current that never reaches the target fails} -body {
+    susize::fit::crossing {0.0 0.1 0.2} {1e-12 1e-11 1e-10} 1e-9
+} -returnCodes error -result {the current never rises through 1e-09 A in the sweep}
+
+test crossing-above {a current that starts above the target fails} -body {
+    susize::fit::crossing {0.0 0.1 0.2} {2e-9 3e-9 4e-9} 1e-9
+} -returnCodes error -result {the current never rises through 1e-09 A in the sweep}
+
+# Early voltage
+test output-early {the Early voltage is ID/gds at the middle of 0.2 to 0.6 V} -body {
+    set vds {0.1 0.2 0.3 0.4 0.5 0.6 0.7}
+    set id [lmap v $vds {expr {1e-9 * (1 + ($v - 0.4) / 4.0)}}]
+    format %.4f [dict get [susize::fit::fit_output $vds $id] va]
+} -result 4.0000
+
+test output-three-points {three points in the range are enough} -body {
+    set vds {0.1 0.2 0.4 0.6 0.7}
+    set id [lmap v $vds {expr {1e-9 * (1 + ($v - 0.4) / 4.0)}}]
+    format %.4f [dict get [susize::fit::fit_output $vds $id] va]
+} -result 4.0000
+
+test output-two-points {two points in the range fail} -body {
+    susize::fit::fit_output {0.1 0.2 0.6 0.7} {1e-9 1e-9 1.1e-9 1.2e-9}
+} -returnCodes error -result {fewer than 3 output sweep points lie between 0.2 and 0.6 V}
+
+test output-flat {a flat output current has no Early voltage} -body {
+    susize::fit::fit_output {0.2 0.4 0.6} {1e-9 1e-9 1e-9}
+} -returnCodes error -result {the output conductance is not positive, so there is no Early voltage}
+
+test output-falling {a falling output current has no Early voltage} -body {
+    susize::fit::fit_output {0.2 0.4 0.6} {1.01e-9 1e-9 0.99e-9}
+} -returnCodes error -result {the output conductance is not positive, so there is no Early voltage}
+
+test output-barely-rising {a barely rising output current gives a large Early voltage} -body {
+    format %.3g [dict get [susize::fit::fit_output {0.2 0.4 0.6} {0.999e-9 1e-9 1.001e-9}] va]
+} -result 200
+
+# Noise
+test noise-six-points {six spectrum points are enough} -body {
+    set frequency {1 10 100 1000 10000 100000}
+    set spectrum [lmap f $frequency {expr {1e-28 + 1e-26 / $f}}]
+    set fit [susize::fit::fit_noise $frequency $spectrum]
+    list [near [dict get $fit white] 1e-28 0.01] [near [dict get $fit flicker] 1e-26 0.01] \
+        [near [dict get $fit ef] 1 0.01]
+} -result {1 1 1}
+
+test noise-five-points {five spectrum points fail} -body {
+    susize::fit::fit_noise {1 10 100 1000 10000} {1 1 1 1 1}
+} -returnCodes error -result {the noise spectrum has fewer than 6 points}
+
+test noise-zero {a spectrum value that is not positive fails} -body {
+    susize::fit::fit_noise {1 10 100 1000 10000 100000} {1e-26 1e-27 0 1e-28 1e-28 1e-28}
+} -returnCodes error -result {the noise spectrum is not positive everywhere}
+
+# Raw files
+foreach {name message} {
+    empty.raw {no plot in the raw file}
+    no_points.raw {the plot header has no No. Points}
+    complex.raw {only real plots are read, not complex}
+    bad_variable.raw {expected variable 1*}
+    no_values.raw {expected Values:}
+    garbled_value.raw {not a value of point 1*}
+    nan_value.raw {not a value of point 0*}
+    truncated.raw {the raw file ends inside the values of*}
+    bad_header.raw {not a raw-file header line*}
+} {
+    test raw-$name "a raw file that is $name fails" -body {
+        susize::spice::read_raw [file join $cases $name]
+    } -returnCodes error -match glob -result "*$name*$message"
+}
+
+test raw-missing {a missing raw file fails} -body {
+    susize::spice::read_raw [file join $cases nosuch.raw]
+} -returnCodes error -match glob -result {*nosuch.raw: no such raw file}
+
+test raw-good {a small raw file reads into its vectors} -body {
+    set plot [lindex [susize::spice::read_raw [file join $cases small.raw]] 0]
+    list [dict get $plot scale] [dict get $plot vectors]
+} -result {v-sweep {v-sweep {0.000000000000000e+00 5.000000000000000e-01} id_a {1.000000000000000e-12 2.000000000000000e-09}}}
+
+test raw-vector-twice {a vector in two plots fails} -body {
+    susize::fit::Vectors [file join $cases twice.raw]
+} -returnCodes error -match glob -result {*vector id_a appears twice}
+
+test corner-missing-vector {a variant without its vectors fails} -body {
+    susize::fit::fit_corner [file join $cases small.raw] $devices {name tt_027C_0v80 temp 27}
+} -returnCodes error -match glob -result {*nfet_rail_w4_l0p5: no vector id_nfet_rail_w4_l0p5 in the sweep}
+
+# Whole runs of susize fit, which leave no fits file when they fail
+proc fit_run {limits sweeps} {
+    set out [file join $::scratch fits.tcl]
+    scratch_file fits.tcl "stale\n"
+    set code [catch {exec tclsh [file join $::root susize bin susize] fit --limits $limits \
+        --devices [file join $::cases devices.tcl] --sweeps $sweeps --out $out 2>@1} output]
+    return [list $code [lindex [split $output \n] 0] [file exists $out] [file exists $out.part]]
+}
+
+proc sweep_folder {name files} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {from to} $files {
+        file copy [file join $::cases $from] [file join $folder $to]
+    }
+    return $folder
+}
+
+test run-good {a whole run writes the fits file with its generator line} -body {
+    set folder [sweep_folder good {synthetic.raw tt_027C_0v80.raw}]
+    set result [fit_run [file join $cases typical.toml] $folder]
+    set handle [open [file join $scratch fits.tcl]]
+    set first [gets $handle]
+    close $handle
+    list [lindex $result 0] $first [dict keys [susize::fit::read [file join $scratch fits.tcl]]]
+} -result {0 {# sky130A weak-inversion fits, written by susize fit} tt_027C_0v80}
+
+test run-missing-corner {a corner without a sweep fails and leaves no fits file} -body {
+    set folder [sweep_folder missing {synthetic.raw tt_027C_0v80.raw}]
+    fit_run [file join $cases two_corners.toml] $folder
+} -match regexp -result {^1 \{susize: no sweep in \S+ for 1 corners: ss_n40C_0v72\} 0 0$}
+
+test run-garbled {a garbled sweep fails and leaves no fits file} -body {
+    set folder [sweep_folder garbled {garbled_value.raw tt_027C_0v80.raw}]
+    fit_run [file join $cases typical.toml] $folder
+} -match regexp -result {^1 \{susize: \S+tt_027C_0v80.raw:\d+: not a value of point 1: .*\} 0 0$}
+
+test run-nokit {a kit with no models fails and leaves no fits file} -body {
+    set folder [sweep_folder nokit {synthetic.raw tt_027C_0v80.raw}]
+    fit_run [file join $cases nokit.toml] $folder
+} -result {1 {susize: kit nokit has no device models in susize (known: sky130)} 0 0}
+
+# Fits file
+test write-read {the fits file reads back with four significant digits} -body {
+    set out [file join $scratch written.tcl]
+    susize::fit::write {tt {dev {model m type nfet body rail w 4 l 0.5 ut 0.0258649 n 1.3500139 kappa 0.74073
+        vt0 0.45 ispec 5.0007e-7 fit_rms 2.4e-5 i_vgs0 1e-11 vgs_1n 0.16094 vgs_10n 0.2425 va_1n 3.0 va_10n 2.5
+        gm_1n 2.84e-8 st 2.2e-20 sf 4e-11 ef 1.2}}} $out test
+    dict get [susize::fit::read $out] tt dev
+} -result {model m type nfet body rail w 4 l 0.5 ut 0.02586 n 1.35 kappa 0.7407 vt0 0.45 ispec 5.001e-07 fit_rms 2.4e-05 i_vgs0 1e-11 vgs_1n 0.1609 vgs_10n 0.2425 va_1n 3 va_10n 2.5 gm_1n 2.84e-08 st 2.2e-20 sf 4e-11 ef 1.2}
+
+test write-unknown-key {a fit key with no place in the file fails} -body {
+    susize::fit::write {tt {dev {model m n 1.3 strange 1}}} [file join $scratch unknown.tcl] test
+} -returnCodes error -match glob -result {fit keys * do not all have a place in the fits file}
+
+test read-garbled {a fits file that is not a dict fails} -body {
+    susize::fit::read [scratch_file garbled.tcl "# fits\ntt \{dev\n"]
+} -returnCodes error -match glob -result {*not a dict of corners}
+
+test read-missing {a missing fits file fails} -body {
+    susize::fit::read [file join $scratch nosuch.tcl]
+} -returnCodes error -match glob -result {*no such fits file}
+
+cleanupTests

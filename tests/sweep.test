@@ -1,0 +1,185 @@
+# Sweep tests
+
+package require tcltest
+namespace import tcltest::*
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root susize lib]
+package require susize::sweep
+set cases [file join $root tests cases sweep]
+set fit_cases [file join $root tests cases fit]
+set scratch [makeDirectory sweep-scratch]
+set devices [susize::sweep::read_devices [file join $root models devices.tcl]]
+set corner {name tt_027C_0v80 process tt temp 27 vdd 0.8}
+
+# Device list
+test devices-count {the project's list holds 32 variants} -body {
+    llength [susize::sweep::variants $devices]
+} -result 32
+
+test devices-names {variant names carry type, body, width and length} -body {
+    lrange [lmap variant [susize::sweep::variants $devices] {dict get $variant name}] 0 2
+} -result {nfet_rail_w4_l0p35 nfet_dtmos_w4_l0p35 nfet_rail_w4_l0p5}
+
+foreach {name message} {
+    no_noise.tcl {no noise entry}
+    bad_body.tcl {body floating is not rail or dtmos}
+    bad_size.tcl {device type nfet: size {4} is not a width and a length}
+    negative_step.tcl {transfer step -0.005 is not a positive number}
+    twice.tcl {device nfet_dtmos_w4_l0p35 is listed twice}
+    bad_type.tcl {device type jfet is not nfet or pfet}
+    no_currents.tcl {output has no currents}
+    garbled.tcl {not a dict of keys and values}
+} {
+    test devices-$name "a device list with [file rootname $name] fails" -body {
+        susize::sweep::read_devices [file join $cases $name]
+    } -returnCodes error -match glob -result "*$message"
+}
+
+test devices-missing {a missing device list fails} -body {
+    susize::sweep::read_devices [file join $cases nosuch.tcl]
+} -returnCodes error -match glob -result {*nosuch.tcl: no such device list}
+
+test deck-noise-current {a noise current that is no output current fails} -body {
+    set list [susize::sweep::read_devices [file join $cases noise_current.tcl]]
+    susize::sweep::deck $list /models.lib $corner
+} -returnCodes error -result {the noise current 2e-9 A is not one of the output currents}
+
+# Deck
+set deck [susize::sweep::deck $devices /models.lib $corner]
+
+test deck-corner {the deck loads the corner's process and temperature} -body {
+    lrange [split $deck \n] 1 2
+} -result {{.lib /models.lib tt} {.temp 27}}
+
+test deck-rail {a rail device has its body on its source} -body {
+    regexp -line {^xm_1 d_1 g_1 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 } $deck
+} -result 1
+
+test deck-dtmos {a DTMOS device has its body on its gate} -body {
+    regexp -line {^xm_2 d_2 g_2 0 g_2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 } $deck
+} -result 1
+
+test deck-pfet {a pfet takes the mirrored gate and drain} -body {
+    list [regexp -line {^vg_17 gate_p g_17 dc 0$} $deck] [regexp -line {^vd_17 d_17 drain_p dc 0$} $deck]
+} -result {1 1}
+
+test deck-diffusion {source and drain areas follow the drawn diffusion} -body {
+    regexp -line {^xm_1 .* ad=1.16 as=1.16 pd=8.58 ps=8.58$} $deck
+} -result 1
+
+test deck-bias {the bias for each current is the last rise of log10(ID) through it} -body {
+    list [regexp -line {^meas dc vg1_nfet_rail_w4_l0p35 when lid_nfet_rail_w4_l0p35=-9 rise=last$} $deck] \
+        [regexp -line {^meas dc vg2_nfet_rail_w4_l0p35 when lid_nfet_rail_w4_l0p35=-8 rise=last$} $deck]
+} -result {1 1}
+
+test deck-noise {every variant has a noise run that writes its spectrum} -body {
+    llength [regexp -all -line -inline {^write sweep.raw sid_} $deck]
+} -result 32
+
+# Kit and corners
+test library-nokit {a kit with no models fails} -body {
+    susize::spice::library nokit
+} -returnCodes error -result {kit nokit has no device models in susize (known: sky130)}
+
+test library-no-root {an unset PDK_ROOT fails} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    susize::spice::library sky130
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set; it must name the folder that holds sky130A}
+
+test library-no-file {a PDK_ROOT without the kit fails} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $scratch nokit]
+} -body {
+    susize::spice::library sky130
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {no model library at *nokit/sky130A/libs.tech/combined/sky130.lib.spice}
+
+test corner-process {a corner with an unknown process fails} -body {
+    susize::spice::corner_lines /models.lib {name odd process xx temp 27}
+} -returnCodes error -result {corner odd: process xx is not one of tt ss ff sf fs}
+
+# ngspice logs
+test log-clean {a log with warnings only passes} -body {
+    susize::spice::check_log [file join $cases clean.log]
+} -result ok
+
+test log-converge {a log of a failed operating point is a convergence failure} -body {
+    susize::spice::check_log [file join $cases converge.log]
+} -result {ngspice did not converge: Error: The operating point could not be simulated successfully.}
+
+test log-measure {a failed measure is an error} -body {
+    susize::spice::check_log [file join $cases measure.log]
+} -result {ngspice error: Error: measure  vg1_pfet_rail_w4_l0p35  when(WHEN) : out of interval}
+
+test log-missing {a missing log fails} -body {
+    string match {no ngspice log at *} [susize::spice::check_log [file join $cases nosuch.log]]
+} -result 1
+
+# Pool
+test pool-no-workers {a pool of no workers fails} -body {
+    susize::spice::pool {} 0
+} -returnCodes error -result {workers must be a positive count, not 0}
+
+test pool-word {a worker count that is no number fails} -body {
+    susize::spice::pool {} two
+} -returnCodes error -result {workers must be a positive count, not two}
+
+test complete-short {a raw file with too few plots is incomplete} -body {
+    susize::sweep::Complete [file join $fit_cases small.raw] 128
+} -result {the raw file holds 1 plots, not 128}
+
+test complete-missing {a missing raw file is incomplete} -body {
+    susize::sweep::Complete [file join $scratch nosuch.raw] 128
+} -result {no raw file was written}
+
+# Whole runs of susize sweep
+proc susize_run {susize arguments} {
+    set code [catch {exec tclsh $susize {*}$arguments 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $code $output]
+}
+
+test run-nokit {a limits file naming an unknown kit fails before any run} -body {
+    set out [file join $scratch nokit]
+    lassign [susize_run [file join $root susize bin susize] [list sweep --limits [file join $fit_cases nokit.toml] \
+        --devices [file join $cases dtmos_nfet.tcl] --out $out --workers 1]] code output
+    list $code $output [file exists $out]
+} -result {1 {susize: kit nokit has no device models in susize (known: sky130)} 0}
+
+test run-unknown-corner {a corner that the limits file does not name fails} -body {
+    susize_run [file join $root susize bin susize] [list sweep --limits [file join $fit_cases typical.toml] \
+        --devices [file join $cases dtmos_nfet.tcl] --out [file join $scratch unknown] --workers 1 --corner ss_n40C_0v72]
+} -match glob -result {1 {susize: corner ss_n40C_0v72 is not in *typical.toml}}
+
+# A copy of the project with a deliberate bug patched in
+proc patched_copy {name patch} {
+    set copy [file join $::scratch $name]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $::root susize] [file join $copy susize]
+    exec patch -p1 -d $copy -i [file join $::root tests faults $patch]
+    return $copy
+}
+
+test run-no-convergence {a sweep that does not converge fails and leaves no raw or fits file} -body {
+    set copy [patched_copy no-solution sweep_no_solution.patch]
+    set susize [file join $copy susize bin susize]
+    set out [file join $copy sweep]
+    lassign [susize_run $susize [list sweep --limits [file join $fit_cases typical.toml] \
+        --devices [file join $cases dtmos_nfet.tcl] --out $out --workers 1]] code output
+    set fits [file join $copy fits.tcl]
+    lassign [susize_run $susize [list fit --limits [file join $fit_cases typical.toml] \
+        --devices [file join $cases dtmos_nfet.tcl] --sweeps $out --out $fits]] fit_code fit_output
+    list $code [string match {*tt_027C_0v80: ngspice did not converge*} $output] \
+        [file exists [file join $out tt_027C_0v80.raw]] \
+        $fit_code [string match {*no sweep in * for 1 corners: tt_027C_0v80} $fit_output] [file exists $fits]
+} -result {1 1 0 1 1 0}
+
+cleanupTests
