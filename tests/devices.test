@@ -18,7 +18,7 @@ set corners {
 }
 
 # Tolerances of each comparison, each well inside a factor of 2
-set tolerance {n 0.10 va 0.20 ij 0.05 gj 0.10 noise 0.10}
+set tolerance {bias 0.02 current 0.20 leakage 0.02 n 0.10 va 0.20 ij 0.05 gj 0.10 noise 0.10}
 
 # Write and run a deck that biases each device at its fitted 1 nA gate
 # voltage and prints its operating point, its gate current 1 mV either side,
@@ -48,7 +48,8 @@ proc check_run {name fits corner settings devices} {
             "alter vg_$number dc=[expr {$gate + $sign * 0.001}]" "op" "let up_$number = -$sign * i(vg_$number)" \
             "print up_$number" \
             "alter vg_$number dc=[expr {$gate - $sign * 0.001}]" "op" "let down_$number = -$sign * i(vg_$number)" \
-            "print down_$number" "alter vg_$number dc=$gate" \
+            "print down_$number" "alter vg_$number dc=0" "op" "let zero_$number = abs(i(vd_$number))" \
+            "print zero_$number" "alter vg_$number dc=$gate" \
             "noise v(s_$number) vg_$number dec 1 1 1k" "setplot previous" \
             "let sid1_$number = onoise_spectrum\[0\] * onoise_spectrum\[0\]" "let sid1k_$number = onoise_spectrum\[3\] * onoise_spectrum\[3\]" \
             "print sid1_$number sid1k_$number" "setplot const"
@@ -92,6 +93,11 @@ proc ratios {fit figures {with_body 1}} {
     set effective [expr {[dict get $fit body] eq "dtmos" && $with_body ? $gm + $gmbs : $gm}]
     set ratios [dict create n [expr {$model / ($id / ($effective * $ut))}]]
     dict set ratios va [expr {[dict get $fit va_1n] / ($id / $gds)}]
+
+    # The bias, the EKV current there, and the current at VGS = 0
+    dict set ratios bias [expr {$id / 1e-9}]
+    dict set ratios current [expr {[susize::fit::ekv_current $vg {*}$parameters] / $id}]
+    dict set ratios leakage [expr {[dict get $fit i_vgs0] / $zero}]
 
     # Noise from st, sf and ef with the operating point's gm
     foreach frequency {1 1000} simulated [list $sid1 $sid1k] {

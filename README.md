@@ -2,7 +2,7 @@
 
 susize sizes weak-inversion analog blocks on the SkyWater SKY130 kit and proves the sizes on the blocks it sizes. It characterises the kit's low-threshold transistors in ngspice, fits a compact weak-inversion model at every corner of the specification, and sizes a block from the equations of its topology. The sizes drive both the SPICE schematics and the Magic Tcl procedures that draw the layout, so one set of numbers reaches the extracted netlist that is signed off.
 
-The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, and the limits-file reader. What is not built or not met yet is listed in `signoff/pending`.
+The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, and the device sweeps and fits at every corner. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Tools
 
@@ -16,6 +16,7 @@ You need these tools on your PATH. The versions are the ones the project is run 
 | netgen | 1.5 | LVS, called by `signoff` |
 | OpenVAF | OpenVAF-reloaded | compiling the Verilog-A model (from Release 2) |
 | signoff | installed | DRC, LVS, extraction, benches at every corner, faults |
+| patch | GNU patch | applying the deliberate test bugs of `tests/faults/` to a copy of the project |
 | SkyWater sky130A kit | under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`) and Magic's technology |
 
 `PDK_ROOT` must name the folder that holds `sky130A`. Note that the OpenVAF on this machine is OpenVAF-reloaded, whose command is `openvaf`.
@@ -27,7 +28,7 @@ You need these tools on your PATH. The versions are the ones the project is run 
 From a fresh clone, these two commands are the whole set-up:
 
 ```
-make        # builds the views of the default design under build/
+make        # sweeps and fits the devices, then builds the views, all under build/
 make test   # runs the project's tests; the last line is "N passed, N failed"
 ```
 
@@ -35,14 +36,17 @@ When you want the verdict, run `make signoff` (or `signoff run signoff/lowpass.t
 
 | Target | What it does |
 |---|---|
-| `make` or `make views` | Writes `build/cells/CELL.spice` from the templates and `build/mag/CELL.mag` from the leaf procedures |
-| `make test` | Runs every `tests/*.test` file |
+| `make` | Runs `make fits` and `make views` |
+| `make fits` | Sweeps the devices at every corner into `build/sweep/` and fits them into `build/models/sky130A.fits.tcl` |
+| `make views` | Writes `build/cells/CELL.spice` from the templates and `build/mag/CELL.mag` from the leaf procedures |
+| `make test` | Builds the fits when they are missing or stale, then runs every `tests/*.test` file |
 | `make signoff` | Runs `signoff run signoff/lowpass.toml` on the built views |
-| `make update` | Copies built views over the committed ones (no committed view is built yet) |
+| `make update` | Copies the built fits over `models/sky130A.fits.tcl` |
 | `make review` | Runs the device decks behind the design review (`docs/review.md`), outside CI |
+| `make benchmark` | Times the sweeps and fits and writes `docs/benchmarks.md`, outside CI |
 | `make clean` | Removes `build/` |
 
-Every target writes only under `build/`, except `make update`, whose purpose is to replace committed views. CI (`.ci/run`) installs tcllib when it is missing, runs `make`, `make test` and `signoff run signoff/lowpass.toml`, fails when the build changed a committed file, and prints `signoff/pending` last.
+Every target writes only under `build/`, except `make update`, whose purpose is to replace committed views, and `make benchmark`, which rewrites its page. The sweeps run as many ngspice sessions at once as `nproc` gives; set `WORKERS=N` to change that. CI (`.ci/run`) installs tcllib and patch when they are missing, runs `make`, `make test` and `signoff run signoff/lowpass.toml`, fails when the build changed a committed file, and prints `signoff/pending` last.
 
 ## Leaf cells
 
@@ -57,6 +61,48 @@ The blocks are tiled from four leaf cells. Each has a SPICE template under `cell
 
 Each cell is listed in `signoff/lowpass.toml` and is checked for DRC, LVS and extraction by `signoff run`.
 
+## Device model
+
+susize describes each low-threshold transistor by a weak-inversion fit at every corner of the specification. `susize sweep` runs one ngspice session a corner, each in its own folder under `build/sweep/run/` with one ngspice thread, and leaves `build/sweep/CORNER.raw`. `susize fit` reads those files and writes `build/models/sky130A.fits.tcl`, and `make update` copies it to the committed `models/sky130A.fits.tcl`. A `[[rebuilt]]` entry in `signoff/lowpass.toml` fails sign-off when the two differ.
+
+```
+susize sweep ?--limits FILE? ?--devices FILE? ?--out DIR? ?--workers N? ?--corner NAME ...?
+susize fit ?--limits FILE? ?--devices FILE? ?--sweeps DIR? ?--out FILE?
+```
+
+The defaults are `signoff/lowpass.limits.toml`, `models/devices.tcl`, `build/sweep` and `build/models/sky130A.fits.tcl`. The corners and the kit come from the limits file. A kit other than `sky130`, a corner that the limits file does not name, a session that fails or does not converge, a raw file with fewer plots than expected or with a line that does not parse each stop the command with a message. `susize fit` deletes its output first and writes it only when every corner has been fitted.
+
+`models/devices.tcl` lists the variants and the sweep conditions. Each of `nfet_01v8_lvt` and `pfet_01v8_lvt` is swept at W = 4 um with L = 0.35, 0.5, 1, 2, 4 and 8 um, and at W = 0.42 um with L = 2 and 8 um, once with its body on its rail and once as DTMOS with its body on its gate. A variant is named like `pfet_dtmos_w0p42_l8`. Each session runs:
+
+| Sweep | Conditions | Gives |
+|---|---|---|
+| Transfer | \|VDS\| = 0.4 V, \|VGS\| from −0.6 to 0.9 V in 5 mV steps | the EKV fit, the current at VGS = 0, the gate voltage for 1 nA and 10 nA, gm at 1 nA, and the gate current of a DTMOS device |
+| Output | gate held at the 1 nA and the 10 nA voltage, \|VDS\| from 0.1 to 0.8 V | the Early voltage at each current |
+| Noise | 1 nA, 0.1 Hz to 10 kHz, 10 points a decade | the drain current noise spectrum |
+
+The gate sweep is wider than the 0 to 0.6 V of the design range, because both ends are needed to bias every variant at 1 nA. In `models/sky130A.fits.tcl` (commit 7c5334a), the W 4 / L 0.35 pfet carries 318 nA at VGS = 0 at ff_085C_0v88 and needs VSG = −0.30 V for 1 nA, while the W 0.42 / L 8 pfet with its body on VDD needs 0.65 V for 1 nA and 0.77 V for 10 nA at sf_n40C_0v72.
+
+The sweeps do not depend on the corner's supply, so two corners that differ only in VDD get equal fits (tt_n40C_0v72 and tt_n40C_0v88 are equal line for line in `models/sky130A.fits.tcl`). One session still runs for every corner, so that each fit is made at a corner that is signed off. On a machine where `nproc` gives 8, the sweeps and fits of all 21 corners took 78 s with 2 workers and 32 s with 8 (`docs/benchmarks.md`).
+
+Each entry of the fits file holds these keys, in V, A and S:
+
+| Key | Meaning |
+|---|---|
+| `ut` | thermal voltage kT/q at the corner's temperature |
+| `n`, `kappa` | slope factor and its inverse |
+| `vt0`, `ispec` | threshold and specific current a square (W/L) of the EKV interpolation ID = Ispec·(W/L)·[F(xf) − F(xr)], F(x) = ln²(1 + e^(x/2)) |
+| `fit_rms` | rms error of ln(ID) over the fitted points |
+| `i_vgs0` | drain current at VGS = 0 |
+| `vgs_1n`, `vgs_10n` | gate voltage for 1 nA and 10 nA at \|VDS\| = 0.4 V |
+| `va_1n`, `va_10n` | Early voltage, ID at 0.4 V over the slope of a straight line through the output sweep from 0.2 to 0.6 V |
+| `gm_1n` | transconductance at 1 nA from the transfer sweep, which for DTMOS is gm + gmbs |
+| `ij_1n`, `gj_1n` | DTMOS only: gate current at 1 nA, which is the source-body and drain-body junction current, and its slope |
+| `st`, `sf`, `ef` | drain current noise S(f) = st·gm + sf·gm²/f^ef, so the input-referred noise is st/gm + sf/f^ef (sf in V² at 1 Hz) |
+
+The EKV fit takes the points from 10 pA, or ten times the leakage floor when that is higher, up to 1 uA a square. The slope factor of the low-threshold pfets drifts over the decades below 10 pA. While the window was being chosen, a fit that reached down to ten times the leakage floor missed the operating point's ID/(gm·UT) at 1 nA by 17 % for the W 0.42 / L 2 pfet at ss_n40C_0v72, in the comparison that `tests/devices.test` makes, run over all 32 variants. With the window above, the same comparison stayed within 8 % at ss_n40C_0v72, sf_n40C_0v72, tt_027C_0v80, ff_085C_0v88 and fs_085C_0v72.
+
+Two properties of the kit's models matter for the noise model. Their thermal noise at 1 nA is not the weak-inversion shot noise 2qID, which would make `st` equal to 4kT·n/2. In `models/sky130A.fits.tcl` at tt_027C_0v80, `st` lies between 1.15 and 1.34 times 4kT for the nfets with the body on the rail, where n/2 is 0.61 to 0.70, and between 0.45 and 0.58 times 4kT for the pfets, where n/2 is 0.77 to 0.84. Their flicker noise falls as 1/f^1.2 for the nfets and 1/f^0.88 for the pfets, so the fit keeps the exponent. The noise model must therefore take `st`, `sf` and `ef` from the fits rather than γ = n/2.
+
 ## Specification
 
 `signoff/lowpass.limits.toml` and `signoff/cdac.limits.toml` are the locked specification. They are copies that are never edited in this repository, and `signoff run` compares them with the locked originals. `susize corners signoff/lowpass.limits.toml` prints the 21 corners of the filter.
@@ -65,7 +111,13 @@ Each cell is listed in `signoff/lowpass.toml` and is checked for DRC, LVS and ex
 
 ## Tests
 
-`tclsh tests/all.tcl` (which `make test` calls) runs each `tests/*.test` file in its own tclsh and prints a line for every file and a last line `N passed, N failed`. Inputs that the project writes for its tests are kept in `tests/cases/`, and files taken from elsewhere in `tests/fixtures/`. A case that fails is kept and listed in `signoff/pending` as `miss:tests:CASE`, which the runner does not count against CI, and a listed case that passes fails the run so that its row is removed.
+`tclsh tests/all.tcl` (which `make test` calls) runs each `tests/*.test` file in its own tclsh and prints a line for every file and a last line `N passed, N failed`. Inputs that the project writes for its tests are kept in `tests/cases/`, and files taken from elsewhere in `tests/fixtures/`. A deliberate bug that a test plants is a patch under `tests/faults/`, which the test applies to a copy of the project.
+
+| File | Tests |
+|---|---|
+| `fit.test` | the fit of a synthetic sweep of known parameters (written by `tests/cases/fit/synthetic.tcl`), each limit of the fit, and garbled or missing raw files and corners |
+| `sweep.test` | the device list, the deck, the kit and ngspice failures, and a sweep that does not converge |
+| `devices.test` | the fits of four variants at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 against a second ngspice run (the bias, the EKV current, the current at VGS = 0, gm/ID, the Early voltage, the junction current and its slope, and the noise at 1 Hz and 1 kHz), and a DTMOS sweep with its body left on the rail, which must fail | A case that fails is kept and listed in `signoff/pending` as `miss:tests:CASE`, which the runner does not count against CI, and a listed case that passes fails the run so that its row is removed.
 
 ## Open items
 

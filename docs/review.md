@@ -7,13 +7,13 @@ This table follows every finding against the plan to the test or run that covers
 | ID | Finding | Covered by |
 |---|---|---|
 | R1 | k cannot be read from the phase of Z at X while a DC-path resistor sits in parallel | Not built yet. The proof bench reads k from the admittance, C_eq = Im(1/Z)/ω, at a tenth of Gm1/(2π·C) or below. Its own test compares that reading with a hand calculation on an ideal network and refuses a reading above a tenth (`unbuilt:bench:proof`). |
-| R2 | A DTMOS slope factor checked against ID/(gm·UT) fails a correct fit by 27 % | Not built yet. The fit tests compare DTMOS n with ID/((gm + gmbs)·UT), and a DTMOS sweep with its body left on the rail must fail (`unbuilt:tool:fit`). |
+| R2 | A DTMOS slope factor checked against ID/(gm·UT) fails a correct fit by 27 % | `tests/devices.test` compares the ID/(gm·UT) of each fitted EKV curve at 1 nA with ID/((gm + gmbs)·UT) from `.op` for the DTMOS variants, and with ID/(gm·UT) for the rail variants, at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 (`check-CORNER-VARIANT`, within 10 %). `check-dtmos-body-on-rail` applies `tests/faults/dtmos_body_on_rail.patch` to a copy of susize, sweeps and fits that copy, and requires the comparison to fail. `check-dtmos-needs-gmbs` requires a correct DTMOS fit to miss ID/(gm·UT) alone. In `models/sky130A.fits.tcl` the W 4 / L 0.35 nfet has n = 1.13 as DTMOS and 1.40 with its body on the rail at tt_027C_0v80. |
 | R3 | Noise judged at the highest setting hides a 40 Hz setting that is about 1.2 times noisier | Not built yet. `susize size` writes a third bias setting (40 Hz at typical), and the noise bench prints `input_uvrms` there and at the highest setting (`unbuilt:tool:size`, `unbuilt:bench:noise`). |
 | R4 | Views written in place let a stale commit pass `[[rebuilt]]`, and sign-off ran twice | Every Makefile target writes under `build/`, and `make update` is the only step that copies to committed views. `.ci/run` fails when `make` or `make test` changes any file in the work tree, and it calls `signoff run` once. The first `[[rebuilt]]` entry comes with the first committed view, the fits (`unbuilt:view:fits`). |
 | R5 | `tail_quarter` escapes when one width drives both devices of the tail mirror | The `mirror` leaf takes separate entries for the reference and the output device (`w_ref` with `nf_ref`, and `w_out` with `nf_out`, in fingers of one width `w_finger`), and both its schematic template and its layout follow each one. Finger counts must be even, because neighbouring fingers share their drains. The fault itself waits for the sizing and the filter (`unbuilt:fault:tail_quarter`). |
-| L1 | The DTMOS source-body junction current was missing from the model | Measured at the device level by `make review` (`dtmos_gate`, table below). The fits give the junction current and conductance, and `susize predict` adds the conductance to Ro1 and Ro2 (`unbuilt:tool:fit`, `unbuilt:tool:predict`). The `dtmos_pair` template carries the drain and source areas and perimeters of its layout. |
+| L1 | The DTMOS source-body junction current was missing from the model | Measured at the device level by `make review` (`dtmos_gate`, table below). The fits give the gate current of every DTMOS variant at 1 nA and its slope (`ij_1n`, `gj_1n`), which `tests/devices.test` compares with the gate current of an `.op` and its slope over ±1 mV at tt_027C_0v80 and ff_085C_0v88. `susize predict` will add the conductance to Ro1 and Ro2 (`unbuilt:tool:predict`). The `dtmos_pair` template carries the drain and source areas and perimeters of its layout. |
 | L2 | No headroom at ss, −40 °C and 0.72 V, and mismatch sampled only at typical | Not built yet. `susize size` checks VREF − 50 mV − VGS ≥ 4·UT for every pair at every corner (`unbuilt:tool:size`). The locked mismatch rows run at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72 and stay pending until the tune bench exists. |
-| L3 | One ngspice start a sweep point does not fit CI | Not built yet. `susize sweep` runs one ngspice session a corner (`unbuilt:tool:sweep`). |
+| L3 | One ngspice start a sweep point does not fit CI | `susize sweep` runs one ngspice session a corner that holds all 32 variants, 21 starts in all, in a pool of `nproc` workers. `tests/sweep.test` checks that the deck holds every variant and its noise run (`devices-count`, `deck-noise`). `docs/benchmarks.md` gives the times at 2 and at `nproc` workers and the ratio against one start a corner and variant. |
 | B1 | A 1/x stopband floor overspent Gm1 | Not built yet. `susize predict` computes fc and the stopband from the full response with both multiplier zeros, checked against an ngspice AC of the ideal network (`unbuilt:tool:predict`). |
 | B2 | The second OTA's input noise was left out | Not built yet. The noise model sums every OTA through its own transfer, and the `ota_gain` input devices are sized for flicker noise (`unbuilt:tool:predict`, `unbuilt:cell:ota_gain`). |
 | B3 | The DAC's configuration was missing from CI | Not built yet. `signoff/cdac.toml` joins `.ci/run` with the DAC (`unbuilt:config:cdac`). |
