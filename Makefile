@@ -28,7 +28,10 @@ WORKERS ?= $(shell nproc)
 SWEEPS := build/sweep/complete
 FITS := build/models/sky130A.fits.tcl
 
-.PHONY: all views fits test signoff update clean review benchmark
+STUDY_SIZES := designs/cmult/sizes.tcl
+STUDY_CELLS := cm_amp ota_sense ota_gain ota_out cmult ota_sense_plan ota_gain_plan ota_out_plan cmult_plan
+
+.PHONY: all views fits test signoff update clean review benchmark study
 
 all: fits views
 
@@ -50,6 +53,10 @@ $(FITS): $(SWEEPS) susize/lib/fit.tcl
 build/cells/%.spice: cells/$$(LEAF_OF_$$*).spice $(LEAF_SIZES) susize/lib/cell.tcl
 	$(SUSIZE) cell $* $(LEAF_SIZES) $@
 
+# Schematics of the multiplier study
+$(STUDY_CELLS:%=build/cells/%.spice): build/cells/%.spice: cells/%.spice $(STUDY_SIZES) susize/lib/cell.tcl
+	$(SUSIZE) cell $* $(STUDY_SIZES) $@
+
 # Layouts from the leaf procedures
 build/mag/%.mag: layout/leaf/$$(LEAF_OF_$$*).tcl layout/leaf/common.tcl layout/draw.tcl $(LEAF_SIZES) susize/lib/cell.tcl
 	@mkdir -p build/mag build/log
@@ -68,6 +75,10 @@ REVIEW_RUNS := pfet_floor:ff:85 pfet_mismatch:ff_mm:85 \
 	res_temp:tt:-40 res_temp:tt:27 res_temp:tt:85
 review:
 	@for run in $(REVIEW_RUNS); do set -- $${run//:/ }; benches/review/run.sh benches/review/$$1.sp $$2 $$3 || exit 1; done
+
+# Multiplier study on the hand-sized schematics, outside CI
+study: $(STUDY_CELLS:%=build/cells/%.spice)
+	tclsh benches/study/run.tcl docs/cmult-study-figures.md
 
 # Time the sweeps and fits, outside CI
 benchmark:

@@ -1,0 +1,137 @@
+# Multiplier study figures
+
+This page is written by `benches/study/run.tcl` (`make study`) at commit 2df7eed with uncommitted changes. The filter resistance is 20 Mohm and the base capacitance 15 pF. A margin in UT is a voltage over the thermal voltage of its corner, and the plan asks for 4.
+
+## follower sense with common-mode loops (`cmult`)
+
+| Setting | IB1 (nA) | IB2 (nA) | IB3 (nA) |
+|---|---|---|---|
+| lowest | 0.021 | 0.2 | 5 |
+| middle | 0.14 | 0.2 | 5 |
+| highest | 0.92 | 0.2 | 5 |
+
+DC shift at the lowest setting over 40 mismatch samples, with 2R from X to REF:
+
+| Corner | X less REF mean (mV) | sigma (mV) | 3 sigma span (mV) | worst (mV) | stage 1 span (mV) | stage 2 span (mV) | 2 UT (mV) | copy ratio worst error | junction ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_085C_0v72 | -2.65 | 5.1 | 17.9 | 14 | 2.47 | 3.9 | 61.7 | 0.0432 | 0 |
+| ff_085C_0v88 | -3.63 | 5.5 | 20.1 | 15.5 | 2.53 | 4.19 | 61.7 | 0.0434 | 0 |
+| ss_085C_0v72 | -1.48 | 4.2 | 14.1 | 10.2 | 2.91 | 4.41 | 61.7 | 0.0425 | 0 |
+| fs_085C_0v72 | -1.86 | 5.23 | 17.6 | 12.9 | 3.1 | 4.28 | 61.7 | 0.0471 | 0 |
+
+Least voltage across a current source, pair or tail, in UT:
+
+| Corner | Setting | REF offset (mV) | Least | Where |
+|---|---|---|---|---|
+| ff_085C_0v72 | lowest | -50 | 1.86 | sense_follower |
+| ff_085C_0v72 | lowest | 0 | 1.84 | sense_follower |
+| ff_085C_0v72 | lowest | 50 | 1.83 | sense_follower |
+| ff_085C_0v88 | lowest | -50 | 1.9 | sense_follower |
+| ff_085C_0v88 | lowest | 0 | 1.89 | sense_follower |
+| ff_085C_0v88 | lowest | 50 | 1.87 | sense_follower |
+| ss_085C_0v72 | lowest | -50 | 3.85 | gain_pair |
+| ss_085C_0v72 | lowest | 0 | 3 | out_pair |
+| ss_085C_0v72 | lowest | 50 | 1.82 | out_pair |
+| fs_085C_0v72 | lowest | -50 | 3.65 | gain_pair |
+| fs_085C_0v72 | lowest | 0 | 3.44 | gain_pair |
+| fs_085C_0v72 | lowest | 50 | 2.9 | gain_pair |
+| ss_n40C_0v72 | highest | -50 | 1.83 | sense_sink |
+| ss_n40C_0v72 | highest | 0 | 4.1 | sense_sink |
+| ss_n40C_0v72 | highest | 50 | 6.33 | out_tail |
+| fs_n40C_0v72 | highest | -50 | 1.53 | sense_sink |
+| fs_n40C_0v72 | highest | 0 | 3.71 | sense_sink |
+| fs_n40C_0v72 | highest | 50 | 5.63 | out_tail |
+
+Response at the three bias sets (k read at a tenth of Gm1/(2 pi C), fc = 1/(2 pi k R C)):
+
+| Corner | Setting | k | fc (Hz) | loop peak | phase margin (deg) | R k go1 | settle ratio | VDD current (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt_027C_0v80 | lowest | 226 | 2.35 | 1.6 | 126 | 0.00802 | 0.00196 | 11.8 |
+| tt_027C_0v80 | middle | 35 | 15.1 | 1.61 | 107 | 0.00802 | 0.00175 | 12.1 |
+| tt_027C_0v80 | highest | 5.66 | 93.7 | 1.57 | 95.1 | 0.00802 | 0.00185 | 14.5 |
+| ss_n40C_0v72 | lowest | 203 | 2.61 | 1.78 | 121 | 0.00869 | 0.00172 | 10.6 |
+| ss_n40C_0v72 | middle | 31.8 | 16.7 | 1.8 | 97.2 | 0.00869 | 0.0015 | 11 |
+| ss_n40C_0v72 | highest | 5.28 | 101 | 1.78 | 84.3 | 0.00869 | 0.00156 | 13.2 |
+| ff_085C_0v88 | lowest | 205 | 2.58 | 1.39 | 134 | 0.00751 | 0.00234 | 12.7 |
+| ff_085C_0v88 | middle | 33.7 | 15.7 | 1.34 | 122 | 0.00751 | 0.00223 | 13.1 |
+| ff_085C_0v88 | highest | 5.29 | 100 | 1.27 | 116 | 0.00751 | 0.00243 | 15.4 |
+
+| Check | Worst | Limit | Met |
+|---|---|---|---|
+| shift_mv | 20.1 | 25 | yes |
+| stack_ut | 1.53 (sense_sink fs_n40C_0v72 highest -50.0) | 4 | no |
+| junction_ratio | 0 | 0.1 | yes |
+| stage_nut | 0.0714 | 2 | yes |
+| r_k_go1 | 0.00869 | 0.05 | yes |
+| settle_ratio | 0.00243 | 0.1 | yes |
+| copy_error | 0.0471 | 0.05 | yes |
+| phase_margin_deg | 84.3 | 45 | yes |
+
+The largest VDD current over the three bias sets and corners is 15.4 nA, the bias references excluded.
+
+## the plan: DTMOS pairs and DTMOS pfet mirrors (`cmult_plan`)
+
+| Setting | IB1 (nA) | IB2 (nA) | IB3 (nA) |
+|---|---|---|---|
+| lowest | 0.021 | 0.042 | 5 |
+| middle | 0.14 | 0.28 | 5 |
+| highest | 0.92 | 1.84 | 5 |
+
+DC shift at the lowest setting over 40 mismatch samples, with 2R from X to REF:
+
+| Corner | X less REF mean (mV) | sigma (mV) | 3 sigma span (mV) | worst (mV) | stage 1 span (mV) | stage 2 span (mV) | 2 UT (mV) | copy ratio worst error | junction ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_085C_0v72 | 1.03 | 14.6 | 44.7 | 39.6 | 6.9 | 1.6 | 61.7 | 0.365 | 0.016 |
+| ff_085C_0v88 | -0.759 | 15.2 | 46.2 | 39.6 | 8 | 1.57 | 61.7 | 0.388 | 0.0158 |
+| ss_085C_0v72 | 2.39 | 12.9 | 41.2 | 37.4 | 5.45 | 1.76 | 61.7 | 0.356 | 0.554 |
+| fs_085C_0v72 | 3.13 | 17.1 | 54.5 | 50.6 | 5.99 | 1.07 | 61.7 | 0.35 | 0.00593 |
+
+Least voltage across a current source, pair or tail, in UT:
+
+| Corner | Setting | REF offset (mV) | Least | Where |
+|---|---|---|---|---|
+| ff_085C_0v72 | lowest | -50 | 0.271 | gain_pair |
+| ff_085C_0v72 | lowest | 0 | 0.271 | gain_pair |
+| ff_085C_0v72 | lowest | 50 | 0.271 | gain_pair |
+| ff_085C_0v88 | lowest | -50 | 0.281 | gain_pair |
+| ff_085C_0v88 | lowest | 0 | 0.281 | gain_pair |
+| ff_085C_0v88 | lowest | 50 | 0.281 | gain_pair |
+| ss_085C_0v72 | lowest | -50 | 0.0846 | gain_pair |
+| ss_085C_0v72 | lowest | 0 | 0.0849 | gain_pair |
+| ss_085C_0v72 | lowest | 50 | 0.0851 | gain_pair |
+| fs_085C_0v72 | lowest | -50 | 1.05 | gain_pair |
+| fs_085C_0v72 | lowest | 0 | 1.05 | gain_pair |
+| fs_085C_0v72 | lowest | 50 | 1.05 | gain_pair |
+| ss_n40C_0v72 | highest | -50 | 1.28 | out_tail |
+| ss_n40C_0v72 | highest | 0 | 1.29 | out_tail |
+| ss_n40C_0v72 | highest | 50 | 1.29 | out_tail |
+| fs_n40C_0v72 | highest | -50 | 2.43 | sense_tail |
+| fs_n40C_0v72 | highest | 0 | 4.79 | sense_tail |
+| fs_n40C_0v72 | highest | 50 | 7.21 | sense_tail |
+
+Response at the three bias sets (k read at a tenth of Gm1/(2 pi C), fc = 1/(2 pi k R C)):
+
+| Corner | Setting | k | fc (Hz) | loop peak | phase margin (deg) | R k go1 | settle ratio | VDD current (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt_027C_0v80 | lowest | 77.7 | 6.83 | 0.645 | no crossing | 0.00773 | 0.00536 | 10.7 |
+| tt_027C_0v80 | middle | 34.1 | 15.6 | 1.74 | 67 | 0.00361 | 0.00154 | 12 |
+| tt_027C_0v80 | highest | 7.41 | 71.6 | 2.3 | 27.7 | 0.00934 | 0.00108 | 20.5 |
+| ss_n40C_0v72 | lowest | 216 | 2.46 | 1.95 | 62.5 | 0.00383 | 0.00156 | 9.21 |
+| ss_n40C_0v72 | middle | 41.4 | 12.8 | 2.33 | 37.2 | 0.00831 | 0.00102 | 10.1 |
+| ss_n40C_0v72 | highest | 6.86 | 77.3 | 2.35 | 22.8 | 0.0113 | 0.00108 | 15.6 |
+| ff_085C_0v88 | lowest | 0.235 | 2.25e+03 | 0.0318 | no crossing | 0.0127 | 0.00018 | 12.9 |
+| ff_085C_0v88 | middle | 1.48 | 358 | 0.0696 | no crossing | 0.0113 | 0.00526 | 14.3 |
+| ff_085C_0v88 | highest | 3.7 | 143 | 1.02 | 155 | 0.000575 | 0.0031 | 23.3 |
+
+| Check | Worst | Limit | Met |
+|---|---|---|---|
+| shift_mv | 54.5 | 25 | no |
+| stack_ut | 0.0846 (gain_pair ss_085C_0v72 lowest -50.0) | 4 | no |
+| junction_ratio | 0.554 | 0.1 | no |
+| stage_nut | 0.13 | 2 | yes |
+| r_k_go1 | 0.0127 | 0.05 | yes |
+| settle_ratio | 0.00536 | 0.1 | yes |
+| copy_error | 0.388 | 0.05 | no |
+| phase_margin_deg | 22.8 | 45 | no |
+
+The largest VDD current over the three bias sets and corners is 23.3 nA, the bias references excluded.
