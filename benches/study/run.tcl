@@ -53,6 +53,9 @@ dict for {candidate entry} [dict get $config candidates] {
     foreach corner [dict get $config corners highest] {
         queue $candidate headroom $corner highest 0
     }
+    foreach corner [dict get $config corners startup] {
+        queue $candidate startup $corner lowest 0
+    }
     foreach corner [dict get $config corners response] {
         queue $candidate response $corner "" 0
         queue $candidate feedback $corner "" 0
@@ -200,6 +203,15 @@ dict for {candidate entry} [dict get $config candidates] {
         if {$crossing != [llength $margins]} {
             error "$candidate $corner: [llength $margins] phase margins for $crossing crossings"
         }
+    }
+
+    # Start-up from zero supply against the operating point
+    lappend lines "" "Common mode of the first OTA's outputs less REF at the lowest setting, from the operating point and 400 ms after the start of a 1 ms ramp of the supply and the bias currents from zero:" "" \
+        "| Corner | operating point (mV) | after the ramp (mV) |" "|---|---|---|"
+    foreach corner [dict get $config corners startup] {
+        set figures [figures $candidate startup $corner lowest]
+        lappend lines "| $corner | [f [lindex [susize::study::values $figures cm_op_mv 1] 0]] |\
+[f [lindex [susize::study::values $figures cm_start_mv 1] 0]] |"
     }
 
     # Checks against the plan's table

@@ -9,6 +9,7 @@ corners {
     shift {ff_085C_0v72 ff_085C_0v88 ss_085C_0v72 fs_085C_0v72}
     highest {ss_n40C_0v72 fs_n40C_0v72}
     response {tt_027C_0v80 ss_n40C_0v72 ff_085C_0v88}
+    startup {sf_n40C_0v72 ss_n40C_0v72 ff_085C_0v88}
 }
 samples 40
 swing 0.05
@@ -26,6 +27,7 @@ candidates {
         gm1 {@m.xdut.xs.xf.msky130_fd_pr__nfet_01v8_lvt[gm]+@m.xdut.xs.xf.msky130_fd_pr__nfet_01v8_lvt[gmbs]}
         stage1 {v(xdut.p1)-v(xdut.n1)}
         stage2 {v(xdut.n2)-v(xdut.p2)}
+        startup {(v(xdut.p1)+v(xdut.n1))/2}
         copy_ratio {@m.xdut.xs.xlf2.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xdut.xs.xlr2.msky130_fd_pr__nfet_01v8_lvt[id]}
         # The second OTA's pair has its bodies on its common source, so no
         # junction sits on its gates and the ratio is zero by construction.
@@ -59,6 +61,7 @@ candidates {
         gm1 {@m.xdut.xs.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]+@m.xdut.xs.xm2.msky130_fd_pr__nfet_01v8_lvt[gmbs]}
         stage1 {v(xdut.p1)-v(xdut.n1)}
         stage2 {v(xdut.p2)-v(xdut.n2)}
+        startup {(v(xdut.p1)+v(xdut.n1))/2}
         copy_ratio {@m.xdut.xs.xn2c.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xdut.xs.xn2f.msky130_fd_pr__nfet_01v8_lvt[id]}
         junction_ratio {(@m.xdut.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[gbs]+@m.xdut.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[gbd])/(@m.xdut.xs.xlp.msky130_fd_pr__pfet_01v8_lvt[gm]+@m.xdut.xs.xlp.msky130_fd_pr__pfet_01v8_lvt[gmbs]+@m.xdut.xs.xlp.msky130_fd_pr__pfet_01v8_lvt[gds])}
         stacks {

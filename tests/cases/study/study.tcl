@@ -5,6 +5,7 @@ corners {
     shift {tt_027C_0v80}
     highest {tt_027C_0v80}
     response {tt_027C_0v80}
+    startup {tt_027C_0v80}
 }
 samples 3
 swing 0.05
@@ -21,6 +22,7 @@ candidates {
         gm1 {1e-9}
         stage1 {v(xdut.p)}
         stage2 {v(xdut.y)-v(ref)}
+        startup {v(x)}
         copy_ratio {1}
         junction_ratio {0}
         stacks {
@@ -40,6 +42,7 @@ candidates {
         gm1 {1e-9}
         stage1 {0}
         stage2 {0}
+        startup {v(x)}
         copy_ratio {1}
         junction_ratio {0}
         stacks {
