@@ -55,7 +55,7 @@ foreach {name at past} {
     shift_mv 25 25.01
     stack_ut 4 3.99
     junction_ratio 0.1 0.1001
-    stage_nut 2 2.001
+    stage_ut 2 2.001
     r_k_go1 0.05 0.0501
     phase_margin_deg 45 44.9
     settle_ratio 0.1 0.1001

@@ -126,8 +126,8 @@ dict for {candidate entry} [dict get $config candidates] {
         lappend lines "| $corner | [f [dict get $shift mean]] | [f [dict get $shift sigma]] | [f [dict get $shift span]] |\
 [f [dict get $shift worst]] | [f [dict get $stage1 span]] | [f [dict get $stage2 span]] | [f [expr {2e3 * $ut}]] | [f $copy] | [f $junction] |"
         set worst_shift [expr {max($worst_shift, [dict get $shift span])}]
-        set worst_stage [expr {max($worst_stage, [dict get $stage1 span] / (2e3 * $ut),
-            [dict get $stage2 span] / (2e3 * $ut))}]
+        set worst_stage [expr {max($worst_stage, [dict get $stage1 span] / (1e3 * $ut),
+            [dict get $stage2 span] / (1e3 * $ut))}]
         set worst_copy [expr {max($worst_copy, $copy)}]
         set worst_junction [expr {max($worst_junction, $junction)}]
     }
@@ -216,13 +216,15 @@ dict for {candidate entry} [dict get $config candidates] {
 
     # Checks against the plan's table
     set judged [dict create shift_mv $worst_shift stack_ut [lindex $least_stack 0] junction_ratio $worst_junction \
-        stage_nut $worst_stage r_k_go1 $worst_feedback settle_ratio $worst_settle copy_error $worst_copy]
+        stage_ut $worst_stage r_k_go1 $worst_feedback settle_ratio $worst_settle copy_error $worst_copy]
     if {$least_margin_deg ne ""} {
         dict set judged phase_margin_deg $least_margin_deg
     }
     set verdict [susize::study::checks $judged]
     dict set verdicts $candidate $verdict
-    lappend lines "" "| Check | Worst | Limit | Met |" "|---|---|---|---|"
+    lappend lines "" "Checks of the plan's table. shift_mv is the largest 3 sigma span of X less REF, stack_ut the least stack margin in UT,\
+stage_ut the largest 3 sigma span of a stage's differential output in UT (2 n UT with n taken as 1), and copy_error the largest error of the copy ratio." "" \
+        "| Check | Worst | Limit | Met |" "|---|---|---|---|"
     dict for {name judgement} $verdict {
         lassign $judgement value limit pass
         set extra [expr {$name eq "stack_ut" ? " ([lrange $least_stack 1 end])" : ""}]

@@ -13,7 +13,7 @@ namespace eval susize::study {
         shift_mv 25
         stack_ut 4
         junction_ratio 0.1
-        stage_nut 2
+        stage_ut 2
         r_k_go1 0.05
         phase_margin_deg 45
         settle_ratio 0.1
@@ -243,7 +243,7 @@ proc susize::study::checks {figures} {
         shift_mv max
         stack_ut min
         junction_ratio max
-        stage_nut max
+        stage_ut max
         r_k_go1 max
         phase_margin_deg min
         settle_ratio max

@@ -2,7 +2,7 @@
 
 susize sizes weak-inversion analog blocks on the SkyWater SKY130 kit and proves the sizes on the blocks it sizes. It characterises the kit's low-threshold transistors in ngspice, fits a compact weak-inversion model at every corner of the specification, and sizes a block from the equations of its topology. The sizes drive both the SPICE schematics and the Magic Tcl procedures that draw the layout, so one set of numbers reaches the extracted netlist that is signed off.
 
-The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, and the device sweeps and fits at every corner. What is not built or not met yet is listed in `signoff/pending`.
+The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, the device sweeps and fits at every corner, and the multiplier's schematic with its study. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Tools
 
@@ -44,9 +44,10 @@ When you want the verdict, run `make signoff` (or `signoff run signoff/lowpass.t
 | `make update` | Copies the built fits over `models/sky130A.fits.tcl` |
 | `make review` | Runs the device decks behind the design review (`docs/review.md`), outside CI |
 | `make benchmark` | Times the sweeps and fits and writes `docs/benchmarks.md`, outside CI |
+| `make study` | Runs the multiplier study on the hand-sized schematics and writes `docs/cmult-study-figures.md`, outside CI |
 | `make clean` | Removes `build/` |
 
-Every target writes only under `build/`, except `make update`, whose purpose is to replace committed views, and `make benchmark`, which rewrites its page. The sweeps run as many ngspice sessions at once as `nproc` gives; set `WORKERS=N` to change that. CI (`.ci/run`) installs tcllib and patch when they are missing, runs `make`, `make test` and `signoff run signoff/lowpass.toml`, fails when the build changed a committed file, and prints `signoff/pending` last.
+Every target writes only under `build/`, except `make update`, whose purpose is to replace committed views, and `make benchmark` and `make study`, which rewrite their pages. The sweeps run as many ngspice sessions at once as `nproc` gives; set `WORKERS=N` to change that. CI (`.ci/run`) installs tcllib and patch when they are missing, runs `make`, `make test` and `signoff run signoff/lowpass.toml`, fails when the build changed a committed file, and prints `signoff/pending` last.
 
 ## Leaf cells
 
@@ -103,6 +104,10 @@ The EKV fit takes the points from 10 pA, or ten times the leakage floor when tha
 
 Two properties of the kit's models matter for the noise model. Their thermal noise at 1 nA is not the weak-inversion shot noise 2qID, which would make `st` equal to 4kT·n/2. In `models/sky130A.fits.tcl` at tt_027C_0v80, `st` lies between 1.15 and 1.34 times 4kT for the nfets with the body on the rail, where n/2 is 0.61 to 0.70, and between 0.45 and 0.58 times 4kT for the pfets, where n/2 is 0.77 to 0.84. Their flicker noise falls as 1/f^1.2 for the nfets and 1/f^0.88 for the pfets, so the fit keeps the exponent. The noise model must therefore take `st`, `sf` and `ef` from the fits rather than γ = n/2.
 
+## Capacitor multiplier
+
+The multiplier's schematic is drawn from templates under `cells/`: `ota_sense`, `ota_gain`, `ota_out` and `cm_amp` inside `cmult`, whose pins are X, REF, VDD, VSS and the bias inputs IB1 to IB3. The plan's first circuit is kept beside it as `ota_sense_plan`, `ota_gain_plan`, `ota_out_plan` and `cmult_plan`. Their hand sizes are in `designs/cmult/sizes.tcl`, and `susize cell CELL designs/cmult/sizes.tcl OUT` writes each one. `docs/cmult-study.md` explains the choice between them, and `make study` runs the decks of `benches/study/` that it rests on, with the corners, bias sets and probes of `designs/cmult/study.tcl`.
+
 ## Specification
 
 `signoff/lowpass.limits.toml` and `signoff/cdac.limits.toml` are the locked specification. They are copies that are never edited in this repository, and `signoff run` compares them with the locked originals. `susize corners signoff/lowpass.limits.toml` prints the 21 corners of the filter.
@@ -117,6 +122,7 @@ Two properties of the kit's models matter for the noise model. Their thermal noi
 |---|---|
 | `fit.test` | the fit of a synthetic sweep of known parameters (written by `tests/cases/fit/synthetic.tcl`), each limit of the fit, and garbled or missing raw files and corners |
 | `sweep.test` | the device list, the deck, the kit and ngspice failures, and a sweep that does not converge |
+| `study.test` | the study's figure reader at and past each limit, and the study decks on ideal networks with a known k, phase margin, R·k·go1 and a damped and a growing step |
 | `devices.test` | the fits of four variants at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 against a second ngspice run (the bias, the EKV current, the current at VGS = 0, gm/ID, the Early voltage, the junction current and its slope, and the noise at 1 Hz and 1 kHz), and a DTMOS sweep with its body left on the rail, which must fail | A case that fails is kept and listed in `signoff/pending` as `miss:tests:CASE`, which the runner does not count against CI, and a listed case that passes fails the run so that its row is removed.
 
 ## Open items

@@ -1,6 +1,6 @@
 # Multiplier study figures
 
-This page is written by `benches/study/run.tcl` (`make study`) at commit 97248f7 with uncommitted changes. The filter resistance is 20 Mohm and the base capacitance 15 pF. A margin in UT is a voltage over the thermal voltage of its corner, and the plan asks for 4.
+This page is written by `benches/study/run.tcl` (`make study`) at commit a57a12b. The filter resistance is 20 Mohm and the base capacitance 15 pF. A margin in UT is a voltage over the thermal voltage of its corner, and the plan asks for 4.
 
 ## follower sense with common-mode loops (`cmult`)
 
@@ -14,10 +14,10 @@ DC shift at the lowest setting over 40 mismatch samples, with 2R from X to REF:
 
 | Corner | X less REF mean (mV) | sigma (mV) | 3 sigma span (mV) | worst (mV) | stage 1 span (mV) | stage 2 span (mV) | 2 UT (mV) | copy ratio worst error | junction ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_085C_0v72 | -2.5 | 5.31 | 18.4 | 14 | 2.44 | 3.95 | 61.7 | 0.0432 | 0 |
-| ff_085C_0v88 | -3.85 | 5.2 | 19.4 | 15.5 | 2.55 | 3.95 | 61.7 | 0.0434 | 0 |
-| ss_085C_0v72 | -1.57 | 4.07 | 13.8 | 10.2 | 2.91 | 4.24 | 61.7 | 0.0425 | 0 |
-| fs_085C_0v72 | -1.65 | 5.4 | 17.9 | 12.9 | 2.96 | 4.44 | 61.7 | 0.0471 | 0 |
+| ff_085C_0v72 | -2.66 | 5.08 | 17.9 | 14 | 2.44 | 3.95 | 61.7 | 0.0432 | 0 |
+| ff_085C_0v88 | -3.8 | 5.24 | 19.5 | 15.5 | 2.48 | 3.88 | 61.7 | 0.0434 | 0 |
+| ss_085C_0v72 | -1.51 | 4.16 | 14 | 10.2 | 2.83 | 4.19 | 61.7 | 0.0425 | 0 |
+| fs_085C_0v72 | -1.61 | 5.46 | 18 | 12.9 | 3.05 | 4.28 | 61.7 | 0.0471 | 0 |
 
 Least voltage across a current source, pair or tail, in UT:
 
@@ -56,20 +56,20 @@ Response at the three bias sets (k read at a tenth of Gm1/(2 pi C), fc = 1/(2 pi
 | ff_085C_0v88 | middle | 33.7 | 15.7 | 1.34 | 122 | 0.00751 | 0.00223 | 13.1 |
 | ff_085C_0v88 | highest | 5.29 | 100 | 1.27 | 116 | 0.00751 | 0.00243 | 15.4 |
 
-Common mode of the first OTA's outputs less REF at the lowest setting, from the operating point and at 50 ms after a 1 ms ramp of the supply and the bias currents from zero:
+Common mode of the first OTA's outputs less REF at the lowest setting, from the operating point and 400 ms after the start of a 1 ms ramp of the supply and the bias currents from zero:
 
 | Corner | operating point (mV) | after the ramp (mV) |
 |---|---|---|
-| sf_n40C_0v72 | 71.4 | 89.1 |
-| ss_n40C_0v72 | 78.1 | 102 |
-| ff_085C_0v88 | 98.1 | 93.8 |
+| sf_n40C_0v72 | 71.4 | 73.6 |
+| ss_n40C_0v72 | 78.1 | 82.3 |
+| ff_085C_0v88 | 98.1 | 97.6 |
 
 | Check | Worst | Limit | Met |
 |---|---|---|---|
-| shift_mv | 19.4 | 25 | yes |
+| shift_mv | 19.5 | 25 | yes |
 | stack_ut | 1.53 (sense_sink fs_n40C_0v72 highest -50.0) | 4 | no |
 | junction_ratio | 0 | 0.1 | yes |
-| stage_nut | 0.0719 | 2 | yes |
+| stage_nut | 0.0694 | 2 | yes |
 | r_k_go1 | 0.00869 | 0.05 | yes |
 | settle_ratio | 0.00243 | 0.1 | yes |
 | copy_error | 0.0471 | 0.05 | yes |
@@ -89,10 +89,10 @@ DC shift at the lowest setting over 40 mismatch samples, with 2R from X to REF:
 
 | Corner | X less REF mean (mV) | sigma (mV) | 3 sigma span (mV) | worst (mV) | stage 1 span (mV) | stage 2 span (mV) | 2 UT (mV) | copy ratio worst error | junction ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_085C_0v72 | 0.534 | 14.9 | 45.4 | 39.6 | 6.92 | 1.55 | 61.7 | 0.365 | 0.016 |
-| ff_085C_0v88 | -0.865 | 15.2 | 46.4 | 39.6 | 7.63 | 1.56 | 61.7 | 0.388 | 0.0158 |
-| ss_085C_0v72 | 1.74 | 12.8 | 40 | 37.4 | 5.43 | 1.73 | 61.7 | 0.356 | 0.554 |
-| fs_085C_0v72 | 2.47 | 16.7 | 52.6 | 50.6 | 5.94 | 1.08 | 61.7 | 0.35 | 0.00593 |
+| ff_085C_0v72 | 1.09 | 14.6 | 44.8 | 39.6 | 6.9 | 1.57 | 61.7 | 0.365 | 0.016 |
+| ff_085C_0v88 | -0.948 | 15.2 | 46.6 | 39.6 | 7.53 | 1.56 | 61.7 | 0.388 | 0.0158 |
+| ss_085C_0v72 | 1.78 | 12.7 | 40 | 37.4 | 5.5 | 1.74 | 61.7 | 0.356 | 0.554 |
+| fs_085C_0v72 | 3.02 | 17 | 54 | 50.6 | 6.08 | 1.07 | 61.7 | 0.35 | 0.00593 |
 
 Least voltage across a current source, pair or tail, in UT:
 
@@ -131,7 +131,7 @@ Response at the three bias sets (k read at a tenth of Gm1/(2 pi C), fc = 1/(2 pi
 | ff_085C_0v88 | middle | 1.48 | 358 | 0.0696 | no crossing | 0.0113 | 0.00526 | 14.3 |
 | ff_085C_0v88 | highest | 3.7 | 143 | 1.02 | 155 | 0.000575 | 0.0031 | 23.3 |
 
-Common mode of the first OTA's outputs less REF at the lowest setting, from the operating point and at 50 ms after a 1 ms ramp of the supply and the bias currents from zero:
+Common mode of the first OTA's outputs less REF at the lowest setting, from the operating point and 400 ms after the start of a 1 ms ramp of the supply and the bias currents from zero:
 
 | Corner | operating point (mV) | after the ramp (mV) |
 |---|---|---|
@@ -141,10 +141,10 @@ Common mode of the first OTA's outputs less REF at the lowest setting, from the 
 
 | Check | Worst | Limit | Met |
 |---|---|---|---|
-| shift_mv | 52.6 | 25 | no |
+| shift_mv | 54 | 25 | no |
 | stack_ut | 0.0846 (gain_pair ss_085C_0v72 lowest -50.0) | 4 | no |
 | junction_ratio | 0.554 | 0.1 | no |
-| stage_nut | 0.124 | 2 | yes |
+| stage_nut | 0.122 | 2 | yes |
 | r_k_go1 | 0.0127 | 0.05 | yes |
 | settle_ratio | 0.00536 | 0.1 | yes |
 | copy_error | 0.388 | 0.05 | no |

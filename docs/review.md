@@ -30,11 +30,26 @@ Each case below was first checked with the shortest simulation that the built pa
 
 | Case | Verdict | What was found | Rule for the part | Open as |
 |---|---|---|---|---|
-| 1. Mirror mismatch moves the output by far more than the headroom at the lowest setting | Holds for the plan. Not built yet. | A 1 mV threshold step is 2.5 % at 0.9 nA, but the kit's own mismatch gives σ = 10.7 % for one 0.42/8 pfet, about 15 % (135 pA) between a feedback output and its copy. With k·R ≈ 4.2 GΩ at 2 Hz that is about 0.6 V at A for one σ, against a 50 mV allowance. Bounding the stage gains does not help, because only the total k multiplies the copy error. | The sizing bounds the 3σ DC shift at A (k·ΔI·R) and at B (k·ΔI·2R) within 50 mV at every corner and setting. The copy path needs offset cancellation or its own DC feedback, shown at the lowest setting, ff, 85 °C on the `cmult` schematic before any layout. | `unbuilt:rule:dc_shift` |
-| 2. The multiplier loop can oscillate while AC and noise benches pass | Holds for the plan. Not built yet. | Above Gm1/(2π·C) the loop X, C, OTA1 to OTA3 and back to X has a gain of about k·Gm1·R. At 0.9 nA Gm1 is about 22 nS, so the gain is about 90 with at least three poles. AC and noise analyses linearise an unstable circuit and still print k and noise. | The sizing computes the loop's phase margin from the fitted output resistances and capacitances. The proof bench adds a step at X through the filter's resistance at every bias set and corner, and fails when the ringing does not decay. | `unbuilt:rule:loop_stability` |
-| 3. C1's multiplier referenced to VOUT feeds VOUT back into A at DC | Holds for the plan. Not built yet. | The Early voltage of the 0.42/8 pfet at 0.9 nA is 28 V rather than 10 V, so go1 ≈ 32 pS for one device and R·k·go1 ≈ 0.14. The DC gain is then off by +1.3 dB or −1.1 dB depending on the sign, outside the ±1 dB passband limit with a single device on Y. | The sizing and the response model include R·k·go1 with every device on the first OTA's feedback output. Cascode that output until `passband_gain` holds, or choose the grounded-capacitor fallback, before the multiplier is laid out. | `unbuilt:rule:ref_feedback` |
+| 1. Mirror mismatch moves the output by far more than the headroom at the lowest setting | Holds for the plan. Not built yet. | A 1 mV threshold step is 2.5 % at 0.9 nA, but the kit's own mismatch gives σ = 10.7 % for one 0.42/8 pfet, about 15 % (135 pA) between a feedback output and its copy. With k·R ≈ 4.2 GΩ at 2 Hz that is about 0.6 V at A for one σ, against a 50 mV allowance. Bounding the stage gains does not help, because only the total k multiplies the copy error. | The sizing bounds the 3σ DC shift at A (k·ΔI·R) and at B (k·ΔI·2R) within 50 mV at every corner and setting. The copy path needs offset cancellation or its own DC feedback, shown at the lowest setting, ff, 85 °C on the `cmult` schematic before any layout. | Met by the study's circuit (below) |
+| 2. The multiplier loop can oscillate while AC and noise benches pass | Holds for the plan. Not built yet. | Above Gm1/(2π·C) the loop X, C, OTA1 to OTA3 and back to X has a gain of about k·Gm1·R. At 0.9 nA Gm1 is about 22 nS, so the gain is about 90 with at least three poles. AC and noise analyses linearise an unstable circuit and still print k and noise. | The sizing computes the loop's phase margin from the fitted output resistances and capacitances. The proof bench adds a step at X through the filter's resistance at every bias set and corner, and fails when the ringing does not decay. | Met by the study's circuit (below) |
+| 3. C1's multiplier referenced to VOUT feeds VOUT back into A at DC | Holds for the plan. Not built yet. | The Early voltage of the 0.42/8 pfet at 0.9 nA is 28 V rather than 10 V, so go1 ≈ 32 pS for one device and R·k·go1 ≈ 0.14. The DC gain is then off by +1.3 dB or −1.1 dB depending on the sign, outside the ±1 dB passband limit with a single device on Y. | The sizing and the response model include R·k·go1 with every device on the first OTA's feedback output. Cascode that output until `passband_gain` holds, or choose the grounded-capacitor fallback, before the multiplier is laid out. | Met by the study's circuit (below) |
 | 4. The mismatch rows pass when mismatch has disabled a multiplier | Holds for the plan. Rows added. | The locked mismatch rows bound fc on one side only, so a dead multiplier passes them. | `signoff/lowpass.toml` adds `passband_gain_mismatch`, `peaking_mismatch`, `stopband_mismatch` and `output_level_mismatch` (VOUT − VREF within ±50 mV) over the same 40 samples and three corners. The tune bench prints gain, peaking and stopband at both settings, and the supply bench prints `vout_offset_mv`. | `lowpass:spec:*_mismatch` rows |
 | 5. VREF draws DC current through the DTMOS gates | Holds for the plan. Not built yet. | One DTMOS gate at 1 nA draws up to 46 pA at 85 °C (fs). From a 0.5 GΩ divider that moves VREF by up to 23 mV for each gate. | The supply bench prints VREF's DC current at every corner and setting. The pin table and the datasheet give its greatest value and the source resistance it allows, and every bench feeds VREF through that resistance. | `unbuilt:rule:vref_current` |
+
+## Multiplier study
+
+The multiplier study (`docs/cmult-study.md`) ran the plan's circuit and a circuit whose scaled currents flow only in nfets, both hand-sized, with `make study` at commit a57a12b. Its figures are in `docs/cmult-study-figures.md`, and the runs named below are its decks in `benches/study/`.
+
+| Case | Run | Figure | Open as |
+|---|---|---|---|
+| 1. DC shift at the lowest setting | `shift` at ff_085C_0v72, ff_085C_0v88, ss_085C_0v72 and fs_085C_0v72, 40 samples, 2R from X to REF | 3σ span of X less REF: 19.5 mV at most for the chosen circuit, within the 25 mV share of a multiplier, and 54 mV for the plan's | The sizing must encode the rule (`unbuilt:tool:size`) |
+| 2. The loop can oscillate unseen | `response` and `step` at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v88, three bias sets | Phase margin at the upper crossing 84° at least and settling ratio 0.0024 at most for the chosen circuit. The plan's falls to 23° at ss_n40C_0v72, highest | `unbuilt:bench:proof` for the proof's `settle_ratio` |
+| 3. DC feedback through C1's multiplier | `feedback`, X held at REF while REF moves by 10 mV, same corners and bias sets | R·k·go1 0.009 at most for the chosen circuit, 0.013 for the plan's. The chosen circuit's two sinks see the same move of REF, so their currents change together | |
+| 6. The pfet window | `models/sky130A.fits.tcl` and `shift` | At 85 °C the low-threshold pfets carry 0.57 to 5.1 nA a square at VGS = 0, against 11 to 21 pA a branch at the lowest setting. The plan's copies then carry their leakage and its copy ratio is off by 39 %. The chosen circuit keeps pfets at fixed currents only, at 20 nA a square | |
+| M1. The rule undercounted B | `shift` with 2R | The runs hold C2's multiplier to 25 mV with the 2R that it sees | `unbuilt:bench:proof` for `k_prediction_mismatch` |
+| M2. The second OTA's gates swamp the first OTA's loads | `shift` | Junction conductance over load conductance 0.55 at ss_085C_0v72 for the plan's circuit. The chosen circuit's second and third pairs have their bodies on their sources, so no junction sits on a stage output | |
+| M3. Tuning by I1 alone brings the stacks to the limit | `headroom` at ss_n40C_0v72 and fs_n40C_0v72, highest, REF ±50 mV | Least margin 1.5·UT at the first OTA's sink with REF 50 mV low (fs_n40C_0v72) for the chosen circuit, 3.7·UT with REF at its level. The plan's third OTA's tail keeps 1.3·UT | `unbuilt:rule:stack_margin` |
+| M4. Fixed-current pfets face the same floor | `headroom` at the lowest and highest settings | The chosen circuit's third-OTA pfets run at ten times their floor at fs, 85 °C. The second OTA's output stays inside the third OTA's window with at least 1.8·UT on the third pair (ss_085C_0v72, REF 50 mV high) | `unbuilt:rule:stack_margin` |
 
 ## Found while building the leaf cells
 
