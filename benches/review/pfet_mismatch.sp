@@ -8,11 +8,13 @@ vd d 0 0.4
 xm d g s s sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .control
-* Draw 40 mismatch samples at fixed seeds
+* Draw 40 mismatch samples at fixed seeds, from 1 because ngspice takes
+* a seed of 0 as a request for a random one
 let sample = 0
 let current = vector(40)
 while sample < 40
-  setseed $&sample
+  let seed = sample + 1
+  setseed $&seed
   reset
   op
   let current[sample] = i(vd)

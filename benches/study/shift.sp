@@ -12,10 +12,12 @@ RDC X REF '2*resistance'
 .control
 let resistance = {resistance}
 let capacitance = {capacitance}
-* Draw each sample at its own fixed seed
+* Draw each sample at its own fixed seed, from 1 because ngspice takes
+* a seed of 0 as a request for a random one
 let sample = 0
 while sample < {samples}
-  setseed $&sample
+  let seed = sample + 1
+  setseed $&seed
   reset
   op
   let x_shift_mv = (v(x)-v(ref))*1e3

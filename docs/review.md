@@ -25,12 +25,12 @@ Each case below was first checked with the shortest simulation that the built pa
 | Run | Corner | Figure |
 |---|---|---|
 | `pfet_floor`, pfet_01v8_lvt W 0.42 / L 8, \|VDS\| = 0.4 V | ff, 85 °C | 87 pA at VGS = 0, so the ten-times rule asks for at least 0.87 nA. At 0.9 nA, VSG is 126 mV, gm/ID is 17.3 /V and the Early voltage is 28 V (28.3 V from the slope and from ID/gds alike). |
-| `pfet_mismatch`, the same device at 0.9 nA, 40 fixed seeds | ff_mm, 85 °C | Current spread of one device σ = 10.7 % (mean 0.89 nA). By hand, the kit's threshold mismatch of 10.89 mV·um over √(W·L) is 5.94 mV, and times gm/ID it gives 10.3 %. |
+| `pfet_mismatch`, the same device at 0.9 nA, seeds 1 to 40 | ff_mm, 85 °C | Current spread of one device σ = 10.9 % (mean 0.89 nA). An earlier version of the deck drew its first sample at seed 0, which ngspice takes as a random seed, and gave 10.7 %. By hand, the kit's threshold mismatch of 10.89 mV·um over √(W·L) is 5.94 mV, and times gm/ID it gives 10.3 %. |
 | `dtmos_gate`, nfet_01v8_lvt W 4 / L 0.35, body on gate, VDS = 0.4 V, ID = 1 nA, source and drain areas of the `dtmos_pair` layout | tt 27 / tt 85 / ss 85 / ff 85 / fs 85 / sf 85 °C | Gate current 0.74 / 19 / 36 / 9.3 / 46 / 6.5 pA, all of it the source-body and drain-body junction current. At ss and 85 °C it is 3.6 % of the drain current, near the 3.8 % of the first review. |
 
 | Case | Verdict | What was found | Rule for the part | Open as |
 |---|---|---|---|---|
-| 1. Mirror mismatch moves the output by far more than the headroom at the lowest setting | Holds for the plan. Not built yet. | A 1 mV threshold step is 2.5 % at 0.9 nA, but the kit's own mismatch gives σ = 10.7 % for one 0.42/8 pfet, about 15 % (135 pA) between a feedback output and its copy. With k·R ≈ 4.2 GΩ at 2 Hz that is about 0.6 V at A for one σ, against a 50 mV allowance. Bounding the stage gains does not help, because only the total k multiplies the copy error. | The sizing bounds the 3σ DC shift at A (k·ΔI·R) and at B (k·ΔI·2R) within 50 mV at every corner and setting. The copy path needs offset cancellation or its own DC feedback, shown at the lowest setting, ff, 85 °C on the `cmult` schematic before any layout. | Met by the study's circuit (below) |
+| 1. Mirror mismatch moves the output by far more than the headroom at the lowest setting | Holds for the plan. Not built yet. | A 1 mV threshold step is 2.5 % at 0.9 nA, but the kit's own mismatch gives σ = 10.9 % for one 0.42/8 pfet, about 15 % (135 pA) between a feedback output and its copy. With k·R ≈ 4.2 GΩ at 2 Hz that is about 0.6 V at A for one σ, against a 50 mV allowance. Bounding the stage gains does not help, because only the total k multiplies the copy error. | The sizing bounds the 3σ DC shift at A (k·ΔI·R) and at B (k·ΔI·2R) within 50 mV at every corner and setting. The copy path needs offset cancellation or its own DC feedback, shown at the lowest setting, ff, 85 °C on the `cmult` schematic before any layout. | Met by the study's circuit (below) |
 | 2. The multiplier loop can oscillate while AC and noise benches pass | Holds for the plan. Not built yet. | Above Gm1/(2π·C) the loop X, C, OTA1 to OTA3 and back to X has a gain of about k·Gm1·R. At 0.9 nA Gm1 is about 22 nS, so the gain is about 90 with at least three poles. AC and noise analyses linearise an unstable circuit and still print k and noise. | The sizing computes the loop's phase margin from the fitted output resistances and capacitances. The proof bench adds a step at X through the filter's resistance at every bias set and corner, and fails when the ringing does not decay. | Met by the study's circuit (below) |
 | 3. C1's multiplier referenced to VOUT feeds VOUT back into A at DC | Holds for the plan. Not built yet. | The Early voltage of the 0.42/8 pfet at 0.9 nA is 28 V rather than 10 V, so go1 ≈ 32 pS for one device and R·k·go1 ≈ 0.14. The DC gain is then off by +1.3 dB or −1.1 dB depending on the sign, outside the ±1 dB passband limit with a single device on Y. | The sizing and the response model include R·k·go1 with every device on the first OTA's feedback output. Cascode that output until `passband_gain` holds, or choose the grounded-capacitor fallback, before the multiplier is laid out. | Met by the study's circuit (below) |
 | 4. The mismatch rows pass when mismatch has disabled a multiplier | Holds for the plan. Rows added. | The locked mismatch rows bound fc on one side only, so a dead multiplier passes them. | `signoff/lowpass.toml` adds `passband_gain_mismatch`, `peaking_mismatch`, `stopband_mismatch` and `output_level_mismatch` (VOUT − VREF within ±50 mV) over the same 40 samples and three corners. The tune bench prints gain, peaking and stopband at both settings, and the supply bench prints `vout_offset_mv`. | `lowpass:spec:*_mismatch` rows |
@@ -38,7 +38,7 @@ Each case below was first checked with the shortest simulation that the built pa
 
 ## Multiplier study
 
-The multiplier study (`docs/cmult-study.md`) ran the plan's circuit and a circuit whose scaled currents flow only in nfets, both hand-sized, with `make study` at commit a57a12b. Its figures are in `docs/cmult-study-figures.md`, and the runs named below are its decks in `benches/study/`.
+The multiplier study (`docs/cmult-study.md`) ran the plan's circuit and a circuit whose scaled currents flow only in nfets, both hand-sized, with `make study` at commit ae5b4ce. Its figures are in `docs/cmult-study-figures.md`, and the runs named below are its decks in `benches/study/`.
 
 | Case | Run | Figure | Open as |
 |---|---|---|---|
