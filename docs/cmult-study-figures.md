@@ -1,6 +1,6 @@
 # Multiplier study figures
 
-This page is written by `benches/study/run.tcl` (`make study`) at commit ae5b4ce. The filter resistance is 20 Mohm and the base capacitance 15 pF. A margin in UT is a voltage over the thermal voltage of its corner, and the plan asks for 4.
+This page is written by `benches/study/run.tcl` (`make study`) at commit b096d70 with uncommitted changes. The filter resistance is 20 Mohm and the base capacitance 15 pF. A margin in UT is a voltage over the thermal voltage of its corner, and the plan asks for 4.
 
 ## follower sense with common-mode loops (`cmult`)
 
@@ -14,10 +14,10 @@ DC shift at the lowest setting over 40 mismatch samples, with 2R from X to REF:
 
 | Corner | X less REF mean (mV) | sigma (mV) | 3 sigma span (mV) | worst (mV) | stage 1 span (mV) | stage 2 span (mV) | 2 UT (mV) | copy ratio worst error | junction ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_085C_0v72 | -2.85 | 5.08 | 18.1 | 14 | 2.56 | 4.33 | 61.7 | 0.0432 | 0 |
-| ff_085C_0v88 | -3.95 | 5.18 | 19.5 | 15.5 | 2.51 | 3.93 | 61.7 | 0.0434 | 0 |
-| ss_085C_0v72 | -1.73 | 4.04 | 13.8 | 10.2 | 2.9 | 4.2 | 61.7 | 0.0465 | 0 |
-| fs_085C_0v72 | -1.68 | 5.35 | 17.7 | 12.9 | 3.02 | 4.57 | 61.7 | 0.0471 | 0 |
+| ff_085C_0v72 | -2.69 | 5.06 | 17.9 | 14 | 2.45 | 3.88 | 61.7 | 0.0432 | 0 |
+| ff_085C_0v88 | -3.85 | 5.2 | 19.4 | 15.5 | 2.43 | 3.88 | 61.7 | 0.0434 | 0 |
+| ss_085C_0v72 | -1.64 | 4.03 | 13.7 | 10.2 | 2.81 | 4.19 | 61.7 | 0.0425 | 0 |
+| fs_085C_0v72 | -1.82 | 5.24 | 17.5 | 12.9 | 2.95 | 4.27 | 61.7 | 0.0471 | 0 |
 
 Least voltage across a current source, pair or tail, in UT:
 
@@ -68,10 +68,10 @@ Checks of the plan's table. shift_mv is the largest 3 sigma span of X less REF, 
 
 | Check | Worst | Limit | Met |
 |---|---|---|---|
-| shift_mv | 19.5 | 25 | yes |
+| shift_mv | 19.4 | 25 | yes |
 | stack_ut | 1.53 (sense_sink fs_n40C_0v72 highest -50.0) | 4 | no |
 | junction_ratio | 0 | 0.1 | yes |
-| stage_ut | 0.148 | 2 | yes |
+| stage_ut | 0.138 | 2 | yes |
 | r_k_go1 | 0.00869 | 0.05 | yes |
 | settle_ratio | 0.00243 | 0.1 | yes |
 | copy_error | 0.0471 | 0.05 | yes |
@@ -91,10 +91,10 @@ DC shift at the lowest setting over 40 mismatch samples, with 2R from X to REF:
 
 | Corner | X less REF mean (mV) | sigma (mV) | 3 sigma span (mV) | worst (mV) | stage 1 span (mV) | stage 2 span (mV) | 2 UT (mV) | copy ratio worst error | junction ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_085C_0v72 | 1.16 | 14.6 | 44.9 | 39.6 | 6.94 | 1.55 | 61.7 | 0.365 | 0.016 |
-| ff_085C_0v88 | -1.52 | 16 | 49.5 | 39.6 | 7.5 | 1.58 | 61.7 | 0.388 | 0.0158 |
-| ss_085C_0v72 | 2 | 12.7 | 40 | 37.4 | 5.77 | 1.75 | 61.7 | 0.356 | 0.554 |
-| fs_085C_0v72 | 2.66 | 16.7 | 52.9 | 50.6 | 6.32 | 1.08 | 61.7 | 0.35 | 0.00593 |
+| ff_085C_0v72 | 0.585 | 14.9 | 45.2 | 39.6 | 7.16 | 1.59 | 61.7 | 0.365 | 0.016 |
+| ff_085C_0v88 | -1.22 | 15.5 | 47.7 | 39.6 | 7.76 | 1.6 | 61.7 | 0.388 | 0.0158 |
+| ss_085C_0v72 | 1.54 | 13 | 40.4 | 37.4 | 5.46 | 1.75 | 61.7 | 0.356 | 0.554 |
+| fs_085C_0v72 | 1.91 | 17.2 | 53.5 | 50.6 | 6.01 | 1.08 | 61.7 | 0.35 | 0.00593 |
 
 Least voltage across a current source, pair or tail, in UT:
 
@@ -145,10 +145,10 @@ Checks of the plan's table. shift_mv is the largest 3 sigma span of X less REF, 
 
 | Check | Worst | Limit | Met |
 |---|---|---|---|
-| shift_mv | 52.9 | 25 | no |
+| shift_mv | 53.5 | 25 | no |
 | stack_ut | 0.0846 (gain_pair ss_085C_0v72 lowest -50.0) | 4 | no |
 | junction_ratio | 0.554 | 0.1 | no |
-| stage_ut | 0.243 | 2 | yes |
+| stage_ut | 0.251 | 2 | yes |
 | r_k_go1 | 0.0127 | 0.05 | yes |
 | settle_ratio | 0.00536 | 0.1 | yes |
 | copy_error | 0.388 | 0.05 | no |

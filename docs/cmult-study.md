@@ -2,7 +2,7 @@
 
 The multiplier turns the base capacitor C between X and Y into C·(1 + k) seen from X, with k set by the ratio of the third to the first bias current. This study tried two hand-sized circuits on the corners that limit them, before any sizing code encodes one. The chosen circuit keeps its multiplication factor at every corner run and meets every check of the plan's table except the 4·UT margin of a few stacks. The circuit of the plan loses its multiplication at the lowest setting at 85 °C.
 
-Every figure below comes from `make study` at commit ae5b4ce unless it says otherwise. That command writes the full tables to [the study figures](cmult-study-figures.md). The filter resistance R is 20 Mohm and C is 15 pF, C2's base capacitor. The DC-shift runs put 2R from X to REF, as C2's multiplier sees in the filter.
+Every figure below comes from `make study` at commit b096d70 unless it says otherwise. That command writes the full tables to [the study figures](cmult-study-figures.md). The filter resistance R is 20 Mohm and C is 15 pF, C2's base capacitor. The DC-shift runs put 2R from X to REF, as C2's multiplier sees in the filter.
 
 ## The chosen circuit
 
@@ -32,11 +32,11 @@ The plan's candidate is the circuit of the plan's multiplier section: DTMOS nfet
 
 | Check | Limit | Plan's candidate | Chosen circuit |
 |---|---|---|---|
-| 3σ span of X less REF, lowest setting, 85 °C corners | ≤ 25 mV | 54 mV (fs_085C_0v72) | 19.5 mV (ff_085C_0v88) |
+| 3σ span of X less REF, lowest setting, 85 °C corners | ≤ 25 mV | 53.5 mV (fs_085C_0v72) | 19.4 mV (ff_085C_0v88) |
 | Least stack margin, lowest setting at 85 °C | ≥ 4·UT | 0.08·UT, second OTA's pair (ss_085C_0v72) | 1.8·UT, the follower (ff_085C_0v72) |
 | Least stack margin, highest setting at −40 °C, 0.72 V, REF ±50 mV | ≥ 4·UT | 1.3·UT, third OTA's tail (ss_n40C_0v72) | 1.5·UT, the first OTA's sink with REF 50 mV down (fs_n40C_0v72) |
 | Same, REF at its level | ≥ 4·UT | 1.3·UT | 3.7·UT, the first OTA's sink (fs_n40C_0v72) |
-| 3σ span of each stage's differential output | ≤ 2·UT | 0.24·UT | 0.14·UT |
+| 3σ span of each stage's differential output | ≤ 2·UT | 0.25·UT | 0.14·UT |
 | Junction conductance on a stage output over its load conductance | ≤ 0.1 | 0.55 (ss_085C_0v72) | 0, no junction on a stage output |
 | R·k·go1 | ≤ 0.05 | 0.013 | 0.009 |
 | Loop phase margin at the upper crossing | ≥ 45° | 23° (ss_n40C_0v72, highest) | 84° (ss_n40C_0v72, highest) |
@@ -51,7 +51,7 @@ The loop phase margin is read from R times the admittance that the multiplied cu
 
 ## Why the plan's candidate fails
 
-At the lowest setting each branch of the first and second OTAs carries 11 to 21 pA. The DTMOS pfet diodes and copies are 4 um by 20 um. The fit of the 4 um by 8 um pfet at ff_085C_0v88 gives 0.57 nA a square at VGS = 0, about 115 pA for these devices, so the diodes sit at a few mV of VSG while the copies carry their leakage. The copy ratio is then off by 39 %, k falls to 0.24 at ff_085C_0v88, and the 3σ shift reaches 54 mV. The junction of the second OTA's DTMOS gates adds a conductance of 0.55 times the load's at ss_085C_0v72. At the highest setting at ss_n40C_0v72, the third OTA's tail keeps 1.3·UT and the loop's phase margin falls to 23°. Longer pfets lower the leakage only in proportion to their length, and at 11 pA a branch, with ten times margin over the 1.94 nA a square of the fit at fs_085C_0v72, they would need a W/L near 0.0006.
+At the lowest setting each branch of the first and second OTAs carries 11 to 21 pA. The DTMOS pfet diodes and copies are 4 um by 20 um. The fit of the 4 um by 8 um pfet at ff_085C_0v88 gives 0.57 nA a square at VGS = 0, about 115 pA for these devices, so the diodes sit at a few mV of VSG while the copies carry their leakage. The copy ratio is then off by 39 %, k falls to 0.24 at ff_085C_0v88, and the 3σ shift reaches 53.5 mV. The junction of the second OTA's DTMOS gates adds a conductance of 0.55 times the load's at ss_085C_0v72. At the highest setting at ss_n40C_0v72, the third OTA's tail keeps 1.3·UT and the loop's phase margin falls to 23°. Longer pfets lower the leakage only in proportion to their length, and at 11 pA a branch, with ten times margin over the 1.94 nA a square of the fit at fs_085C_0v72, they would need a W/L near 0.0006.
 
 ## What the sizing must encode
 
@@ -60,7 +60,7 @@ At the lowest setting each branch of the first and second OTAs carries 11 to 21 
 - k ≈ c·IB3/IB1 with c between 0.95 (lowest) and 1.04 (highest) at tt_027C_0v80. Across the response corners k stays within −10 % and +0 % of its typical value at the lowest setting and within −7 % at the highest.
 - The loop's peak is about x1/√2, where x1 = Gm1/(ω0·C2). It is 1.60 at tt_027C_0v80, 1.78 at ss_n40C_0v72 and 1.27 to 1.39 at ff_085C_0v88, so x1 falls to about 1.8 at the hot corner. The design study must raise R·IB3 by about 10 % to keep x1 at 2 there.
 - The common-mode offset of a loop is n·UT·ln(r), where r is the density of the replica load over that of the loads: 18 in the first OTA and 95 in the second. Because it grows with UT, it gives the follower and the second pair most of their margin at the hot corners, where their VGS is near zero.
-- The DC shift scales as √2·x1 times the offset at the second OTA's input. The loads (4 um by 32 um), sinks (2 um by 48 um), second pair (16 um by 4 um), its loads (8 um by 8 um) and the third OTA's mirrors (4 um by 32 um) reach 19.5 mV at 3σ. Smaller devices raise it in proportion to one over the square root of their area.
+- The DC shift scales as √2·x1 times the offset at the second OTA's input. The loads (4 um by 32 um), sinks (2 um by 48 um), second pair (16 um by 4 um), its loads (8 um by 8 um) and the third OTA's mirrors (4 um by 32 um) reach 19.4 mV at 3σ. Smaller devices raise it in proportion to one over the square root of their area.
 - The common-mode loops have a second DC solution with the loads off. ngspice's operating point found it at sf_n40C_0v72 while the sizes were being chosen, so the study decks give the loop nodes a `.nodeset` near 0.6 V. A ramp of the supply and the bias currents from zero reaches the intended state at the three start-up corners: the first OTA's common mode is 73.6 mV above REF 400 ms after the ramp at sf_n40C_0v72, against 71.4 mV from the operating point. No start-up circuit exists yet.
 
 ## Trade against area, current and noise

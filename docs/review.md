@@ -38,11 +38,11 @@ Each case below was first checked with the shortest simulation that the built pa
 
 ## Multiplier study
 
-The multiplier study (`docs/cmult-study.md`) ran the plan's circuit and a circuit whose scaled currents flow only in nfets, both hand-sized, with `make study` at commit ae5b4ce. Its figures are in `docs/cmult-study-figures.md`, and the runs named below are its decks in `benches/study/`.
+The multiplier study (`docs/cmult-study.md`) ran the plan's circuit and a circuit whose scaled currents flow only in nfets, both hand-sized, with `make study` at commit b096d70. Its figures are in `docs/cmult-study-figures.md`, and the runs named below are its decks in `benches/study/`.
 
 | Case | Run | Figure | Open as |
 |---|---|---|---|
-| 1. DC shift at the lowest setting | `shift` at ff_085C_0v72, ff_085C_0v88, ss_085C_0v72 and fs_085C_0v72, 40 samples, 2R from X to REF | 3σ span of X less REF: 19.5 mV at most for the chosen circuit, within the 25 mV share of a multiplier, and 54 mV for the plan's | The sizing must encode the rule (`unbuilt:tool:size`) |
+| 1. DC shift at the lowest setting | `shift` at ff_085C_0v72, ff_085C_0v88, ss_085C_0v72 and fs_085C_0v72, 40 samples, 2R from X to REF | 3σ span of X less REF: 19.4 mV at most for the chosen circuit, within the 25 mV share of a multiplier, and 53.5 mV for the plan's | The sizing must encode the rule (`unbuilt:tool:size`) |
 | 2. The loop can oscillate unseen | `response` and `step` at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v88, three bias sets | Phase margin at the upper crossing 84° at least and settling ratio 0.0024 at most for the chosen circuit. The plan's falls to 23° at ss_n40C_0v72, highest | `unbuilt:bench:proof` for the proof's `settle_ratio` |
 | 3. DC feedback through C1's multiplier | `feedback`, X held at REF while REF moves by 10 mV, same corners and bias sets | R·k·go1 0.009 at most for the chosen circuit, 0.013 for the plan's. The chosen circuit's two sinks see the same move of REF, so their currents change together | |
 | 6. The pfet window | `models/sky130A.fits.tcl` and `shift` | At 85 °C the low-threshold pfets carry 0.57 to 5.1 nA a square at VGS = 0, against 11 to 21 pA a branch at the lowest setting. The plan's copies then carry their leakage and its copy ratio is off by 39 %. The chosen circuit keeps pfets at fixed currents only, at 20 nA a square | |
