@@ -17,7 +17,8 @@ foreach offset -{swing} 0 {swing}
   reset
   op
   let ref_offset = $offset
-  print ref_offset
+  let gain_level = {gain_level}
+  print ref_offset gain_level
 {stack_lines}
 end
 .endc

@@ -162,6 +162,39 @@ dict for {candidate entry} [dict get $config candidates] {
         }
     }
 
+    # Every stack at the highest setting, and the second OTA's level against
+    # the third OTA's input window, whose edges lie 4 UT beyond its tail and pair
+    set columns {}
+    foreach corner [dict get $config corners highest] {
+        set figures [figures $candidate headroom $corner highest]
+        foreach offset [susize::study::values $figures ref_offset 3] index {0 1 2} {
+            lappend columns [list $corner [expr {$offset * 1e3}] $figures $index]
+        }
+    }
+    lappend lines "" "Voltage across every current source, pair and tail at the highest setting, in mV:" ""
+    set header "| Stack |"
+    set rule "|---|"
+    foreach column $columns {
+        lassign $column corner offset
+        append header " [lindex [split $corner _] 0] [lindex [split $corner _] 1], REF [f $offset] mV |"
+        append rule "---|"
+    }
+    lappend lines $header $rule
+    foreach name [concat [dict keys [dict get $entry stacks]] gain_level] {
+        set row "| $name |"
+        foreach column $columns {
+            lassign $column corner offset figures index
+            set key [expr {$name eq "gain_level" ? "gain_level" : "stack_$name"}]
+            append row " [f [expr {[lindex [susize::study::values $figures $key 3] $index] * 1e3}]] |"
+        }
+        lappend lines $row
+    }
+    set row "| 4 UT |"
+    foreach column $columns {
+        append row " [f [expr {4e3 * [susize::study::thermal_voltage [dict get $corners [lindex $column 0] temp]]}]] |"
+    }
+    lappend lines $row "" "gain_level is the second OTA's output level. The third OTA's input window is that level less the third tail's voltage plus 4 UT at its low edge, and plus the third pair's voltage less 4 UT at its high edge, so out_tail and out_pair give the level's distance to each edge."
+
     # Response at three bias sets
     lappend lines "" "Response at the three bias sets (k read at a tenth of Gm1/(2 pi C), fc = 1/(2 pi k R C)):" "" \
         "| Corner | Setting | k | fc (Hz) | loop peak | phase margin (deg) | R k go1 | settle ratio | VDD current (nA) |" \

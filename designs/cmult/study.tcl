@@ -28,6 +28,7 @@ candidates {
         stage1 {v(xdut.p1)-v(xdut.n1)}
         stage2 {v(xdut.n2)-v(xdut.p2)}
         startup {(v(xdut.p1)+v(xdut.n1))/2}
+        gain_level {(v(xdut.n2)+v(xdut.p2))/2}
         copy_ratio {@m.xdut.xs.xlf2.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xdut.xs.xlr2.msky130_fd_pr__nfet_01v8_lvt[id]}
         # The second OTA's pair has its bodies on its common source, so no
         # junction sits on its gates and the ratio is zero by construction.
@@ -62,6 +63,7 @@ candidates {
         stage1 {v(xdut.p1)-v(xdut.n1)}
         stage2 {v(xdut.p2)-v(xdut.n2)}
         startup {(v(xdut.p1)+v(xdut.n1))/2}
+        gain_level {(v(xdut.p2)+v(xdut.n2))/2}
         copy_ratio {@m.xdut.xs.xn2c.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xdut.xs.xn2f.msky130_fd_pr__nfet_01v8_lvt[id]}
         junction_ratio {(@m.xdut.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[gbs]+@m.xdut.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[gbd])/(@m.xdut.xs.xlp.msky130_fd_pr__pfet_01v8_lvt[gm]+@m.xdut.xs.xlp.msky130_fd_pr__pfet_01v8_lvt[gmbs]+@m.xdut.xs.xlp.msky130_fd_pr__pfet_01v8_lvt[gds])}
         stacks {

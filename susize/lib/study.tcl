@@ -48,7 +48,7 @@ proc susize::study::read_config {path} {
         }
     }
     dict for {name candidate} [dict get $body candidates] {
-        foreach key {cells settings nodeset gm1 stage1 stage2 startup copy_ratio junction_ratio stacks} {
+        foreach key {cells settings nodeset gm1 stage1 stage2 startup gain_level copy_ratio junction_ratio stacks} {
             if {![dict exists $candidate $key]} {
                 error "$path: candidate $name has no $key"
             }
@@ -101,7 +101,7 @@ proc susize::study::deck {template config candidate header} {
     set keys [dict create header $header top $candidate samples [dict get $config samples] \
         swing [dict get $config swing] resistance [dict get $config resistance] \
         capacitance [dict get $config capacitance]]
-    foreach key {gm1 stage1 stage2 startup copy_ratio junction_ratio} {
+    foreach key {gm1 stage1 stage2 startup gain_level copy_ratio junction_ratio} {
         dict set keys $key [dict get $entry $key]
     }
     set lines {}

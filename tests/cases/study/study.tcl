@@ -23,6 +23,7 @@ candidates {
         stage1 {v(xdut.p)}
         stage2 {v(xdut.y)-v(ref)}
         startup {v(x)}
+        gain_level {v(x)}
         copy_ratio {1}
         junction_ratio {0}
         stacks {
@@ -43,6 +44,7 @@ candidates {
         stage1 {0}
         stage2 {0}
         startup {v(x)}
+        gain_level {v(x)}
         copy_ratio {1}
         junction_ratio {0}
         stacks {

@@ -1,6 +1,6 @@
 # Multiplier study figures
 
-This page is written by `benches/study/run.tcl` (`make study`) at commit abe5906. The filter resistance is 20 Mohm and the base capacitance 15 pF. A margin in UT is a voltage over the thermal voltage of its corner, and the plan asks for 4.
+This page is written by `benches/study/run.tcl` (`make study`) at commit cd4bec9 with uncommitted changes. The filter resistance is 20 Mohm and the base capacitance 15 pF. A margin in UT is a voltage over the thermal voltage of its corner, and the plan asks for 4.
 
 ## follower sense with common-mode loops (`cmult`)
 
@@ -41,6 +41,29 @@ Least voltage across a current source, pair or tail, in UT:
 | fs_n40C_0v72 | highest | -50 | 1.53 | sense_sink |
 | fs_n40C_0v72 | highest | 0 | 3.71 | sense_sink |
 | fs_n40C_0v72 | highest | 50 | 5.63 | out_tail |
+
+Voltage across every current source, pair and tail at the highest setting, in mV:
+
+| Stack | ss n40C, REF -50 mV | ss n40C, REF 0 mV | ss n40C, REF 50 mV | fs n40C, REF -50 mV | fs n40C, REF 0 mV | fs n40C, REF 50 mV |
+|---|---|---|---|---|---|---|
+| sense_sink | 36.9 | 82.4 | 131 | 30.6 | 74.5 | 123 |
+| sense_replica_sink | 36.9 | 82.4 | 131 | 30.6 | 74.5 | 123 |
+| sense_loop_sink | 249 | 251 | 251 | 246 | 247 | 247 |
+| sense_follower | 329 | 281 | 232 | 331 | 282 | 232 |
+| sense_loop_tail | 95 | 143 | 191 | 89.8 | 138 | 187 |
+| gain_tail | 133 | 130 | 130 | 120 | 115 | 115 |
+| gain_pair | 309 | 326 | 329 | 318 | 334 | 336 |
+| gain_loop_sink | 292 | 306 | 308 | 291 | 302 | 304 |
+| gain_loop_tail | 102 | 144 | 191 | 96.4 | 139 | 187 |
+| out_tail | 111 | 125 | 127 | 100 | 112 | 113 |
+| out_pair | 158 | 144 | 142 | 332 | 320 | 319 |
+| out_source | 408 | 359 | 310 | 408 | 359 | 310 |
+| out_sink | 312 | 361 | 410 | 312 | 361 | 410 |
+| out_mirror | 316 | 315 | 315 | 308 | 308 | 308 |
+| gain_level | 442 | 456 | 458 | 438 | 449 | 451 |
+| 4 UT | 80.4 | 80.4 | 80.4 | 80.4 | 80.4 | 80.4 |
+
+gain_level is the second OTA's output level. The third OTA's input window is that level less the third tail's voltage plus 4 UT at its low edge, and plus the third pair's voltage less 4 UT at its high edge, so out_tail and out_pair give the level's distance to each edge.
 
 Response at the three bias sets (k read at a tenth of Gm1/(2 pi C), fc = 1/(2 pi k R C)):
 
@@ -118,6 +141,28 @@ Least voltage across a current source, pair or tail, in UT:
 | fs_n40C_0v72 | highest | -50 | 2.43 | sense_tail |
 | fs_n40C_0v72 | highest | 0 | 4.79 | sense_tail |
 | fs_n40C_0v72 | highest | 50 | 7.21 | sense_tail |
+
+Voltage across every current source, pair and tail at the highest setting, in mV:
+
+| Stack | ss n40C, REF -50 mV | ss n40C, REF 0 mV | ss n40C, REF 50 mV | fs n40C, REF -50 mV | fs n40C, REF 0 mV | fs n40C, REF 50 mV |
+|---|---|---|---|---|---|---|
+| sense_tail | 54.2 | 102 | 150 | 48.8 | 96.2 | 145 |
+| sense_pair | 285 | 236 | 186 | 457 | 407 | 358 |
+| sense_feedback_source | 409 | 360 | 310 | 409 | 360 | 310 |
+| sense_feedback_sink | 311 | 360 | 410 | 311 | 360 | 410 |
+| sense_copy_sink | 339 | 338 | 337 | 504 | 502 | 501 |
+| sense_mirror | 351 | 350 | 349 | 344 | 342 | 342 |
+| gain_tail | 66.6 | 64.9 | 64.1 | 221 | 219 | 218 |
+| gain_pair | 250 | 252 | 253 | 257 | 260 | 260 |
+| out_tail | 25.8 | 25.8 | 25.9 | 173 | 173 | 173 |
+| out_pair | 234 | 234 | 234 | 257 | 258 | 258 |
+| out_source | 409 | 358 | 307 | 410 | 358 | 306 |
+| out_sink | 311 | 362 | 413 | 310 | 362 | 414 |
+| out_mirror | 265 | 265 | 266 | 249 | 250 | 251 |
+| gain_level | 317 | 317 | 317 | 479 | 479 | 479 |
+| 4 UT | 80.4 | 80.4 | 80.4 | 80.4 | 80.4 | 80.4 |
+
+gain_level is the second OTA's output level. The third OTA's input window is that level less the third tail's voltage plus 4 UT at its low edge, and plus the third pair's voltage less 4 UT at its high edge, so out_tail and out_pair give the level's distance to each edge.
 
 Response at the three bias sets (k read at a tenth of Gm1/(2 pi C), fc = 1/(2 pi k R C)):
 

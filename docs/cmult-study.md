@@ -53,6 +53,8 @@ The loop phase margin is read from R times the admittance that the multiplied cu
 
 At the lowest setting each branch of the first and second OTAs carries 11 to 21 pA. The DTMOS pfet diodes and copies are 4 um by 20 um. The fit of the 4 um by 8 um pfet at ff_085C_0v88 gives 0.57 nA a square at VGS = 0, about 115 pA for these devices, so the diodes sit at a few mV of VSG while the copies carry their leakage. The copy ratio is then off by 39 %, k falls to 0.24 at ff_085C_0v88, and the 3σ shift reaches 53.5 mV. The junction of the second OTA's DTMOS gates adds a conductance of 0.55 times the load's at ss_085C_0v72. At the highest setting at ss_n40C_0v72, the third OTA's tail keeps 1.3·UT and the loop's phase margin falls to 23°. Longer pfets lower the leakage only in proportion to their length, and at 11 pA a branch, with ten times margin over the 1.94 nA a square of the fit at fs_085C_0v72, they would need a W/L near 0.0006.
 
+The plan names two variants of its circuit, a folded first OTA and a split of the tuning between IB1 and IB3. Neither was built, because neither takes the pfets out of the scaled path. A folded first OTA keeps pfet current sources on the pair's drains, and at 11 pA a branch they would carry their leakage as the plan's copies do. A split of the tuning keeps IB1 higher at the lowest setting, but there x1 = Gm1/(ω0·C2) grows in proportion to IB1. Raising the 11 pA of a branch to the 1.2 nA that a 4 um by 20 um pfet needs for ten times its leakage would raise x1, and the DC shift with it, about a hundredfold.
+
 ## What the sizing must encode
 
 - Every current that scales with the setting flows in nfets, each at ten times or more the zero-VGS current a square of its device at ff, 85 °C. The sinks are three 2 um by 16 um nfets in series for that reason.
