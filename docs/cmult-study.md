@@ -2,7 +2,7 @@
 
 The multiplier turns the base capacitor C between X and Y into C·(1 + k) seen from X, with k set by the ratio of the third to the first bias current. This study tried two hand-sized circuits on the corners that limit them, before any sizing code encodes one. The chosen circuit keeps its multiplication factor at every corner run and meets every check of the plan's table except the 4·UT margin of a few stacks. The circuit of the plan loses its multiplication at the lowest setting at 85 °C.
 
-Every figure below comes from `make study` at commit abe5906 unless it says otherwise. That command writes the full tables to [the study figures](cmult-study-figures.md). The filter resistance R is 20 Mohm and C is 15 pF, C2's base capacitor. The DC-shift runs put 2R from X to REF, as C2's multiplier sees in the filter.
+Every figure below comes from `make study` at commit 9f64c29 unless it says otherwise. That command writes the full tables to [the study figures](cmult-study-figures.md). The filter resistance R is 20 Mohm and C is 15 pF, C2's base capacitor. The DC-shift runs put 2R from X to REF, as C2's multiplier sees in the filter.
 
 ## The chosen circuit
 

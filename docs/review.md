@@ -38,7 +38,7 @@ Each case below was first checked with the shortest simulation that the built pa
 
 ## Multiplier study
 
-The multiplier study (`docs/cmult-study.md`) ran the plan's circuit and a circuit whose scaled currents flow only in nfets, both hand-sized, with `make study` at commit abe5906. Its figures are in `docs/cmult-study-figures.md`, and the runs named below are its decks in `benches/study/`.
+The multiplier study (`docs/cmult-study.md`) ran the plan's circuit and a circuit whose scaled currents flow only in nfets, both hand-sized, with `make study` at commit 9f64c29. Its figures are in `docs/cmult-study-figures.md`, and the runs named below are its decks in `benches/study/`.
 
 | Case | Run | Figure | Open as |
 |---|---|---|---|
