@@ -11,15 +11,7 @@ set cases [file join $root tests cases fit]
 set scratch [makeDirectory fit-scratch]
 
 proc read_dict {path} {
-    set handle [open $path]
-    set body {}
-    foreach line [split [read $handle] \n] {
-        if {![string match {#*} $line]} {
-            append body $line \n
-        }
-    }
-    close $handle
-    return $body
+    susize::cell::read_dict $path "case file" "keys and values"
 }
 
 proc near {value expected tolerance} {

@@ -3,13 +3,13 @@
 package provide susize::cell 0.1
 
 namespace eval susize::cell {
-    namespace export read_sizes fill write
+    namespace export read_dict read_sizes fill write
 }
 
-# Read a sizes file: comment lines, then one dict of cell name to size dict
-proc susize::cell::read_sizes {path} {
+# Read a Tcl dict written with comment lines, naming what is read in errors
+proc susize::cell::read_dict {path what shape} {
     if {![file readable $path]} {
-        error "$path: no such sizes file"
+        error "$path: no such $what"
     }
     set handle [open $path]
     set text [read $handle]
@@ -17,14 +17,19 @@ proc susize::cell::read_sizes {path} {
 
     set body {}
     foreach line [split $text \n] {
-        if {[string match {#*} [string trimleft $line]]} {
-            continue
+        if {![string match {#*} [string trimleft $line]]} {
+            append body $line \n
         }
-        append body $line \n
     }
     if {[catch {dict size $body}]} {
-        error "$path: not a dict of cell name to sizes"
+        error "$path: not a dict of $shape"
     }
+    return $body
+}
+
+# Read a sizes file: one dict of cell name to size dict
+proc susize::cell::read_sizes {path} {
+    set body [read_dict $path "sizes file" "cell name to sizes"]
     dict for {cell sizes} $body {
         if {[catch {dict size $sizes}] || ![dict exists $sizes leaf]} {
             error "$path: cell $cell has no leaf entry or its sizes are not a dict"

@@ -1,6 +1,7 @@
 # Weak-inversion fits of the device sweeps
 
 package provide susize::fit 0.1
+package require susize::cell
 package require susize::spec
 package require susize::spice
 package require susize::sweep
@@ -582,19 +583,5 @@ proc susize::fit::write {fits out command} {
 
 # Read a fits file back
 proc susize::fit::read {path} {
-    if {![file readable $path]} {
-        error "$path: no such fits file"
-    }
-    set handle [open $path]
-    set body {}
-    foreach line [split [::read $handle] \n] {
-        if {![string match {#*} $line]} {
-            append body $line \n
-        }
-    }
-    close $handle
-    if {[catch {dict size $body}]} {
-        error "$path: not a dict of corners"
-    }
-    return $body
+    return [susize::cell::read_dict $path "fits file" corners]
 }

@@ -23,20 +23,7 @@ namespace eval susize::study {
 
 # Read the study file: a dict with comment lines
 proc susize::study::read_config {path} {
-    if {![file readable $path]} {
-        error "$path: no such study file"
-    }
-    set handle [open $path]
-    set body {}
-    foreach line [split [read $handle] \n] {
-        if {![string match {#*} [string trimleft $line]]} {
-            append body $line \n
-        }
-    }
-    close $handle
-    if {[catch {dict size $body}]} {
-        error "$path: not a dict of keys and values"
-    }
+    set body [susize::cell::read_dict $path "study file" "keys and values"]
     foreach key {resistance capacitance corners samples swing candidates} {
         if {![dict exists $body $key]} {
             error "$path: no $key entry"

@@ -3,6 +3,7 @@
 package provide susize::sweep 0.1
 package require susize::spec
 package require susize::spice
+package require susize::cell
 
 namespace eval susize::sweep {
     namespace export read_devices variants deck run
@@ -10,21 +11,7 @@ namespace eval susize::sweep {
 
 # Read and check a device list file
 proc susize::sweep::read_devices {path} {
-    if {![file readable $path]} {
-        error "$path: no such device list"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set body {}
-    foreach line [split $text \n] {
-        if {![string match {#*} [string trimleft $line]]} {
-            append body $line \n
-        }
-    }
-    if {[catch {dict size $body}]} {
-        error "$path: not a dict of keys and values"
-    }
+    set body [susize::cell::read_dict $path "device list" "keys and values"]
     foreach key {variants bodies diffusion transfer output noise options} {
         if {![dict exists $body $key]} {
             error "$path: no $key entry"
