@@ -57,7 +57,11 @@ proc susize::spice::pool {jobs workers {report {}}} {
         while {[dict get $state running] < $workers && [llength [dict get $state queue]] > 0} {
             Start
         }
-        vwait susize::spice::state
+
+        # A job that could not start has finished already, so wait only for running ones
+        if {[dict get $state running] > 0} {
+            vwait susize::spice::state
+        }
     }
     return [dict get $state results]
 }
