@@ -2,12 +2,12 @@
 
 package provide susize::study 0.1
 package require susize::cell
+package require susize::fit
 package require susize::spec
 package require susize::spice
 
 namespace eval susize::study {
     namespace export read_config header deck read_figures statistics least_margin checks
-    variable boltzmann_over_charge 8.617333262e-5
     # Limits of the plan's check table
     variable limits {
         shift_mv 25
@@ -49,8 +49,7 @@ proc susize::study::read_config {path} {
 
 # Thermal voltage at a temperature in degrees C
 proc susize::study::thermal_voltage {temp} {
-    variable boltzmann_over_charge
-    return [expr {$boltzmann_over_charge * ($temp + 273.15)}]
+    return [susize::fit::thermal_voltage $temp]
 }
 
 # Write the header of one run: models, temperature, parameters and cells
@@ -69,7 +68,7 @@ ib1=[dict get $bias ib1] ib2=[dict get $bias ib2] ib3=[dict get $bias ib3]"
     foreach cell [dict get $entry cells] {
         set path [file normalize [file join $cells_dir $cell.spice]]
         if {![file readable $path]} {
-            error "$path: no such cell netlist; run make study-cells first"
+            error "$path: no such cell netlist; run make study, which builds it"
         }
         lappend lines ".include $path"
     }
