@@ -40,12 +40,12 @@ views: $(CELL_VIEWS) $(MAG_VIEWS)
 fits: $(FITS)
 
 # Device sweeps, one ngspice session a corner
-$(SWEEPS): $(LIMITS) $(DEVICES) susize/lib/sweep.tcl susize/lib/spice.tcl susize/lib/spec.tcl
+$(SWEEPS): $(LIMITS) $(DEVICES) susize/lib/sweep.tcl susize/lib/spice.tcl susize/lib/spec.tcl susize/lib/cell.tcl
 	$(SUSIZE) sweep --limits $(LIMITS) --devices $(DEVICES) --out build/sweep --workers $(WORKERS)
 	touch $@
 
 # Weak-inversion fits of every corner
-$(FITS): $(SWEEPS) susize/lib/fit.tcl
+$(FITS): $(SWEEPS) susize/lib/fit.tcl susize/lib/spice.tcl susize/lib/sweep.tcl susize/lib/cell.tcl
 	$(SUSIZE) fit --limits $(LIMITS) --devices $(DEVICES) --sweeps build/sweep --out $@
 
 # Schematics from the templates

@@ -436,7 +436,7 @@ proc susize::fit::fit_variant {variant devices temp vectors} {
     dict set fit fit_rms [dict get $transfer rms]
     dict set fit i_vgs0 [Interpolate $vg $id 0.0 1]
 
-    # Bias, Early voltage and junction current at each output current
+    # Bias and Early voltage at each output current
     set index 0
     foreach current [dict get $devices output currents] {
         incr index
