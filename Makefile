@@ -28,7 +28,7 @@ WORKERS ?= $(shell nproc)
 SWEEPS := build/sweep/complete
 FITS := build/models/sky130A.fits.tcl
 
-STUDY_SIZES := designs/cmult/sizes.tcl
+STUDY_SIZES := designs/cmult/study-sizes.tcl
 STUDY_CELLS := cm_amp ota_sense ota_gain ota_out cmult ota_sense_plan ota_gain_plan ota_out_plan cmult_plan
 
 .PHONY: all views fits test signoff update clean review benchmark study
@@ -54,7 +54,7 @@ build/cells/%.spice: cells/$$(LEAF_OF_$$*).spice $(LEAF_SIZES) susize/lib/cell.t
 	$(SUSIZE) cell $* $(LEAF_SIZES) $@
 
 # Schematics of the multiplier study
-$(STUDY_CELLS:%=build/cells/%.spice): build/cells/%.spice: cells/%.spice $(STUDY_SIZES) susize/lib/cell.tcl
+$(STUDY_CELLS:%=build/study/cells/%.spice): build/study/cells/%.spice: cells/%.spice $(STUDY_SIZES) susize/lib/cell.tcl
 	$(SUSIZE) cell $* $(STUDY_SIZES) $@
 
 # Layouts from the leaf procedures
@@ -77,7 +77,7 @@ review:
 	@for run in $(REVIEW_RUNS); do set -- $${run//:/ }; benches/review/run.sh benches/review/$$1.sp $$2 $$3 || exit 1; done
 
 # Multiplier study on the hand-sized schematics, outside CI
-study: $(STUDY_CELLS:%=build/cells/%.spice)
+study: $(STUDY_CELLS:%=build/study/cells/%.spice)
 	tclsh benches/study/run.tcl docs/cmult-study-figures.md
 
 # Time the sweeps and fits, outside CI

@@ -39,7 +39,7 @@ proc queue {candidate deck corner setting mismatch} {
         set bias lowest
     }
     set header [susize::study::header $config $candidate [dict get $corners $corner] $library \
-        build/cells $bias $mismatch]
+        build/study/cells $bias $mismatch]
     lappend jobs [dict create name $name dir [file join $folder $name] \
         deck [susize::study::deck [template $deck] $config $candidate $header]]
 }
@@ -263,7 +263,7 @@ stage_ut the largest 3 sigma span of a stage's differential output in UT (2 n UT
         set extra [expr {$name eq "stack_ut" ? " ([lrange $least_stack 1 end])" : ""}]
         lappend lines "| $name | [f $value]$extra | $limit | [expr {$pass ? "yes" : "no"}] |"
     }
-    lassign [susize::study::areas build/cells $candidate] gate mim
+    lassign [susize::study::areas build/study/cells $candidate] gate mim
     lappend lines "" "The largest VDD current over the three bias sets and corners is [f $most_current] nA, the bias references excluded.\
 The transistors' gate area sums to [f $gate] um2 and the base capacitor to [f $mim] um2 of MIM."
 }

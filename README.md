@@ -106,7 +106,7 @@ Two properties of the kit's models matter for the noise model. Their thermal noi
 
 ## Capacitor multiplier
 
-The multiplier's schematic is drawn from templates under `cells/`: `ota_sense`, `ota_gain`, `ota_out` and `cm_amp` inside `cmult`, whose pins are X, REF, VDD, VSS and the bias inputs IB1 to IB3. The plan's first circuit is kept beside it as `ota_sense_plan`, `ota_gain_plan`, `ota_out_plan` and `cmult_plan`. Their hand sizes are in `designs/cmult/sizes.tcl`, and `susize cell CELL designs/cmult/sizes.tcl OUT` writes each one. `docs/cmult-study.md` explains the choice between them, and `make study` runs the decks of `benches/study/` that it rests on, with the corners, bias sets and probes of `designs/cmult/study.tcl`.
+The multiplier's schematic is drawn from templates under `cells/`: `ota_sense`, `ota_gain`, `ota_out` and `cm_amp` inside `cmult`, whose pins are X, REF, VDD, VSS and the bias inputs IB1 to IB3. The plan's first circuit is kept beside it as `ota_sense_plan`, `ota_gain_plan`, `ota_out_plan` and `cmult_plan`. Their hand sizes are in `designs/cmult/study-sizes.tcl`, and `susize cell CELL designs/cmult/study-sizes.tcl OUT` writes each one. `docs/cmult-study.md` explains the choice between them, and `make study` runs the decks of `benches/study/` that it rests on, with the corners, bias sets and probes of `designs/cmult/study.tcl`.
 
 ## Specification
 

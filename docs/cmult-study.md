@@ -18,7 +18,7 @@ Only nfets carry the currents that scale with the setting, because at 85 °C eve
 
 Because the second and third OTAs' pairs have their bodies on their sources, no junction sits on the first and second OTAs' outputs, so IB2 need not scale with the setting. The DTMOS follower's junction current flows from REF into Y and on into the sink, and never through C.
 
-The sizes are in `designs/cmult/sizes.tcl`, and the bias sets in `designs/cmult/study.tcl`:
+The sizes are in `designs/cmult/study-sizes.tcl`, and the bias sets in `designs/cmult/study.tcl`:
 
 | Setting | IB1 (nA) | IB2 (nA) | IB3 (nA) | k at tt_027C_0v80 | fc = 1/(2π·k·R·C) (Hz) |
 |---|---|---|---|---|---|
@@ -80,4 +80,4 @@ A current source at these margins loses part of its current (the factor 1 − e^
 
 ## Running the study
 
-`make study` builds the study's cells under `build/cells/`, runs 56 ngspice sessions in a pool of `nproc` workers, one folder and one thread each, and rewrites [the study figures](cmult-study-figures.md). It takes about 2 minutes on 8 cores. The decks are in `benches/study/`, and `designs/cmult/study.tcl` names the corners, the bias sets and the nodes that each candidate's figures read.
+`make study` builds the study's cells under `build/study/cells/`, runs 56 ngspice sessions in a pool of `nproc` workers, one folder and one thread each, and rewrites [the study figures](cmult-study-figures.md). It takes about 2 minutes on 8 cores. The decks are in `benches/study/`, and `designs/cmult/study.tcl` names the corners, the bias sets and the nodes that each candidate's figures read.
