@@ -29,15 +29,24 @@ SWEEPS := build/sweep/complete
 FITS := build/models/sky130A.fits.tcl
 
 STUDY_SIZES := designs/cmult/study-sizes.tcl
+
+CMULT_DIR := build/designs/cmult
+CMULT_SIZES := $(CMULT_DIR)/sizes.tcl
+CMULT_BIAS := $(CMULT_DIR)/bias.tcl
+CMULT_CELLS := cm_amp ota_sense ota_gain ota_out cmult
+CMULT_VIEWS := $(CMULT_CELLS:%=build/cells/%.spice)
+MODEL_CODE := susize/lib/model.tcl susize/lib/size.tcl susize/lib/cell.tcl susize/lib/fit.tcl susize/lib/spec.tcl
 STUDY_CELLS := cm_amp ota_sense ota_gain ota_out cmult ota_sense_plan ota_gain_plan ota_out_plan cmult_plan
 
-.PHONY: all views fits test signoff update clean review benchmark study
+.PHONY: all views fits sizes test signoff update clean review benchmark study
 
-all: fits views
+all: fits sizes views
 
-views: $(CELL_VIEWS) $(MAG_VIEWS)
+views: $(CELL_VIEWS) $(MAG_VIEWS) $(CMULT_VIEWS)
 
 fits: $(FITS)
+
+sizes: $(CMULT_SIZES)
 
 # Device sweeps, one ngspice session a corner
 $(SWEEPS): $(LIMITS) $(DEVICES) susize/lib/sweep.tcl susize/lib/spice.tcl susize/lib/spec.tcl susize/lib/cell.tcl
@@ -47,6 +56,16 @@ $(SWEEPS): $(LIMITS) $(DEVICES) susize/lib/sweep.tcl susize/lib/spice.tcl susize
 # Weak-inversion fits of every corner
 $(FITS): $(SWEEPS) susize/lib/fit.tcl susize/lib/spice.tcl susize/lib/sweep.tcl susize/lib/cell.tcl
 	$(SUSIZE) fit --limits $(LIMITS) --devices $(DEVICES) --sweeps build/sweep --out $@
+
+# Multiplier sizes and bias sets, every check at every corner; a check that
+# fails must stand in signoff/pending
+$(CMULT_SIZES) $(CMULT_BIAS) &: $(FITS) designs/cmult/targets.tcl $(STUDY_SIZES) $(LIMITS) signoff/pending $(MODEL_CODE)
+	$(SUSIZE) size cmult --targets designs/cmult/targets.tcl --fits $(FITS) --limits $(LIMITS) \
+		--out $(CMULT_DIR) --pending signoff/pending
+
+# Multiplier schematics from the sized design
+$(CMULT_VIEWS): build/cells/%.spice: cells/%.spice $(CMULT_SIZES) susize/lib/cell.tcl
+	$(SUSIZE) cell $* $(CMULT_SIZES) $@
 
 # Schematics from the templates
 .SECONDEXPANSION:
@@ -63,7 +82,7 @@ build/mag/%.mag: layout/leaf/$$(LEAF_OF_$$*).tcl layout/leaf/common.tcl layout/d
 	CELL=$* SIZES=$(LEAF_SIZES) OUT=$@ $(MAGIC) layout/draw.tcl </dev/null >build/log/draw-$*.log 2>&1 \
 		|| { tail -n 20 build/log/draw-$*.log; exit 1; }
 
-test: $(FITS)
+test: $(FITS) $(CMULT_SIZES) $(CMULT_VIEWS)
 	tclsh tests/all.tcl
 
 signoff: views
@@ -85,8 +104,9 @@ benchmark:
 	tclsh scripts/benchmark.tcl docs/benchmarks.md
 
 # Copy built views over the committed ones
-update: fits
+update: fits sizes
 	cp $(FITS) models/sky130A.fits.tcl
+	cp $(CMULT_SIZES) $(CMULT_BIAS) designs/cmult/
 
 clean:
 	rm -rf build

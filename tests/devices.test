@@ -20,6 +20,17 @@ set corners {
 # Tolerances of each comparison, each well inside a factor of 2
 set tolerance {bias 0.02 current 0.20 leakage 0.02 n 0.10 va 0.20 ij 0.05 gj 0.10 noise 0.10}
 
+# The fitted mismatch figures come from 40 copies, so they carry a sampling
+# error near 11 %. The seeded draws that they are compared with number 400,
+# which leaves about 12 % on the ratio. Within a factor of 1.4 either way is
+# about 3 of those, and because 1.4 squared is below 2, any fit that passes
+# would fail at twice or half its value.
+set mismatch_factor 1.4
+set mismatch_seeds 400
+set mismatch_checked pfet_rail_w0p42_l8
+set capacitance_checked {nfet_rail_w4_l0p35 pfet_rail_w0p42_l8}
+set capacitance_tolerance 0.05
+
 # Write and run a deck that biases each device at its fitted 1 nA gate
 # voltage and prints its operating point, its gate current 1 mV either side,
 # and its drain current noise at 1 Hz and 1 kHz. Returns name to figures.
@@ -77,6 +88,119 @@ proc check_run {name fits corner settings devices} {
         }
     }
     close $handle
+    return $figures
+}
+
+# Run a deck in its own scratch folder and return the lines of its log
+proc deck_run {name lines} {
+    global scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder check.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b check.sp > run.log 2>@1}
+    cd $here
+    set status [susize::spice::check_log [file join $folder run.log]]
+    if {$status ne "ok"} {
+        error "$name: $status"
+    }
+    set handle [open [file join $folder run.log]]
+    set log [split [read $handle] \n]
+    close $handle
+    return $log
+}
+
+# Draw the mismatch of one device once for each seed from first to last,
+# each time from a netlist parsed anew after setseed, which gives the same
+# draw as a separate run with that seed. A separate session takes the seed
+# before it parses the netlist, and draws once. Returns the magnitude of
+# the gate voltage for 1 nA and the current at the fitted vgs_1n of every
+# sample.
+proc seed_run {name fit settings first last {separate 0}} {
+    global library
+    dict with fit {}
+    set sign [expr {$type eq "nfet" ? 1 : -1}]
+    set low [expr {$sign * ($vgs_1n - 0.1)}]
+    set high [expr {$sign * ($vgs_1n + 0.1)}]
+    set lines [list "* mismatch check $name" ".lib $library [dict get $settings process]_mm" \
+        ".temp [dict get $settings temp]" ".option gmin=1e-15 abstol=1e-16" \
+        "vd d 0 [expr {$sign * 0.4}]" "vg g 0 0" \
+        "xm d g 0 0 $model w=$w l=$l ad=[expr {$w * 0.29}] as=[expr {$w * 0.29}] pd=[expr {2 * ($w + 0.29)}] ps=[expr {2 * ($w + 0.29)}]" \
+        ".control"]
+    if {$separate} {
+        lappend lines "pre_setseed $first" "let seed = $first" "while seed <= $first"
+    } else {
+        lappend lines "let seed = $first" "while seed <= $last" "setseed \$&seed" "reset"
+    }
+    lappend lines "dc vg [expr {min($low, $high)}] [expr {max($low, $high)}] 0.001" "let current = abs(i(vd))" \
+        "meas dc crossing when current=1e-9 cross=1" "meas dc nominal find current at=[expr {$sign * $vgs_1n}]" \
+        "echo sample \$&seed \$&crossing \$&nominal" "let seed = seed + 1" "end" ".endc" ".end"
+    set vg {}
+    set id {}
+    foreach line [deck_run $name $lines] {
+        if {[regexp {^sample (\d+) (\S+) (\S+)$} $line -> seed crossing nominal]} {
+            lappend vg [expr {abs($crossing)}]
+            lappend id $nominal
+        }
+    }
+    set count [expr {$separate ? 1 : $last - $first + 1}]
+    if {[llength $vg] != $count} {
+        error "$name: [llength $vg] samples, not $count"
+    }
+    return [list $vg $id]
+}
+
+# Sample standard deviation and mean of a list
+proc spread {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares [tcl::mathop::+ {*}[lmap value $values {expr {($value - $mean) ** 2}}]]
+    return [list [expr {sqrt($squares / ($count - 1))}] $mean]
+}
+
+# Bias each device twice at its fitted 1 nA gate voltage, one copy driven
+# at its gate and one at its drain by 1 V at 1 kHz, and return the gate
+# capacitance and the gate-drain capacitance from the gate currents
+proc admittance_run {name fits corner settings devices} {
+    global library
+    set lines [list "* capacitance check $name" ".lib $library [dict get $settings process]" \
+        ".temp [dict get $settings temp]" ".option gmin=1e-15 abstol=1e-16"]
+    set number 0
+    foreach device $devices {
+        set fit [dict get $fits $corner $device]
+        dict with fit {}
+        set sign [expr {$type eq "nfet" ? 1 : -1}]
+        set geometry "w=$w l=$l ad=[expr {$w * 0.29}] as=[expr {$w * 0.29}] pd=[expr {2 * ($w + 0.29)}] ps=[expr {2 * ($w + 0.29)}]"
+        foreach drive {gate drain} {
+            incr number
+            set gate_ac [expr {$drive eq "gate" ? "ac 1" : ""}]
+            set drain_ac [expr {$drive eq "drain" ? "ac 1" : ""}]
+            lappend lines "vd_$number d_$number 0 dc [expr {$sign * 0.4}] $drain_ac" \
+                "vg_$number g_$number 0 dc [expr {$sign * $vgs_1n}] $gate_ac" \
+                "xm_$number d_$number g_$number 0 0 $model $geometry"
+        }
+    }
+    lappend lines ".control" "ac lin 1 1k 1k"
+    for {set index 1} {$index <= $number} {incr index} {
+        lappend lines "let c_$index = imag(-i(vg_$index)) / (2 * pi * 1000)" "print c_$index"
+    }
+    lappend lines ".endc" ".end"
+    set values {}
+    foreach line [deck_run $name $lines] {
+        if {[regexp {^c_(\d+) = (\S+)$} $line -> index value]} {
+            dict set values $index $value
+        }
+    }
+    set figures {}
+    set number 0
+    foreach device $devices {
+        dict set figures $device cgg [dict get $values [incr number]]
+        dict set figures $device cgd [expr {-[dict get $values [incr number]]}]
+    }
     return $figures
 }
 
@@ -142,6 +266,58 @@ dict for {corner settings} $corners {
     }
 }
 
+# Mismatch against one draw a seed, and capacitances against an AC run
+dict for {corner settings} $corners {
+    puts "devices.test: $mismatch_seeds seeded draws and the gate admittance at $corner"
+    flush stdout
+    set fit [dict get $fits $corner $mismatch_checked]
+    lassign [seed_run mismatch_$corner $fit $settings 1 $mismatch_seeds] vg id
+    set avt [expr {[lindex [spread $vg] 0] * sqrt([dict get $fit w] * [dict get $fit l])}]
+    lassign [spread $id] sigma mean
+    if {$corner eq "tt_027C_0v80"} {
+        set reset_draws $vg
+        set reset_avt $avt
+    }
+    test mismatch-$corner-$mismatch_checked "avt and sigma_id of $mismatch_checked at $corner agree with $mismatch_seeds seeded draws" -body {
+        set misses {}
+        foreach key {avt sigma_id} simulated [list $avt [expr {$sigma / $mean}]] {
+            set ratio [expr {[dict get $fit $key] / $simulated}]
+            if {$ratio > $mismatch_factor || $ratio < 1.0 / $mismatch_factor} {
+                lappend misses $key [format %.3f $ratio]
+            }
+        }
+        set misses
+    } -result {}
+
+    set figures [admittance_run capacitance_$corner $fits $corner $settings $capacitance_checked]
+    foreach device $capacitance_checked {
+        test capacitance-$corner-$device "cgg_1n and cgd_1n of $device at $corner agree with its gate admittance" -body {
+            set misses {}
+            foreach key {cgg cgd} {
+                set ratio [expr {[dict get $fits $corner $device ${key}_1n] / [dict get $figures $device $key]}]
+                if {abs($ratio - 1) > $capacitance_tolerance} {
+                    lappend misses $key [format %.3f $ratio]
+                }
+            }
+            set misses
+        } -result {}
+    }
+}
+
+# A fitted avt twice or half its value must fall outside the comparison
+test mismatch-factor-two "twice and half the fitted avt of $mismatch_checked fail the comparison" -body {
+    lmap scale {2.0 0.5} {
+        set ratio [expr {$scale * [dict get $fits tt_027C_0v80 $mismatch_checked avt] / $reset_avt}]
+        expr {$ratio > $mismatch_factor || $ratio < 1.0 / $mismatch_factor}
+    }
+} -result {1 1}
+
+# A draw after setseed and reset matches a session of its own with that seed
+test mismatch-seed-route {the reset draw of seed 7 equals a separate run with seed 7} -body {
+    lassign [seed_run seed_7 [dict get $fits tt_027C_0v80 $mismatch_checked] {process tt temp 27} 7 7 1] vg
+    expr {abs([lindex $vg 0] - [lindex $reset_draws 6]) < 1e-9}
+} -result 1
+
 # The DTMOS slope factor needs gm + gmbs: against gm alone it misses
 test check-dtmos-needs-gmbs {a DTMOS fit compared with ID/(gm UT) alone misses} -body {
     set figures [check_run gm_alone $fits tt_027C_0v80 {process tt temp 27} nfet_dtmos_w4_l0p35]
@@ -151,22 +327,44 @@ test check-dtmos-needs-gmbs {a DTMOS fit compared with ID/(gm UT) alone misses} 
 } -result 1
 
 # A DTMOS sweep whose body was left on the rail must fail the comparison
+set wrong_copy [file join $scratch body-on-rail]
+set wrong_list [file join $root tests cases sweep dtmos_nfet.tcl]
+set wrong_limits [file join $root tests cases fit typical.toml]
+file delete -force $wrong_copy
+file mkdir $wrong_copy
+file copy [file join $root susize] [file join $wrong_copy susize]
+exec patch -p1 -d $wrong_copy -i [file join $root tests faults dtmos_body_on_rail.patch]
+set wrong_susize [file join $wrong_copy susize bin susize]
+
+# Sweep the patched copy once, for both tests below
+proc wrong_sweep {} {
+    global wrong_susize wrong_limits wrong_list wrong_copy
+    set folder [file join $wrong_copy sweep]
+    if {![file exists [file join $folder tt_027C_0v80.mismatch.raw]]} {
+        exec tclsh $wrong_susize sweep --limits $wrong_limits --devices $wrong_list --out $folder --workers 2
+    }
+    return $folder
+}
+
+# The mismatch copies keep their body on the gate, so the whole fit stops
+# there, and the comparison takes the fit of the sweep alone
 test check-dtmos-body-on-rail {a DTMOS sweep with its body on the rail fails the slope factor comparison} -body {
-    set copy [file join $scratch body-on-rail]
-    file delete -force $copy
-    file mkdir $copy
-    file copy [file join $root susize] [file join $copy susize]
-    exec patch -p1 -d $copy -i [file join $root tests faults dtmos_body_on_rail.patch]
-    set limits [file join $root tests cases fit typical.toml]
-    set list [file join $root tests cases sweep dtmos_nfet.tcl]
-    set susize [file join $copy susize bin susize]
-    exec tclsh $susize sweep --limits $limits --devices $list --out [file join $copy sweep] --workers 1
-    exec tclsh $susize fit --limits $limits --devices $list --sweeps [file join $copy sweep] \
-        --out [file join $copy fits.tcl]
-    set wrong [susize::fit::read [file join $copy fits.tcl]]
+    set devices [susize::sweep::read_devices $wrong_list]
+    set variant [lindex [susize::sweep::variants $devices] 0]
+    set vectors [susize::fit::Vectors [file join [wrong_sweep] tt_027C_0v80.raw]]
+    set wrong [dict create tt_027C_0v80 [dict create nfet_dtmos_w4_l0p35 \
+        [susize::fit::fit_variant $variant $devices 27 $vectors]]]
     set figures [check_run body_on_rail $wrong tt_027C_0v80 {process tt temp 27} nfet_dtmos_w4_l0p35]
     set ratios [ratios [dict get $wrong tt_027C_0v80 nfet_dtmos_w4_l0p35] [dict get $figures nfet_dtmos_w4_l0p35]]
     dict exists [outside $ratios] n
 } -result 1
+
+test check-dtmos-body-on-rail-copies {the fit of a DTMOS sweep with its body on the rail stops at the mismatch copies} -body {
+    set fits [file join $wrong_copy fits.tcl]
+    set code [catch {exec tclsh $wrong_susize fit --limits $wrong_limits --devices $wrong_list \
+        --sweeps [wrong_sweep] --out $fits 2>@1} message]
+    list $code [string match {*nfet_dtmos_w4_l0p35: the mean gate voltage of the copies * lies more than one standard deviation*} $message] \
+        [file exists $fits]
+} -result {1 1 0}
 
 cleanupTests

@@ -43,7 +43,8 @@ proc exponential {n i0 from step count} {
 set devices [susize::sweep::read_devices [file join $cases devices.tcl]]
 set truth [read_dict [file join $cases truth.tcl]]
 set expected [read_dict [file join $cases expected.tcl]]
-set synthetic [susize::fit::fit_corner [file join $cases synthetic.raw] $devices {name tt_027C_0v80 temp 27}]
+set synthetic [susize::fit::fit_corner [file join $cases synthetic.raw] [file join $cases synthetic.mismatch.raw] \
+    $devices {name tt_027C_0v80 temp 27}]
 
 # Synthetic curves of known parameters
 foreach name [dict keys $truth] {
@@ -251,8 +252,126 @@ test raw-vector-twice {a vector in two plots fails} -body {
 } -returnCodes error -match glob -result {*vector id_a appears twice}
 
 test corner-missing-vector {a variant without its vectors fails} -body {
-    susize::fit::fit_corner [file join $cases small.raw] $devices {name tt_027C_0v80 temp 27}
+    susize::fit::fit_corner [file join $cases small.raw] [file join $cases synthetic.mismatch.raw] \
+        $devices {name tt_027C_0v80 temp 27}
 } -returnCodes error -match glob -result {*nfet_rail_w4_l0p5: no vector id_nfet_rail_w4_l0p5 in the sweep}
+
+test corner-missing-capacitance {a variant without one of its capacitance vectors fails} -body {
+    set vectors [susize::fit::Vectors [file join $cases synthetic.raw]]
+    set variant [lindex [susize::sweep::variants $devices] 0]
+    susize::fit::fit_variant $variant $devices 27 [dict remove $vectors cgd_nfet_rail_w4_l0p5]
+} -returnCodes error -result {nfet_rail_w4_l0p5: no vector cgd_nfet_rail_w4_l0p5 in the sweep}
+
+test corner-missing-copies {a variant without its mismatch copies fails} -body {
+    susize::fit::fit_corner [file join $cases synthetic.raw] [file join $cases no_copies.mismatch.raw] \
+        $devices {name tt_027C_0v80 temp 27}
+} -returnCodes error -match glob -result {*no_copies.mismatch.raw: nfet_dtmos_w4_l0p5: no vector vg_nfet_dtmos_w4_l0p5 in the mismatch sweep}
+
+test corner-garbled-copies {a garbled mismatch sweep fails} -body {
+    susize::fit::fit_corner [file join $cases synthetic.raw] [file join $cases garbled.mismatch.raw] \
+        $devices {name tt_027C_0v80 temp 27}
+} -returnCodes error -match glob -result {*garbled.mismatch.raw:*: not a value of point 2:*}
+
+test corner-missing-copies-file {a missing mismatch sweep fails} -body {
+    susize::fit::fit_corner [file join $cases synthetic.raw] [file join $cases nosuch.mismatch.raw] \
+        $devices {name tt_027C_0v80 temp 27}
+} -returnCodes error -match glob -result {*nosuch.mismatch.raw: no such raw file}
+
+# Capacitances from the op parameters of an nfet W 4 / L 8 at 1 nA, tt_027C_0v80
+set op {cgg 9.970e-14 cgs -6.53e-14 cgd -8.74e-17 cgb -3.4313e-14 cgso 1.03e-15 cgdo 1.01e-15
+    cgbo 8e-20 capbd 1.83e-15 capbs 2.26e-15}
+
+test capacitance-parts {the gate capacitance adds the overlaps, and each part is its overlap less the intrinsic derivative} -body {
+    lmap {key value} [susize::fit::fit_capacitances $op] {list $key [format %.5g $value]}
+} -result {{cgg 1.0174e-13} {cgs 6.633e-14} {cgd 1.0974e-15} {cgb 3.4313e-14} {cbd 1.83e-15} {cbs 2.26e-15}}
+
+test capacitance-gate-zero {a gate capacitance of zero fails} -body {
+    susize::fit::fit_capacitances [dict replace $op cgg 0 cgs 0 cgd 0 cgb 0 cgso 0 cgdo 0 cgbo 0]
+} -returnCodes error -result {the gate capacitance 0 F is not positive}
+
+test capacitance-gate-small {a gate capacitance just above zero passes} -body {
+    set parts [susize::fit::fit_capacitances [dict replace $op cgg 0 cgs 0 cgd 0 cgb 0 cgso 1e-21 cgdo 0 cgbo 0]]
+    dict get $parts cgg
+} -result 1e-21
+
+foreach {name sum result} {
+    above 0.0101 {error}
+    below -0.0101 {error}
+    inside_above 0.0099 {ok}
+    inside_below -0.0099 {ok}
+} {
+    test capacitance-balance-$name "intrinsic gate capacitances summing to [expr {100 * $sum}] % of cgg give $result" -body {
+        set cgb [expr {-(9.970e-14 - 6.53e-14 - 8.74e-17) + $sum * 9.970e-14}]
+        set code [catch {susize::fit::fit_capacitances [dict replace $op cgb $cgb]} message]
+        list [expr {$code ? "error" : "ok"}] [string match {the intrinsic gate capacitances sum to * F, more than 1 % of cgg 9.97e-14 F} $message]
+    } -result [list $result [expr {$result eq "error"}]]
+}
+
+test capacitance-missing {op parameters without cgbo fail} -body {
+    susize::fit::fit_capacitances [dict remove $op cgbo]
+} -returnCodes error -result {no number for the op parameter cgbo}
+
+test capacitance-garbled {an op parameter that is no number fails} -body {
+    susize::fit::fit_capacitances [dict replace $op cgs 1.2x-15]
+} -returnCodes error -result {no number for the op parameter cgs}
+
+foreach junction {capbd capbs} {
+    test capacitance-$junction-zero "a $junction of zero fails" -body {
+        susize::fit::fit_capacitances [dict replace $op $junction 0]
+    } -returnCodes error -result "the junction capacitance $junction 0 F is not positive"
+
+    test capacitance-$junction-small "a $junction just above zero passes" -body {
+        dict exists [susize::fit::fit_capacitances [dict replace $op $junction 1e-21]] cgg
+    } -result 1
+}
+
+# Mismatch figures by hand: gate voltages 2 mV and 1 mV either side of 0.5 V
+# have a sample standard deviation of sqrt(10/3) mV, times sqrt(4 * 1) for avt.
+# The currents 0.9, 1, 1 and 1.1 nA have a relative one of sqrt(0.02/3).
+set mismatch_vg {0.498 0.499 0.501 0.502}
+set mismatch_id {0.9e-9 1e-9 1e-9 1.1e-9}
+
+test mismatch-hand {avt and sigma_id agree with the hand calculation} -body {
+    set figures [susize::fit::fit_mismatch $mismatch_vg $mismatch_id 4 1 4 0.5]
+    list [format %.5g [dict get $figures avt]] [format %.5g [dict get $figures sigma_id]]
+} -result [list [format %.5g [expr {sqrt(10e-6 / 3) * 2}]] [format %.5g [expr {sqrt(0.02 / 3)}]]]
+
+test mismatch-fewer {one copy fewer than the device list names fails} -body {
+    susize::fit::fit_mismatch [lrange $mismatch_vg 0 2] [lrange $mismatch_id 0 2] 4 1 4 0.5
+} -returnCodes error -result {the mismatch sweep holds 3 gate voltages and 3 currents, not 4 of each}
+
+test mismatch-more {one copy more than the device list names fails} -body {
+    susize::fit::fit_mismatch [linsert $mismatch_vg end 0.5005] [linsert $mismatch_id end 1e-9] 4 1 4 0.5
+} -returnCodes error -result {the mismatch sweep holds 5 gate voltages and 5 currents, not 4 of each}
+
+test mismatch-current-count {a current count unlike the gate voltage count fails} -body {
+    susize::fit::fit_mismatch $mismatch_vg [lrange $mismatch_id 0 2] 4 1 4 0.5
+} -returnCodes error -result {the mismatch sweep holds 4 gate voltages and 3 currents, not 4 of each}
+
+test mismatch-two-equal {two copies with one gate voltage fail, because the kit drew no mismatch for each} -body {
+    susize::fit::fit_mismatch {0.498 0.499 0.499 0.502} $mismatch_id 4 1 4 0.5
+} -returnCodes error -result {only 3 of the 4 copies differ in gate voltage, so the kit did not draw a mismatch for every instance}
+
+test mismatch-all-equal {copies that all have one gate voltage fail} -body {
+    susize::fit::fit_mismatch {0.5 0.5 0.5 0.5} $mismatch_id 4 1 4 0.5
+} -returnCodes error -result {only 1 of the 4 copies differ in gate voltage, so the kit did not draw a mismatch for every instance}
+
+test mismatch-current-zero {a copy with no drain current fails} -body {
+    susize::fit::fit_mismatch $mismatch_vg {0.9e-9 1e-9 0 1.1e-9} 4 1 4 0.5
+} -returnCodes error -result {a drain current of the copies is not positive}
+
+# The mean of the hand case lies at 0.5 V and its standard deviation is 1.8257 mV
+foreach {name nominal result} {
+    above 0.50183 error
+    below 0.49817 error
+    inside_above 0.50182 ok
+    inside_below 0.49818 ok
+} {
+    test mismatch-mean-$name "a nominal gate voltage of $nominal V against copies about 0.5 V gives $result" -body {
+        set code [catch {susize::fit::fit_mismatch $mismatch_vg $mismatch_id 4 1 4 $nominal} message]
+        list [expr {$code ? "error" : "ok"}] [string match {the mean gate voltage of the copies 0.5 V lies more than one standard deviation (0.00183 V) from the nominal * V} $message]
+    } -result [list $result [expr {$result eq "error"}]]
+}
 
 # Whole runs of susize fit, which leave no fits file when they fail
 proc fit_run {limits sweeps} {
@@ -274,7 +393,7 @@ proc sweep_folder {name files} {
 }
 
 test run-good {a whole run writes the fits file with its generator line} -body {
-    set folder [sweep_folder good {synthetic.raw tt_027C_0v80.raw}]
+    set folder [sweep_folder good {synthetic.raw tt_027C_0v80.raw synthetic.mismatch.raw tt_027C_0v80.mismatch.raw}]
     set result [fit_run [file join $cases typical.toml] $folder]
     set handle [open [file join $scratch fits.tcl]]
     set first [gets $handle]
@@ -283,17 +402,33 @@ test run-good {a whole run writes the fits file with its generator line} -body {
 } -result {0 {# sky130A weak-inversion fits, written by susize fit} tt_027C_0v80}
 
 test run-missing-corner {a corner without a sweep fails and leaves no fits file} -body {
-    set folder [sweep_folder missing {synthetic.raw tt_027C_0v80.raw}]
+    set folder [sweep_folder missing {synthetic.raw tt_027C_0v80.raw synthetic.mismatch.raw tt_027C_0v80.mismatch.raw
+        synthetic.mismatch.raw ss_n40C_0v72.mismatch.raw}]
     fit_run [file join $cases two_corners.toml] $folder
 } -match regexp -result {^1 \{susize: no sweep in \S+ for 1 corners: ss_n40C_0v72\} 0 0$}
 
+test run-missing-mismatch {a corner without a mismatch sweep fails and leaves no fits file} -body {
+    set folder [sweep_folder missing-mismatch {synthetic.raw tt_027C_0v80.raw}]
+    fit_run [file join $cases typical.toml] $folder
+} -match regexp -result {^1 \{susize: no mismatch sweep in \S+ for 1 corners: tt_027C_0v80\} 0 0$}
+
 test run-garbled {a garbled sweep fails and leaves no fits file} -body {
-    set folder [sweep_folder garbled {garbled_value.raw tt_027C_0v80.raw}]
+    set folder [sweep_folder garbled {garbled_value.raw tt_027C_0v80.raw synthetic.mismatch.raw tt_027C_0v80.mismatch.raw}]
     fit_run [file join $cases typical.toml] $folder
 } -match regexp -result {^1 \{susize: \S+tt_027C_0v80.raw:\d+: not a value of point 1: .*\} 0 0$}
 
+test run-garbled-mismatch {a garbled mismatch sweep fails and leaves no fits file} -body {
+    set folder [sweep_folder garbled-mismatch {synthetic.raw tt_027C_0v80.raw garbled.mismatch.raw tt_027C_0v80.mismatch.raw}]
+    fit_run [file join $cases typical.toml] $folder
+} -match regexp -result {^1 \{susize: \S+tt_027C_0v80.mismatch.raw:\d+: not a value of point 2: .*\} 0 0$}
+
+test run-equal-copies {a mismatch sweep whose copies are equal fails and leaves no fits file} -body {
+    set folder [sweep_folder equal-copies {synthetic.raw tt_027C_0v80.raw equal.mismatch.raw tt_027C_0v80.mismatch.raw}]
+    fit_run [file join $cases typical.toml] $folder
+} -match regexp -result {^1 \{susize: \S+tt_027C_0v80.mismatch.raw: nfet_rail_w4_l0p5: only 1 of the 40 copies differ in gate voltage, so the kit did not draw a mismatch for every instance\} 0 0$}
+
 test run-nokit {a kit with no models fails and leaves no fits file} -body {
-    set folder [sweep_folder nokit {synthetic.raw tt_027C_0v80.raw}]
+    set folder [sweep_folder nokit {synthetic.raw tt_027C_0v80.raw synthetic.mismatch.raw tt_027C_0v80.mismatch.raw}]
     fit_run [file join $cases nokit.toml] $folder
 } -result {1 {susize: kit nokit has no device models in susize (known: sky130)} 0 0}
 

@@ -31,11 +31,20 @@ foreach {name message} {
     bad_type.tcl {device type jfet is not nfet or pfet}
     no_currents.tcl {output has no currents}
     garbled.tcl {not a dict of keys and values}
+    no_mismatch.tcl {no mismatch entry}
+    one_copy.tcl {mismatch copies 1 is not a count of 2 or more}
+    seed_zero.tcl {mismatch seed 0 is not a positive number}
+    seed_fraction.tcl {mismatch seed 1.5 is not a whole number of 1 or more}
+    mismatch_current.tcl {the mismatch current 2e-9 A is not one of the output currents}
 } {
     test devices-$name "a device list with [file rootname $name] fails" -body {
         susize::sweep::read_devices [file join $cases $name]
     } -returnCodes error -match glob -result "*$message"
 }
+
+test devices-two-copies {two mismatch copies are enough} -body {
+    dict get [susize::sweep::read_devices [file join $cases two_copies.tcl]] mismatch copies
+} -result 2
 
 test devices-missing {a missing device list fails} -body {
     susize::sweep::read_devices [file join $cases nosuch.tcl]
@@ -77,6 +86,97 @@ test deck-bias {the bias for each current is the last rise of log10(ID) through 
 test deck-noise {every variant has a noise run that writes its spectrum} -body {
     llength [regexp -all -line -inline {^write sweep.raw sid_} $deck]
 } -result 32
+
+test deck-capacitance {every variant writes its nine op parameters at the noise bias in one plot} -body {
+    llength [regexp -all -line -inline \
+        {^write sweep.raw cgg_(\S+) cgs_\1 cgd_\1 cgb_\1 cgso_\1 cgdo_\1 cgbo_\1 capbd_\1 capbs_\1$} $deck]
+} -result 64
+
+test deck-capacitance-parameter {the op parameters are read from the transistor inside the kit's subcircuit} -body {
+    regexp -line {^let cgdo_pfet_rail_w4_l0p35 = @m.xm_17.msky130_fd_pr__pfet_01v8_lvt\[cgdo\]$} $deck
+} -result 1
+
+test deck-capacitance-order {the operating point follows the noise biases and comes before the first noise run} -body {
+    set lines [split $deck \n]
+    set op [lsearch -exact $lines op]
+    list [expr {$op > [lsearch -exact $lines "alter vg_32 dc=dc1.vg1_pfet_dtmos_w0p42_l8"]}] \
+        [expr {$op < [lsearch -glob $lines "noise *"]}]
+} -result {1 1}
+
+test deck-bias {the gate voltage of every variant at the mismatch current goes to the bias file} -body {
+    list [regexp -line {^let bias_nfet_dtmos_w4_l0p35 = dc1.vg1_nfet_dtmos_w4_l0p35$} $deck] \
+        [llength [lindex [regexp -line -inline {^write bias.raw (.*)$} $deck] 1]]
+} -result {1 32}
+
+# Mismatch deck
+set biases {}
+foreach variant [susize::sweep::variants $devices] {
+    dict set biases [dict get $variant name] [format %.3f [expr {0.2 + 0.001 * [dict size $biases]}]]
+}
+set mismatch_deck [susize::sweep::mismatch_deck $devices /models.lib $corner $biases]
+
+test mismatch-corner {the mismatch deck loads the mismatch section of the corner's process} -body {
+    lrange [split $mismatch_deck \n] 1 2
+} -result {{.lib /models.lib tt_mm} {.temp 27}}
+
+test mismatch-seed {the seed is set before the netlist is parsed, to a fixed value} -body {
+    set lines [split $mismatch_deck \n]
+    lindex $lines [expr {[lsearch -exact $lines .control] + 1}]
+} -result {pre_setseed 1}
+
+test mismatch-copies {every variant has 40 copies} -body {
+    llength [regexp -all -line -inline {^xm_\d+_\d+ } $mismatch_deck]
+} -result 1280
+
+test mismatch-dtmos {a DTMOS copy has its body on its variant's gate} -body {
+    regexp -line {^xm_2_40 d_2_40 g_2 0 g_2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58$} $mismatch_deck
+} -result 1
+
+test mismatch-pfet {a pfet variant takes the mirrored gate and drain, with its nominal bias} -body {
+    list [regexp -line {^vg_17 gate_p g_17 dc 0.216$} $mismatch_deck] \
+        [regexp -line {^vd_17_1 d_17_1 drain_p dc 0$} $mismatch_deck] \
+        [regexp -line {^xm_17_1 d_17_1 g_17 0 0 sky130_fd_pr__pfet_01v8_lvt } $mismatch_deck]
+} -result {1 1 1}
+
+test mismatch-window {the gate offset sweeps the window at the transfer sweep's drain voltage} -body {
+    list [regexp -line {^dc vgate -0.1 0.1 0.005$} $mismatch_deck] [regexp -line {^vdrain drain 0 dc 0.4$} $mismatch_deck]
+} -result {1 1}
+
+test mismatch-measures {each copy gives its gate voltage at 1 nA and its current at the nominal bias} -body {
+    list [regexp -line {^meas dc vg_32_40 when lid_32_40=-9 rise=last$} $mismatch_deck] \
+        [regexp -line {^meas dc id_32_40 find i\(vd_32_40\) at=0$} $mismatch_deck] \
+        [regexp -line {^let vg_pfet_dtmos_w0p42_l8\[39\] = dc1.vg_32_40 \+ 0.231$} $mismatch_deck]
+} -result {1 1 1}
+
+test mismatch-write {the mismatch raw file holds the gate voltages and currents of every variant} -body {
+    llength [lindex [regexp -line -inline {^write mismatch.raw (.*)$} $mismatch_deck] 1]
+} -result 64
+
+test mismatch-no-bias {a variant without a nominal gate voltage fails} -body {
+    susize::sweep::mismatch_deck $devices /models.lib $corner [dict remove $biases pfet_rail_w4_l1]
+} -returnCodes error -result {no nominal gate voltage for pfet_rail_w4_l1}
+
+test mismatch-process {a corner with an unknown process fails} -body {
+    susize::sweep::mismatch_deck $devices /models.lib {name odd process xx temp 27} $biases
+} -returnCodes error -result {corner odd: process xx is not one of tt ss ff sf fs}
+
+# Nominal biases
+test biases-good {the nominal gate voltage of each variant is read from the bias file} -body {
+    susize::sweep::Biases [file join $cases bias.raw] \
+        [susize::sweep::variants [susize::sweep::read_devices [file join $cases dtmos_nfet.tcl]]]
+} -result {nfet_dtmos_w4_l0p35 1.738335000000000e-01}
+
+test biases-missing-vector {a variant without its bias vector fails} -body {
+    susize::sweep::Biases [file join $cases bias.raw] [susize::sweep::variants $devices]
+} -returnCodes error -match glob -result {*bias.raw: no vector bias_nfet_rail_w4_l0p35}
+
+test biases-garbled {a garbled bias file fails} -body {
+    susize::sweep::Biases [file join $cases bias_garbled.raw] [susize::sweep::variants $devices]
+} -returnCodes error -match glob -result {*bias_garbled.raw:*: not a value of point 0:*}
+
+test biases-missing-file {a missing bias file fails} -body {
+    susize::sweep::Biases [file join $cases nosuch.raw] [susize::sweep::variants $devices]
+} -returnCodes error -match glob -result {*nosuch.raw: no such raw file}
 
 # Kit and corners
 test library-nokit {a kit with no models fails} -body {
@@ -139,6 +239,20 @@ test complete-missing {a missing raw file is incomplete} -body {
     susize::sweep::Complete [file join $scratch nosuch.raw] 128
 } -result {no raw file was written}
 
+test keep-failures {sessions that failed or wrote no raw file are named, and the good one is kept} -body {
+    set run [file join $scratch keep]
+    file delete -force $run
+    file mkdir [file join $run good] [file join $run empty] [file join $run failed]
+    file copy [file join $fit_cases small.raw] [file join $run good mismatch.raw]
+    set jobs [lmap name {good empty failed} {dict create name $name dir [file join $run $name]}]
+    set code [catch {susize::sweep::Keep $jobs {good ok empty ok failed {ngspice error: x}} mismatch.raw 1 \
+        $run .mismatch.raw mismatch} message]
+    regsub -all {\(log in [^)]*\)} $message {(log)} message
+    list $code $message [file exists [file join $run good.mismatch.raw]]
+} -result {1 {mismatch failed at 2 of 3 corners:
+empty: no raw file was written (log)
+failed: ngspice error: x (log)} 1}
+
 # Whole runs of susize sweep
 proc susize_run {susize arguments} {
     set code [catch {exec tclsh $susize {*}$arguments 2>@1} output]
@@ -157,6 +271,25 @@ test run-unknown-corner {a corner that the limits file does not name fails} -bod
     susize_run [file join $root susize bin susize] [list sweep --limits [file join $fit_cases typical.toml] \
         --devices [file join $cases dtmos_nfet.tcl] --out [file join $scratch unknown] --workers 1 --corner ss_n40C_0v72]
 } -match glob -result {1 {susize: corner ss_n40C_0v72 is not in *typical.toml}}
+
+test run-good {a sweep of one DTMOS nfet leaves its sweep and its mismatch sweep of 40 copies} -body {
+    set out [file join $scratch good]
+    lassign [susize_run [file join $root susize bin susize] [list sweep --limits [file join $fit_cases typical.toml] \
+        --devices [file join $cases dtmos_nfet.tcl] --out $out --workers 2]] code output
+    set plot [lindex [susize::spice::read_raw [file join $out tt_027C_0v80.mismatch.raw]] 0]
+    set vg [dict get $plot vectors vg_nfet_dtmos_w4_l0p35]
+    list $code $output [llength $vg] [llength [lsort -unique -real $vg]] \
+        [llength [susize::spice::read_raw [file join $out tt_027C_0v80.raw]]]
+} -result {0 {sweep 1/1 tt_027C_0v80
+mismatch 1/1 tt_027C_0v80} 40 40 5}
+
+test run-narrow-window {a mismatch window that misses the copies' crossings fails and leaves no mismatch sweep} -body {
+    set out [file join $scratch narrow]
+    lassign [susize_run [file join $root susize bin susize] [list sweep --limits [file join $fit_cases typical.toml] \
+        --devices [file join $cases narrow_window.tcl] --out $out --workers 1]] code output
+    list $code [string match {*mismatch failed at 1 of 1 corners:*tt_027C_0v80: ngspice error: *measure*} $output] \
+        [file exists [file join $out tt_027C_0v80.raw]] [file exists [file join $out tt_027C_0v80.mismatch.raw]]
+} -result {1 1 1 0}
 
 # A copy of the project with a deliberate bug patched in
 proc patched_copy {name patch} {

@@ -8,13 +8,18 @@ package require susize::sweep
 
 namespace eval susize::fit {
     namespace export ekv_current ekv_gm levenberg fit_transfer fit_output fit_noise \
-        fit_variant fit_corner write read
+        fit_capacitances fit_mismatch fit_variant fit_corner write read
     variable boltzmann_over_charge 8.617333262e-5
     # The EKV fit takes the points from 10 pA, or ten times the leakage
     # floor, up to 1 uA a square. The slope factor of the low-threshold
     # pfets drifts over the decades below, and a fit that reaches down to
     # femtoamperes misses gm/ID at 1 nA by up to 17 % at the cold corners.
     variable window {floor_ratio 10 floor_least 1e-11 per_square_most 1e-6}
+
+    # The intrinsic gate capacitances are derivatives of one charge, so
+    # cgg + cgs + cgd + cgb vanishes. A larger sum means the sweep wrote
+    # the op parameters under the wrong names.
+    variable capacitance_balance 0.01
 }
 
 # Thermal voltage at a temperature in degrees C
@@ -407,6 +412,77 @@ proc susize::fit::NoiseResiduals {frequency logs parameters} {
     return [list $residuals [list $by_a $by_b $by_ef]]
 }
 
+# Capacitances in F from the BSIM4 op parameters of one device (a dict of
+# cgg cgs cgd cgb cgso cgdo cgbo capbd capbs). The gate capacitance to each
+# terminal is its overlap less the intrinsic derivative of the gate charge,
+# and the junctions are the drain-body and source-body diodes.
+proc susize::fit::fit_capacitances {parameters} {
+    variable capacitance_balance
+    foreach parameter {cgg cgs cgd cgb cgso cgdo cgbo capbd capbs} {
+        if {![dict exists $parameters $parameter] || ![string is double -strict [dict get $parameters $parameter]]} {
+            error "no number for the op parameter $parameter"
+        }
+    }
+    dict with parameters {}
+    set total [expr {$cgg + $cgso + $cgdo + $cgbo}]
+    if {$total <= 0} {
+        error "the gate capacitance [format %.4g $total] F is not positive"
+    }
+    set sum [expr {$cgg + $cgs + $cgd + $cgb}]
+    if {abs($sum) > $capacitance_balance * abs($cgg)} {
+        error "the intrinsic gate capacitances sum to [format %.3g $sum] F, more than\
+            [format %g [expr {100 * $capacitance_balance}]] % of cgg [format %.4g $cgg] F"
+    }
+    foreach junction {capbd capbs} {
+        if {[set $junction] <= 0} {
+            error "the junction capacitance $junction [format %.4g [set $junction]] F is not positive"
+        }
+    }
+    return [dict create cgg $total cgs [expr {$cgso - $cgs}] cgd [expr {$cgdo - $cgd}] \
+        cgb [expr {$cgbo - $cgb}] cbd $capbd cbs $capbs]
+}
+
+# Mismatch figures of one variant from its copies: the gate voltage of each
+# copy at the mismatch current, and its drain current at the nominal gate
+# voltage. Returns avt in V um, the spread of the gate voltage times
+# sqrt(W L), and sigma_id, the relative spread of the drain current.
+proc susize::fit::fit_mismatch {vg id w l copies nominal} {
+    set count [llength $vg]
+    if {$count != $copies || [llength $id] != $copies} {
+        error "the mismatch sweep holds [llength $vg] gate voltages and [llength $id] currents, not $copies of each"
+    }
+    set distinct [llength [lsort -unique -real $vg]]
+    if {$distinct < $count} {
+        error "only $distinct of the $count copies differ in gate voltage, so the kit did not draw\
+            a mismatch for every instance"
+    }
+    foreach current $id {
+        if {$current <= 0} {
+            error "a drain current of the copies is not positive"
+        }
+    }
+    lassign [Spread $vg] mean_vg sigma_vg
+    lassign [Spread $id] mean_id sigma_id
+
+    # The copies must scatter around the nominal device of the same corner
+    if {abs($mean_vg - $nominal) > $sigma_vg} {
+        error "the mean gate voltage of the copies [format %.5g $mean_vg] V lies more than one\
+            standard deviation ([format %.3g $sigma_vg] V) from the nominal [format %.5g $nominal] V"
+    }
+    return [dict create avt [expr {$sigma_vg * sqrt($w * $l)}] sigma_id [expr {$sigma_id / $mean_id}]]
+}
+
+# Mean and sample standard deviation of a list
+proc susize::fit::Spread {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
 # Name a current in nanoamperes as it appears in the fit keys (1n, 10n)
 proc susize::fit::current_key {current} {
     return "[format %g [expr {$current * 1e9}]]n"
@@ -474,7 +550,40 @@ proc susize::fit::fit_variant {variant devices temp vectors} {
     dict set fit st [expr {[dict get $noise white] / $gm}]
     dict set fit sf [expr {[dict get $noise flicker] / ($gm * $gm)}]
     dict set fit ef [dict get $noise ef]
+
+    # Capacitances at the noise current
+    set parameters {}
+    foreach parameter $susize::sweep::capacitances {
+        if {![dict exists $vectors ${parameter}_$name]} {
+            error "$name: no vector ${parameter}_$name in the sweep"
+        }
+        dict set parameters $parameter [lindex [dict get $vectors ${parameter}_$name] 1 0]
+    }
+    if {[catch {fit_capacitances $parameters} capacitances]} {
+        error "$name: $capacitances"
+    }
+    dict for {part value} $capacitances {
+        dict set fit ${part}_$key $value
+    }
     return $fit
+}
+
+# Mismatch figures of one fitted variant from the vectors of its corner's
+# mismatch sweep
+proc susize::fit::Mismatch {name fit devices vectors} {
+    foreach key [list vg_$name id_$name] {
+        if {![dict exists $vectors $key]} {
+            error "$name: no vector $key in the mismatch sweep"
+        }
+    }
+    set mismatch [dict get $devices mismatch]
+    set nominal [dict get $fit vgs_[current_key [dict get $mismatch current]]]
+    set vg [lindex [dict get $vectors vg_$name] 1]
+    set id [lindex [dict get $vectors id_$name] 1]
+    if {[catch {fit_mismatch $vg $id [dict get $fit w] [dict get $fit l] [dict get $mismatch copies] $nominal} figures]} {
+        error "$name: $figures"
+    }
+    return $figures
 }
 
 # Collect each vector of a raw file with its scale, by vector name
@@ -495,15 +604,19 @@ proc susize::fit::Vectors {path} {
     return $vectors
 }
 
-# Fit every variant of one corner from its raw file
-proc susize::fit::fit_corner {path devices corner} {
+# Fit every variant of one corner from its sweep and its mismatch sweep
+proc susize::fit::fit_corner {path mismatch_path devices corner} {
     set vectors [Vectors $path]
+    set copies [Vectors $mismatch_path]
     set fits {}
     foreach variant [susize::sweep::variants $devices] {
         if {[catch {fit_variant $variant $devices [dict get $corner temp] $vectors} fit]} {
             error "$path: $fit"
         }
-        dict set fits [dict get $variant name] $fit
+        if {[catch {Mismatch [dict get $variant name] $fit $devices $copies} figures]} {
+            error "$mismatch_path: $figures"
+        }
+        dict set fits [dict get $variant name] [dict merge $fit $figures]
     }
     return $fits
 }
@@ -519,20 +632,22 @@ proc susize::fit::run {limits devices_path sweeps out} {
     susize::spice::kit_folder [dict get $spec kit]
     set devices [susize::sweep::read_devices $devices_path]
     set corners [susize::spec::corners $spec]
-    set missing {}
-    foreach corner $corners {
-        set path [file join $sweeps [dict get $corner name].raw]
-        if {![file exists $path]} {
-            lappend missing [dict get $corner name]
+    foreach suffix {.raw .mismatch.raw} kind {sweep "mismatch sweep"} {
+        set missing {}
+        foreach corner $corners {
+            if {![file exists [file join $sweeps [dict get $corner name]$suffix]]} {
+                lappend missing [dict get $corner name]
+            }
         }
-    }
-    if {[llength $missing] > 0} {
-        error "no sweep in $sweeps for [llength $missing] corners: [join $missing {, }]"
+        if {[llength $missing] > 0} {
+            error "no $kind in $sweeps for [llength $missing] corners: [join $missing {, }]"
+        }
     }
     set all {}
     foreach corner $corners {
         set name [dict get $corner name]
-        dict set all $name [fit_corner [file join $sweeps $name.raw] $devices $corner]
+        dict set all $name [fit_corner [file join $sweeps $name.raw] [file join $sweeps $name.mismatch.raw] \
+            $devices $corner]
         puts "fit $name"
         flush stdout
     }
@@ -547,6 +662,10 @@ proc susize::fit::Order {fit} {
     }
     lappend order {*}[lsearch -all -inline [dict keys $fit] gm_*] \
         {*}[lsearch -all -inline [dict keys $fit] ij_*] {*}[lsearch -all -inline [dict keys $fit] gj_*] st sf ef
+    foreach prefix {cgg cgs cgd cgb cbd cbs} {
+        lappend order {*}[lsearch -all -inline [dict keys $fit] ${prefix}_*]
+    }
+    lappend order avt sigma_id
     set order [lmap key $order {expr {[dict exists $fit $key] ? $key : [continue]}}]
     if {[llength $order] != [dict size $fit]} {
         error "fit keys [dict keys $fit] do not all have a place in the fits file"
@@ -557,7 +676,9 @@ proc susize::fit::Order {fit} {
 # Write the fits as a Tcl dict, four significant digits a number
 proc susize::fit::write {fits out command} {
     set lines [list "# sky130A weak-inversion fits, written by $command" \
-        "# Units are V, A and S. ispec is in A a square, st in A^2/Hz per S of gm, and sf in V^2 at 1 Hz."]
+        "# Units are V, A and S. ispec is in A a square, st in A^2/Hz per S of gm, and sf in V^2 at 1 Hz." \
+        "# cgg_1n is the gate capacitance at 1 nA in F, overlaps included. cgs_1n, cgd_1n and cgb_1n are its parts to source, drain and body, and cbd_1n and cbs_1n are the drain and source junction capacitances." \
+        "# avt is the standard deviation over the mismatch copies of the gate voltage for 1 nA, times sqrt(W L), in V um. sigma_id is the relative standard deviation of their drain current at vgs_1n."]
     dict for {corner variants} $fits {
         lappend lines "$corner \{"
         dict for {name fit} $variants {

@@ -133,7 +133,9 @@ proc susize::spice::check_log {path} {
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
-    set convergence {could not be simulated|[Tt]imestep too small|trouble with node|[Nn]o convergence|[Gg]min stepping failed|[Ss]ource stepping failed|simulation\(s\) aborted}
+    # When gmin and source stepping fail, ngspice 45 takes a short transient
+    # as the operating point and says so only in a note
+    set convergence {could not be simulated|[Tt]imestep too small|trouble with node|[Nn]o convergence|[Gg]min stepping failed|[Ss]ource stepping failed|simulation\(s\) aborted|[Tt]ransient op started}
     foreach line $lines {
         if {[regexp $convergence $line]} {
             return "ngspice did not converge: [string trim $line]"

@@ -6,13 +6,18 @@ package require susize::spice
 package require susize::cell
 
 namespace eval susize::sweep {
-    namespace export read_devices variants deck run
+    namespace export read_devices variants deck mismatch_deck run
+
+    # BSIM4 op parameters kept at the noise bias. cgg, cgs, cgd and cgb are
+    # the intrinsic derivatives of the gate charge, and the overlap
+    # capacitances cgso, cgdo and cgbo come apart from them.
+    variable capacitances {cgg cgs cgd cgb cgso cgdo cgbo capbd capbs}
 }
 
 # Read and check a device list file
 proc susize::sweep::read_devices {path} {
     set body [susize::cell::read_dict $path "device list" "keys and values"]
-    foreach key {variants bodies diffusion transfer output noise options} {
+    foreach key {variants bodies diffusion transfer output noise mismatch options} {
         if {![dict exists $body $key]} {
             error "$path: no $key entry"
         }
@@ -22,6 +27,7 @@ proc susize::sweep::read_devices {path} {
     Numbers $path transfer [dict get $body transfer] {from to step vds}
     Numbers $path output [dict get $body output] {from to step}
     Numbers $path noise [dict get $body noise] {current from to points}
+    Numbers $path mismatch [dict get $body mismatch] {current copies seed window step}
     Numbers $path {} [dict create diffusion [dict get $body diffusion]] {diffusion}
     set currents [dict get $body output currents]
     if {[llength $currents] == 0} {
@@ -31,6 +37,18 @@ proc susize::sweep::read_devices {path} {
         if {![string is double -strict $current] || $current <= 0} {
             error "$path: output current $current is not a positive number"
         }
+    }
+
+    # Check the mismatch copies and seed, which ngspice takes as random when 0
+    set mismatch [dict get $body mismatch]
+    if {![string is integer -strict [dict get $mismatch copies]] || [dict get $mismatch copies] < 2} {
+        error "$path: mismatch copies [dict get $mismatch copies] is not a count of 2 or more"
+    }
+    if {![string is integer -strict [dict get $mismatch seed]]} {
+        error "$path: mismatch seed [dict get $mismatch seed] is not a whole number of 1 or more"
+    }
+    if {[lsearch -exact -real $currents [dict get $mismatch current]] < 0} {
+        error "$path: the mismatch current [dict get $mismatch current] A is not one of the output currents"
     }
     foreach body_kind [dict get $body bodies] {
         if {$body_kind ni {rail dtmos}} {
@@ -97,6 +115,7 @@ proc susize::sweep::variants {devices} {
 
 # Write the ngspice deck of one corner
 proc susize::sweep::deck {devices library corner} {
+    variable capacitances
     set variants [variants $devices]
     set extension [dict get $devices diffusion]
     set transfer [dict get $devices transfer]
@@ -183,6 +202,33 @@ proc susize::sweep::deck {devices library corner} {
         incr number
         lappend lines "alter vg_$number dc=dc1.vg${index}_[dict get $variant name]"
     }
+
+    # Capacitances at the noise bias, one plot a variant
+    lappend lines "" "* Capacitances at the noise bias" "op"
+    set number 0
+    foreach variant $variants {
+        incr number
+        set name [dict get $variant name]
+        set instance "@m.xm_$number.m[dict get $variant model]"
+        set written {}
+        foreach parameter $capacitances {
+            lappend lines "let ${parameter}_$name = $instance\[$parameter\]"
+            lappend written ${parameter}_$name
+        }
+        lappend lines "write sweep.raw $written"
+    }
+
+    # Gate voltages at the mismatch current, for the mismatch session
+    set mismatch_index [expr {[lsearch -exact -real [dict get $output currents] [dict get $devices mismatch current]] + 1}]
+    set written {}
+    foreach variant $variants {
+        set name [dict get $variant name]
+        lappend lines "let bias_$name = dc1.vg${mismatch_index}_$name"
+        lappend written bias_$name
+    }
+    lappend lines "write bias.raw $written"
+
+    # Noise of each variant
     set number 0
     foreach variant $variants {
         incr number
@@ -193,6 +239,97 @@ proc susize::sweep::deck {devices library corner} {
             "write sweep.raw sid_$name"
     }
     lappend lines ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Write the ngspice deck of the mismatch session of one corner. Each
+# variant has its copies on one gate node, held at its nominal gate voltage
+# for the mismatch current (biases, by variant name) plus a shared offset
+# that sweeps a window around it.
+proc susize::sweep::mismatch_deck {devices library corner biases} {
+    set variants [variants $devices]
+    set extension [dict get $devices diffusion]
+    set mismatch [dict get $devices mismatch]
+    set copies [dict get $mismatch copies]
+    set window [dict get $mismatch window]
+    set target [format %.6g [expr {log10([dict get $mismatch current])}]]
+
+    # Check the process, then load its mismatch section
+    set temperature [lindex [split [susize::spice::corner_lines $library $corner] \n] 1]
+    set lines [list "* susize mismatch [dict get $corner name]" \
+        ".lib $library [dict get $corner process]_mm" $temperature \
+        ".option [dict get $devices options]" ""]
+
+    # Shared gate offset and drain, mirrored for the pfets
+    lappend lines "* Gate offset and drain" \
+        "vgate gate 0 dc 0" \
+        "vdrain drain 0 dc [dict get $devices transfer vds]" \
+        "egate gate_p 0 gate 0 -1" \
+        "edrain drain_p 0 drain 0 -1"
+
+    # Copies of each variant, each with its own drain ammeter
+    set number 0
+    foreach variant $variants {
+        incr number
+        dict with variant {}
+        if {![dict exists $biases $name]} {
+            error "no nominal gate voltage for $name"
+        }
+        set bias [dict get $biases $name]
+        set area [format %.4g [expr {$w * $extension}]]
+        set perimeter [format %.4g [expr {2 * ($w + $extension)}]]
+        set bulk [expr {$body eq "dtmos" ? "g_$number" : "0"}]
+        lappend lines "" "* $name, $copies copies"
+        if {$type eq "nfet"} {
+            lappend lines "vg_$number g_$number gate dc $bias"
+        } else {
+            lappend lines "vg_$number gate_p g_$number dc $bias"
+        }
+        set drain [expr {$type eq "nfet" ? "drain" : "drain_p"}]
+        set saved {}
+        for {set copy 1} {$copy <= $copies} {incr copy} {
+            lappend lines "vd_${number}_$copy d_${number}_$copy $drain dc 0" \
+                "xm_${number}_$copy d_${number}_$copy g_$number 0 $bulk $model w=$w l=$l ad=$area as=$area pd=$perimeter ps=$perimeter"
+            lappend saved "i(vd_${number}_$copy)"
+        }
+
+        # Save the drain currents alone, because every vector lookup of the
+        # control commands below runs through the whole plot
+        lappend lines ".save [join $saved]"
+    }
+
+    # The seed must be set before the netlist is parsed, because the kit
+    # draws each instance's mismatch while it expands the subcircuits
+    lappend lines "" ".control" "pre_setseed [dict get $mismatch seed]" "set filetype=ascii" "" \
+        "* Gate window around the nominal bias" \
+        "dc vgate [expr {-$window}] $window [dict get $mismatch step]"
+    set number 0
+    foreach variant $variants {
+        incr number
+        for {set copy 1} {$copy <= $copies} {incr copy} {
+            set id "i(vd_${number}_$copy)"
+            lappend lines "let lid_${number}_$copy = log10(abs($id) + 1e-30)" \
+                "meas dc vg_${number}_$copy when lid_${number}_$copy=$target rise=last" \
+                "meas dc id_${number}_$copy find $id at=0"
+        }
+    }
+
+    # Gate voltage and nominal-bias current of every copy, in a plot of its own
+    lappend lines "" "* Figures of the copies" "setplot new" "let copy = vector($copies)"
+    set number 0
+    set written {}
+    foreach variant $variants {
+        incr number
+        set name [dict get $variant name]
+        lappend lines "let vg_$name = vector($copies)" "let id_$name = vector($copies)"
+        for {set copy 1} {$copy <= $copies} {incr copy} {
+            set index [expr {$copy - 1}]
+            lappend lines "let vg_$name\[$index\] = dc1.vg_${number}_$copy + [dict get $biases $name]" \
+                "let id_$name\[$index\] = abs(dc1.id_${number}_$copy)"
+        }
+        lappend written vg_$name id_$name
+    }
+    lappend lines "write mismatch.raw $written" ".endc" ".end" ""
     return [join $lines \n]
 }
 
@@ -222,31 +359,62 @@ proc susize::sweep::run {limits devices_path out workers {names {}}} {
     set jobs {}
     foreach corner $corners {
         set name [dict get $corner name]
-        file delete -force [file join $out $name.raw]
+        file delete -force [file join $out $name.raw] [file join $out $name.mismatch.raw]
         lappend jobs [dict create name $name dir [file join $out run $name] \
             deck [deck $devices $library $corner]]
     }
-    set expected [expr {4 * [llength [variants $devices]]}]
-    set results [susize::spice::pool $jobs $workers susize::sweep::Progress]
+    set variants [variants $devices]
+    set results [susize::spice::pool $jobs $workers [list susize::sweep::Progress sweep]]
+    set plots [expr {(3 + [llength [dict get $devices output currents]]) * [llength $variants]}]
+    Keep $jobs $results sweep.raw $plots $out .raw sweep
 
-    # Keep the raw files of the sessions that ran whole
+    # One mismatch job a corner, after its sweep has given the nominal biases
+    set mismatch_jobs {}
+    foreach corner $corners job $jobs {
+        set name [dict get $corner name]
+        set biases [Biases [file join [dict get $job dir] bias.raw] $variants]
+        lappend mismatch_jobs [dict create name $name dir [file join $out run $name.mismatch] \
+            deck [mismatch_deck $devices $library $corner $biases]]
+    }
+    set results [susize::spice::pool $mismatch_jobs $workers [list susize::sweep::Progress mismatch]]
+    Keep $mismatch_jobs $results mismatch.raw 1 $out .mismatch.raw mismatch
+}
+
+# Move the raw file of every job that ran whole to out, named after the job
+# with the suffix, or fail naming every job that did not
+proc susize::sweep::Keep {jobs results raw_name expected out suffix kind} {
     set failures {}
     foreach job $jobs {
         set name [dict get $job name]
         set result [dict get $results $name]
-        set raw [file join [dict get $job dir] sweep.raw]
+        set raw [file join [dict get $job dir] $raw_name]
         if {$result eq "ok"} {
             set result [Complete $raw $expected]
         }
         if {$result eq "ok"} {
-            file rename -force $raw [file join $out $name.raw]
+            file rename -force $raw [file join $out $name$suffix]
         } else {
             lappend failures "$name: $result (log in [file join [dict get $job dir] run.log])"
         }
     }
     if {[llength $failures] > 0} {
-        error "sweep failed at [llength $failures] of [llength $jobs] corners:\n[join $failures \n]"
+        error "$kind failed at [llength $failures] of [llength $jobs] corners:\n[join $failures \n]"
     }
+}
+
+# Read the nominal gate voltage of every variant from a sweep's bias file
+proc susize::sweep::Biases {path variants} {
+    set plots [susize::spice::read_raw $path]
+    set vectors [dict get [lindex $plots 0] vectors]
+    set biases {}
+    foreach variant $variants {
+        set name [dict get $variant name]
+        if {![dict exists $vectors bias_$name]} {
+            error "$path: no vector bias_$name"
+        }
+        dict set biases $name [lindex [dict get $vectors bias_$name] 0]
+    }
+    return $biases
 }
 
 # Return "ok" when a raw file holds the expected count of plots
@@ -264,8 +432,8 @@ proc susize::sweep::Complete {raw expected} {
 }
 
 # Print one line a finished corner
-proc susize::sweep::Progress {done total name result} {
-    set line "sweep $done/$total $name"
+proc susize::sweep::Progress {kind done total name result} {
+    set line "$kind $done/$total $name"
     if {$result ne "ok"} {
         append line " FAILED: $result"
     }

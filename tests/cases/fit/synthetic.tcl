@@ -81,6 +81,23 @@ for {set k 0} {$k <= 50} {incr k} {
     lappend frequencies [expr {0.1 * 10 ** ($k / 10.0)}]
 }
 
+# Mismatch offsets of the copies, scaled to a mean of 0 and a sample
+# standard deviation of 1
+set copies 40
+set offsets {}
+for {set k 0} {$k < $copies} {incr k} {
+    lappend offsets [expr {sin(1.3 * $k + 0.4) + 0.3 * cos(2.9 * $k)}]
+}
+set mean [expr {[tcl::mathop::+ {*}$offsets] / $copies}]
+set offsets [lmap z $offsets {expr {$z - $mean}}]
+set spread [expr {sqrt([tcl::mathop::+ {*}[lmap z $offsets {expr {$z * $z}}]] / ($copies - 1))}]
+set offsets [lmap z $offsets {expr {$z / $spread}}]
+set numbers {}
+for {set k 0} {$k < $copies} {incr k} {
+    lappend numbers $k
+}
+set mismatch_vectors {}
+
 set handle [open [file join $here synthetic.raw] w]
 set expected {}
 dict for {name parameters} $truth {
@@ -112,15 +129,49 @@ dict for {name parameters} $truth {
     set sid [lmap f $frequencies {expr {$st * $gm + $sf * $gm * $gm / $f ** $ef}}]
     plot $handle "Noise Spectral Density Curves" frequency $frequencies [list sid_$name $sid]
 
+    # BSIM4 op parameters at 1 nA
+    set op {}
+    foreach parameter {cgg cgs cgd cgb cgso cgdo cgbo capbd capbs} {
+        lappend op ${parameter}_$name [list [dict get $parameters $parameter]]
+    }
+    plot $handle "Operating Point" v(gate) {0.0} $op
+
+    # Mismatch copies, each a curve shifted by its offset, with its gate
+    # voltage for 1 nA and its current at the nominal 1 nA bias
+    set sigma [expr {$avt / sqrt($w * $l)}]
+    set shifts [lmap z $offsets {expr {$sigma * $z}}]
+    dict set mismatch_vectors vg_$name [lmap shift $shifts {expr {$vg + $shift}}]
+    set currents [lmap shift $shifts {current [expr {$vg - $shift}] $parameters $squares}]
+    dict set mismatch_vectors id_$name $currents
+    set mean [expr {[tcl::mathop::+ {*}$currents] / $copies}]
+    set variance [expr {[tcl::mathop::+ {*}[lmap i $currents {expr {($i - $mean) ** 2}}]] / ($copies - 1)}]
+
     # Derived figures that the fit must also give
     set derived [list vgs_1n $vg vgs_10n [bias 1e-8 $parameters $squares] gm_1n $gm \
-        i_vgs0 [current 0.0 $parameters $squares]]
+        i_vgs0 [current 0.0 $parameters $squares] \
+        cgg_1n [expr {$cgg + $cgso + $cgdo + $cgbo}] cgs_1n [expr {$cgso - $cgs}] \
+        cgd_1n [expr {$cgdo - $cgd}] cgb_1n [expr {$cgbo - $cgb}] cbd_1n $capbd cbs_1n $capbs \
+        avt $avt sigma_id [expr {sqrt($variance) / $mean}]]
     if {[info exists js]} {
         lappend derived ij_1n [expr {$js * (exp($vg / $ut) - 1)}] gj_1n [expr {$js * exp($vg / $ut) / $ut}]
         unset js
     }
     dict set expected $name $derived
 }
+close $handle
+
+set handle [open [file join $here synthetic.mismatch.raw] w]
+plot $handle unknown copy $numbers $mismatch_vectors
+close $handle
+
+# Mismatch sweeps that must fail: one without the copies of the second
+# variant, and one whose copies of the first variant are all equal
+set handle [open [file join $here no_copies.mismatch.raw] w]
+plot $handle unknown copy $numbers [dict remove $mismatch_vectors vg_nfet_dtmos_w4_l0p5 id_nfet_dtmos_w4_l0p5]
+close $handle
+set equal [lindex [dict get $mismatch_vectors vg_nfet_rail_w4_l0p5] 0]
+set handle [open [file join $here equal.mismatch.raw] w]
+plot $handle unknown copy $numbers [dict replace $mismatch_vectors vg_nfet_rail_w4_l0p5 [lrepeat $copies $equal]]
 close $handle
 
 set handle [open [file join $here expected.tcl] w]

@@ -1,0 +1,174 @@
+# Multiplier proof bench
+set usage "usage: tclsh benches/proof/run.tcl ?--fits FILE? ?--sizes FILE? ?--bias FILE? (from the project root)"
+
+lappend auto_path [file join [pwd] susize lib]
+package require susize::fit
+package require susize::model
+package require susize::proof
+package require susize::spice
+
+set settings {lowest middle highest}
+# Inner nets of the common-mode loops, which have a second DC solution with the loads off
+set nodesets {xs/vg 0.6 xg/vg 0.6}
+
+proc fail {message} {
+    puts stderr "proof: $message"
+    exit 1
+}
+
+# Return a variable of signoff's environment, which must be set
+proc handed {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        fail "SIGNOFF_$name is not set; signoff sets it when it runs this bench"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# Write the deck: one ngspice session for every bias set, each set through
+# alterparam and reset
+proc deck {header netlist predictions bias steps} {
+    global nodesets
+    set first [lindex [dict keys $predictions] 0]
+    set resistance [dict get $predictions $first resistance]
+    set lines [list "* Multiplier proof at $::env(SIGNOFF_CORNER)" \
+        ".include $header" ".include $netlist" \
+        ".option gmin=1e-15 abstol=1e-16 reltol=1e-4" \
+        ".param ib1=1e-9 ib2=1e-9 ib3=1e-9 rfilter=[format %.15g $resistance]\
+step_current=[format %.15g [expr {1e-3 / $resistance}]] step_start=1 step_rise=1m" \
+        "XDUT X REF VDD 0 IB1 IB2 IB3 cmult" \
+        "VDD VDD 0 'vdd'" \
+        "VREF REF 0 'vdd/2'" \
+        "* Input of the low-pass at REF's level, through R to X" \
+        "VIN IN 0 dc 'vdd/2' ac 0" \
+        "RF IN X 'rfilter'" \
+        "IB1 0 IB1 'ib1'" \
+        "IB2 0 IB2 'ib2'" \
+        "IB3 0 IB3 'ib3'" \
+        "* 1 A into X for the impedance, and a step of 1 mV across R" \
+        "IAC 0 X dc 0 ac 1" \
+        "ISTEP 0 X pulse(0 'step_current' 'step_start' 'step_rise' 'step_rise' 1e9 2e9)"]
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    foreach {path value} $nodesets {
+        lappend lines ".nodeset v([susize::proof::inner_net $text $path])=$value"
+    }
+    lappend lines "" ".control" "set filetype=ascii"
+
+    dict for {setting prediction} $predictions {
+        set step [dict get $steps $setting]
+        set reading [susize::proof::reading_limit [dict get $prediction gm1] [dict get $prediction capacitance]]
+        lappend lines "" "* $setting"
+        foreach current {ib1 ib2 ib3} {
+            lappend lines "alterparam $current = [format %.15g [dict get $bias $setting $current]]"
+        }
+
+        # Take the DC shift with 2R, the DC resistance that C2's multiplier sees
+        lappend lines "alterparam rfilter = [format %.15g [expr {2 * $resistance}]]" "reset" "op" \
+            "write shift-$setting.raw v(x) v(ref)"
+
+        # Read the impedance at a tenth of Gm1/(2 pi C), keeping only real vectors
+        lappend lines "alterparam rfilter = [format %.15g $resistance]" \
+            "alterparam step_start = [format %.15g [dict get $step start]]" \
+            "alterparam step_rise = [format %.15g [dict get $step rise]]" \
+            "reset" \
+            "ac lin 1 [format %.15g $reading] [format %.15g $reading]" \
+            "let tau = abs([format %.15g $resistance]*imag(1/v(x))/(2*pi*real(frequency)))" \
+            "let tran_step = tau/200" \
+            "let tran_stop = [format %.15g [dict get $step start]] + 12*tau" \
+            "set tran_step_value = \"\$&tran_step\"" \
+            "set tran_stop_value = \"\$&tran_stop\"" \
+            "let f_real = real(frequency)" \
+            "let z_real = real(v(x))" \
+            "let z_imag = imag(v(x))" \
+            "set ac_plot = \$curplot" \
+            "setplot new" \
+            "let frequency = {\$ac_plot}.f_real" \
+            "let z_real = {\$ac_plot}.z_real" \
+            "let z_imag = {\$ac_plot}.z_imag" \
+            "setscale frequency" \
+            "write ac-$setting.raw frequency z_real z_imag"
+
+        # Take the input noise a little past the predicted cut-off
+        lappend lines "noise v(x) vin dec 50 0.5 [format %.15g [expr {1.05 * [dict get $prediction fc_hz]}]]" \
+            "setplot previous" \
+            "write noise-$setting.raw inoise_spectrum"
+
+        # Step X through R for twelve time constants of the simulated k
+        lappend lines "tran \$tran_step_value \$tran_stop_value 0 \$tran_step_value" \
+            "write tran-$setting.raw v(x)"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc run {argv} {
+    global settings
+    set options {fits models/sky130A.fits.tcl sizes designs/cmult/sizes.tcl bias designs/cmult/bias.tcl}
+    if {[llength $argv] % 2} {
+        fail $::usage
+    }
+    foreach {flag value} $argv {
+        set key [string range $flag 2 end]
+        if {![string match --* $flag] || ![dict exists $options $key]} {
+            fail $::usage
+        }
+        dict set options $key $value
+    }
+    set corner [handed CORNER]
+    set folder [handed DIR]
+    set header [handed HEADER]
+    set netlist [handed NETLIST]
+    set started [clock milliseconds]
+
+    # Take one bias set when a row names it (1 lowest, 2 middle, 3 highest)
+    set chosen $settings
+    if {[info exists ::env(SIGNOFF_SETTING)] && $::env(SIGNOFF_SETTING) ne ""} {
+        set position $::env(SIGNOFF_SETTING)
+        if {![string is integer -strict $position] || $position < 1 || $position > [llength $settings]} {
+            fail "SIGNOFF_SETTING must be 1, 2 or 3 (lowest, middle, highest), not $position"
+        }
+        set chosen [list [lindex $settings $position-1]]
+    }
+
+    # Predict each bias set at this corner
+    set fits [susize::fit::read [dict get $options fits]]
+    set design [susize::model::read_design [dict get $options sizes] [dict get $options bias]]
+    set bias [dict get $design settings]
+    set predictions {}
+    set steps {}
+    foreach setting $chosen {
+        set prediction [susize::model::predict $fits $design $corner $setting]
+        dict set predictions $setting $prediction
+        set tau [expr {[dict get $prediction resistance] * (1 + [dict get $prediction k]) \
+            * [dict get $prediction capacitance]}]
+        dict set steps $setting [dict create start [expr {$tau / 10}] rise [expr {$tau / 100}]]
+    }
+
+    # Simulate in a folder of its own under signoff's
+    set run [file join $folder ngspice]
+    set job [dict create name proof dir $run deck [deck $header $netlist $predictions $bias $steps]]
+    set result [dict get [susize::spice::pool [list $job] 1] proof]
+    if {$result ne "ok"} {
+        fail "ngspice at $corner: $result (see [file join $run run.log])"
+    }
+
+    # Print the figures of each bias set
+    foreach setting $chosen {
+        set prediction [dict get $predictions $setting]
+        set figures [susize::proof::figures $run $setting $prediction [dict get $steps $setting start]]
+        puts "proof $corner $setting: k [format %.4g [dict get $figures k]] against [format %.4g [dict get $prediction k]],\
+noise [format %.4g [expr {sqrt([dict get $figures noise_v2]) * 1e6}]] uVrms against\
+[format %.4g [expr {sqrt([dict get $prediction noise_v2]) * 1e6}]], time constant\
+[format %.4g [expr {[dict get $figures tau] * 1e3}]] ms"
+        foreach name {k_ratio noise_error_db settle_ratio x_shift_mv} {
+            puts "$name = [format %.6g [dict get $figures $name]]"
+        }
+    }
+    set count [expr {[llength $chosen] == 1 ? "1 bias set" : "[llength $chosen] bias sets"}]
+    puts "proof $corner: $count in [format %.1f [expr {([clock milliseconds] - $started) / 1e3}]] s"
+}
+
+if {[catch {run $argv} message]} {
+    fail $message
+}

@@ -1,0 +1,774 @@
+# Multiplier equations
+
+package provide susize::model 0.1
+package require susize::cell
+package require susize::fit
+
+namespace eval susize::model {
+    namespace export read_design device current gate_voltage operating small_signal \
+        predict impedance loop loop_margin noise_density integrate reference_points
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+    variable settings {lowest middle highest}
+    variable cells {cmult ota_sense ota_gain ota_out cm_amp}
+    # The loop's frequency grid, points a decade
+    variable grid {from 1e-4 to 1e7 per_decade 100}
+}
+
+# Read the sizes and the bias sets of a multiplier
+proc susize::model::read_design {sizes_path bias_path} {
+    variable settings
+    variable cells
+    set sizes [susize::cell::read_sizes $sizes_path]
+    foreach cell $cells {
+        if {![dict exists $sizes $cell]} {
+            error "$sizes_path: no sizes for cell $cell"
+        }
+    }
+    set bias [susize::cell::read_dict $bias_path "bias file" "bias sets"]
+    foreach key {resistance capacitance settings} {
+        if {![dict exists $bias $key]} {
+            error "$bias_path: no $key"
+        }
+    }
+    foreach key {resistance capacitance} {
+        set value [dict get $bias $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$bias_path: $key must be a positive number, not \"$value\""
+        }
+    }
+    if {[catch {dict size [dict get $bias settings]}]} {
+        error "$bias_path: settings is not a dict"
+    }
+    foreach setting $settings {
+        if {![dict exists $bias settings $setting]} {
+            error "$bias_path: no bias set $setting"
+        }
+        set set [dict get $bias settings $setting]
+        if {[catch {dict size $set}]} {
+            error "$bias_path: bias set $setting is not a dict"
+        }
+        foreach key {ib1 ib2 ib3} {
+            if {![dict exists $set $key]} {
+                error "$bias_path: bias set $setting has no $key"
+            }
+            set value [dict get $set $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$bias_path: $setting $key must be a positive current, not \"$value\""
+            }
+        }
+    }
+    return [dict create sizes $sizes resistance [dict get $bias resistance] \
+        capacitance [dict get $bias capacitance] settings [dict get $bias settings]]
+}
+
+# Temperature in kelvin from a corner's fitted thermal voltage
+proc susize::model::Kelvin {ut} {
+    variable boltzmann
+    variable charge
+    return [expr {$ut * $charge / $boltzmann}]
+}
+
+# Fits of one corner, failing on a corner the fits lack
+proc susize::model::Corner {fits corner} {
+    if {![dict exists $fits $corner]} {
+        error "no fits for corner $corner"
+    }
+    return [dict get $fits $corner]
+}
+
+# Device parameters for a size, from the nearest fitted variant. body is rail,
+# source (body on the device's own source, which the rail sweep measures, its
+# source being on the rail) or dtmos. A stack of count devices with one gate
+# and one bulk is one device of count times the length.
+proc susize::model::device {fits corner type body w l {count 1}} {
+    if {$type ni {nfet pfet}} {
+        error "device type $type is not nfet or pfet"
+    }
+    if {$body ni {rail source dtmos}} {
+        error "device body $body is not rail, source or dtmos"
+    }
+    foreach {name value} [list w $w l $l count $count] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "device $name must be a positive number, not \"$value\""
+        }
+    }
+    set fitted [expr {$body eq "dtmos" ? "dtmos" : "rail"}]
+    set length [expr {double($l) * $count}]
+
+    # Take the variant nearest in width and length on a log scale
+    set best {}
+    set distance {}
+    dict for {name fit} [Corner $fits $corner] {
+        if {[dict get $fit type] ne $type || [dict get $fit body] ne $fitted} {
+            continue
+        }
+        set measure [expr {abs(log(double($w) / [dict get $fit w])) \
+            + abs(log(min($length, 8.0) / [dict get $fit l]))}]
+        if {$distance eq "" || $measure < $distance} {
+            set distance $measure
+            set best $fit
+        }
+    }
+    if {$best eq ""} {
+        error "fits of corner $corner have no $type $fitted variant"
+    }
+    foreach key {ut n vt0 ispec i_vgs0 va_1n va_10n st sf ef w l} {
+        if {![dict exists $best $key]} {
+            error "fit of $type $fitted W [dict get $best w] L [dict get $best l] at $corner has no $key"
+        }
+    }
+
+    # Scale the fitted device to this size
+    set fit_w [dict get $best w]
+    set fit_l [dict get $best l]
+    set area [expr {$w * $length}]
+    set fit_area [expr {$fit_w * $fit_l}]
+    set device [dict create type $type body $body w $w l $l count $count \
+        squares [expr {double($w) / $length}] area $area fit_w $fit_w fit_l $fit_l \
+        fit_squares [expr {double($fit_w) / $fit_l}]]
+    foreach key {ut n vt0 ispec st ef va_1n va_10n} {
+        dict set device $key [dict get $best $key]
+    }
+    dict set device floor [expr {[dict get $best i_vgs0] * $fit_l / $fit_w}]
+    dict set device sf [expr {[dict get $best sf] * $fit_area / $area}]
+    if {[dict exists $best avt]} {
+        dict set device sigma_vt [expr {[dict get $best avt] / sqrt($area)}]
+    }
+    foreach key {cgs cgd cgb} {
+        if {[dict exists $best ${key}_1n]} {
+            dict set device $key [expr {[dict get $best ${key}_1n] * $area / $fit_area}]
+        }
+    }
+    foreach key {cbd cbs} {
+        if {[dict exists $best ${key}_1n]} {
+            dict set device $key [expr {[dict get $best ${key}_1n] * $w / $fit_w}]
+        }
+    }
+    if {$body eq "dtmos"} {
+        foreach key {ij_1n gj_1n vgs_1n} {
+            if {![dict exists $best $key]} {
+                error "DTMOS fit at $corner has no $key"
+            }
+            dict set device $key [dict get $best $key]
+        }
+    }
+    return $device
+}
+
+# ln^2(1 + exp(x/2)), the EKV interpolation
+proc susize::model::Interpolation {x} {
+    set half [expr {$x / 2.0}]
+    if {$half > 30} {
+        set soft [expr {$half + exp(-$half)}]
+    } else {
+        set soft [expr {log(1 + exp($half))}]
+    }
+    return [expr {$soft * $soft}]
+}
+
+# Drain current. Voltages are measured from the device's source for body
+# source and dtmos, and from its rail for body rail; a pfet takes them as
+# magnitudes from VDD.
+proc susize::model::current {device vg vs vd} {
+    set n [dict get $device n]
+    set ut [dict get $device ut]
+    set vt0 [dict get $device vt0]
+    if {[dict get $device body] eq "rail"} {
+        set forward [expr {($vg - $vt0 - $n * $vs) / ($n * $ut)}]
+        set reverse [expr {($vg - $vt0 - $n * $vd) / ($n * $ut)}]
+    } else {
+        set forward [expr {($vg - $vs - $vt0) / ($n * $ut)}]
+        set reverse [expr {$forward - ($vd - $vs) / $ut}]
+    }
+    return [expr {[dict get $device ispec] * [dict get $device squares] \
+        * ([Interpolation $forward] - [Interpolation $reverse])}]
+}
+
+# Root of an increasing function by bisection, a fixed count of halvings
+proc susize::model::Bisect {function target low high} {
+    if {[{*}$function $low] > $target || [{*}$function $high] < $target} {
+        error "no solution between $low and $high V"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[{*}$function $middle] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+proc susize::model::GateCurrent {device vds vg} {
+    return [current $device $vg 0 $vds]
+}
+
+# Gate-source voltage for a drain current, source on the bulk reference
+proc susize::model::gate_voltage {device drain_current {vds 1.0}} {
+    return [Bisect [list [namespace current]::GateCurrent $device $vds] $drain_current -1.5 2.0]
+}
+
+proc susize::model::SourceCurrent {device vg vd vs} {
+    return [expr {-[current $device $vg $vs $vd]}]
+}
+
+# Source voltages down a stack of body-on-source devices with one gate, the
+# top one in saturation. Returns the top device's source and the bottom
+# device's source.
+proc susize::model::source_stack {device count drain_current gate} {
+    set single [dict merge $device [dict create count 1 \
+        squares [expr {double([dict get $device w]) / [dict get $device l]}]]]
+    set source [expr {$gate - [gate_voltage $single $drain_current]}]
+    set first $source
+    for {set index 1} {$index < $count} {incr index} {
+        set drain $source
+        set source [Bisect [list [namespace current]::SourceCurrent $single $gate $drain] \
+            [expr {-$drain_current}] [expr {$drain - 1.5}] $drain]
+    }
+    return [list $first $source]
+}
+
+# Mirror output current over its reference, both in saturation
+proc susize::model::Ratio {output reference} {
+    return [expr {[dict get $output squares] / [dict get $reference squares]}]
+}
+
+# Sizes of one cell of the design
+proc susize::model::Sizes {design cell} {
+    return [dict get $design sizes $cell]
+}
+
+# Every device of the multiplier at one corner
+proc susize::model::devices {fits design corner} {
+    set sense [Sizes $design ota_sense]
+    set gain [Sizes $design ota_gain]
+    set out [Sizes $design ota_out]
+    set amp [Sizes $design cm_amp]
+    set top [Sizes $design cmult]
+    set d [dict create]
+    dict set d follower [device $fits $corner nfet dtmos [dict get $sense w_follower] [dict get $sense l_follower]]
+    dict set d sink [device $fits $corner nfet rail [dict get $sense w_sink] [dict get $sense l_sink] 3]
+    dict set d load [device $fits $corner nfet source [dict get $sense w_load] [dict get $sense l_load]]
+    dict set d replica [device $fits $corner nfet source [dict get $sense w_replica] [dict get $sense l_replica]]
+    dict set d bias1 [device $fits $corner nfet rail [dict get $top w_bias1] [dict get $top l_bias1] 3]
+    dict set d bias2 [device $fits $corner nfet rail [dict get $top w_bias2] [dict get $top l_bias2]]
+    dict set d bias3 [device $fits $corner nfet rail [expr {5 * [dict get $top w_bias3]}] [dict get $top l_bias3]]
+    dict set d amp_pair [device $fits $corner nfet dtmos [dict get $amp w_pair] [dict get $amp l_pair]]
+    dict set d amp_tail [device $fits $corner nfet rail [dict get $amp w_tail] [dict get $amp l_tail]]
+    dict set d amp_mirror [device $fits $corner pfet dtmos [dict get $amp w_mirror_ref] [dict get $amp l_mirror_ref]]
+    dict set d pair2 [device $fits $corner nfet source [dict get $gain w_pair] [dict get $gain l_pair]]
+    dict set d tail2 [device $fits $corner nfet rail [dict get $gain w_tail] [dict get $gain l_tail]]
+    dict set d load2 [device $fits $corner nfet source [dict get $gain w_load] [dict get $gain l_load]]
+    dict set d replica2 [device $fits $corner nfet source [dict get $gain w_replica] [dict get $gain l_replica]]
+    dict set d replica_sink2 [device $fits $corner nfet rail [dict get $gain w_replica_sink] [dict get $gain l_replica_sink]]
+    dict set d pair3 [device $fits $corner nfet source [dict get $out w_pair] [dict get $out l_pair]]
+    dict set d tail3 [device $fits $corner nfet rail [expr {5 * [dict get $out w_tail]}] [dict get $out l_tail]]
+    dict set d pmirror_ref [device $fits $corner pfet dtmos [dict get $out w_ref] [dict get $out l_ref] 2]
+    dict set d pmirror_out [device $fits $corner pfet dtmos [dict get $out w_out] [dict get $out l_out] 2]
+    dict set d nmirror_ref [device $fits $corner nfet rail [dict get $out w_nref] [dict get $out l_nref] 2]
+    dict set d nmirror_out [device $fits $corner nfet rail [dict get $out w_nout] [dict get $out l_nout] 2]
+    return $d
+}
+
+# Branch currents of a bias set
+proc susize::model::currents {devices bias} {
+    set ib1 [dict get $bias ib1]
+    set ib2 [dict get $bias ib2]
+    set ib3 [dict get $bias ib3]
+    set get [list dict get $devices]
+    # The first reference is two stacks, each at half of IB1
+    set i1 [expr {$ib1 / 2.0 * [Ratio [{*}$get sink] [{*}$get bias1]]}]
+    set tail2 [expr {$ib2 * [Ratio [{*}$get tail2] [{*}$get bias2]]}]
+    set tail3 [expr {$ib3 * [Ratio [{*}$get tail3] [{*}$get bias3]]}]
+    set amp [expr {$ib2 * [Ratio [{*}$get amp_tail] [{*}$get bias2]]}]
+    set replica2 [expr {$ib2 * [Ratio [{*}$get replica_sink2] [{*}$get bias2]]}]
+    set i3 [expr {$tail3 / 2.0}]
+    set mirror [expr {$i3 * [Ratio [{*}$get pmirror_out] [{*}$get pmirror_ref]]}]
+    # VDD carries the follower, replica and loop replica branches, both
+    # loop amplifiers, the second OTA with its replica, and the third OTA's
+    # two mirror references and two outputs
+    set supply [expr {3 * $i1 + 2 * $amp + $tail2 + $replica2 + 2 * $i3 + 2 * $mirror}]
+    return [dict create i1 $i1 i2 [expr {$tail2 / 2.0}] i3 $i3 tail2 $tail2 tail3 $tail3 \
+        amp $amp replica2 $replica2 mirror $mirror supply $supply]
+}
+
+# Common source of a loop amplifier's pair. The higher gate takes the whole
+# tail current when the loop cannot balance, so the source follows it.
+proc susize::model::AmpSource {pair tail a b} {
+    if {abs($a - $b) < 4 * [dict get $pair ut]} {
+        return [expr {($a + $b) / 2.0 - [gate_voltage $pair [expr {$tail / 2.0}]]}]
+    }
+    return [expr {max($a, $b) - [gate_voltage $pair $tail]}]
+}
+
+# Node voltages and the voltage across every current source, pair and tail,
+# with REF moved by shift from VDD/2
+proc susize::model::operating {fits design corner vdd setting {shift 0}} {
+    set devices [devices $fits $design $corner]
+    set get [list dict get $devices]
+    set bias [dict get $design settings $setting]
+    set i [currents $devices $bias]
+    set ut [dict get [{*}$get follower] ut]
+    set ref [expr {$vdd / 2.0 + $shift}]
+    set i1 [dict get $i i1]
+    set i2 [dict get $i i2]
+    set i3 [dict get $i i3]
+    # A loop amplifier that cannot balance drives its loads' gates to VDD
+    set gate_most $vdd
+
+    # First OTA: follower, sinks, loads and the loop's replica
+    set y [expr {$ref - [gate_voltage [{*}$get follower] $i1]}]
+    set gate1 [expr {$ref - [lindex [source_stack [{*}$get replica] 3 $i1 0] 1]}]
+    set gate1 [expr {min($gate1, $gate_most)}]
+    lassign [source_stack [{*}$get replica] 3 $i1 $gate1] - loop1
+    lassign [source_stack [{*}$get load] 2 $i1 $gate1] load_top p1
+    set amp_source1 [AmpSource [{*}$get amp_pair] [dict get $i amp] $ref $loop1]
+
+    # Second OTA
+    set s2 [expr {$p1 - [gate_voltage [{*}$get pair2] $i2]}]
+    set gate2 [expr {$ref - [lindex [source_stack [{*}$get replica2] 1 [dict get $i replica2] 0] 1]}]
+    set gate2 [expr {min($gate2, $gate_most)}]
+    lassign [source_stack [{*}$get replica2] 1 [dict get $i replica2] $gate2] - loop2
+    lassign [source_stack [{*}$get load2] 1 $i2 $gate2] - p2
+    set amp_source2 [AmpSource [{*}$get amp_pair] [dict get $i amp] $ref $loop2]
+
+    # Third OTA, X held at REF
+    set s3 [expr {$p2 - [gate_voltage [{*}$get pair3] $i3]}]
+    set d1 [expr {$vdd - [gate_voltage [{*}$get pmirror_ref] $i3]}]
+    set dn [gate_voltage [{*}$get nmirror_ref] [dict get $i mirror]]
+    set x $ref
+
+    set stacks [dict create \
+        sense_sink $y \
+        sense_follower [expr {$p1 - $y}] \
+        sense_load [expr {$vdd - $load_top}] \
+        sense_loop_sink $loop1 \
+        sense_loop_tail $amp_source1 \
+        gain_tail $s2 \
+        gain_pair [expr {$p2 - $s2}] \
+        gain_load [expr {$vdd - $p2}] \
+        gain_loop_sink $loop2 \
+        gain_loop_tail $amp_source2 \
+        out_tail $s3 \
+        out_pair [expr {$d1 - $s3}] \
+        out_source [expr {$vdd - $x}] \
+        out_sink $x \
+        out_mirror [expr {$vdd - $dn}]]
+    set nodes [dict create ref $ref y $y p1 $p1 gate1 $gate1 p2 $p2 gate2 $gate2 \
+        s2 $s2 s3 $s3 d1 $d1 dn $dn x $x]
+    return [dict create ut $ut currents $i nodes $nodes stacks $stacks devices $devices]
+}
+
+# Transconductances, output resistances, capacitances and poles
+proc susize::model::small_signal {fits design corner setting} {
+    set devices [devices $fits $design $corner]
+    set get [list dict get $devices]
+    set i [currents $devices [dict get $design settings $setting]]
+    set ut [dict get [{*}$get follower] ut]
+    set i1 [dict get $i i1]
+    set i2 [dict get $i i2]
+    set i3 [dict get $i i3]
+    set load [{*}$get load]
+    set pair2 [{*}$get pair2]
+    set load2 [{*}$get load2]
+    set pair3 [{*}$get pair3]
+
+    # The follower's source conductance is ID/UT, its gate and body being one node
+    set gm1 [expr {$i1 / $ut}]
+
+    # First output: the load's source conductance and drain conductance, and
+    # the junction of the second pair's gates (none with bodies on sources)
+    set g1 [expr {$i1 / ([dict get $load n] * $ut) + $i1 / [Early $load $i1] \
+        + [Junction $pair2 $i2]}]
+    set gm2_device [expr {$i2 / ([dict get $pair2 n] * $ut)}]
+    set g2 [expr {$i2 / ([dict get $load2 n] * $ut) + $i2 / [Early $load2 $i2] \
+        + $i2 / [Early $pair2 $i2] + [Junction $pair3 $i3]}]
+    set gm3_device [expr {$i3 / ([dict get $pair3 n] * $ut)}]
+
+    # The pfet mirrors' wells sit on their gates, so both source junctions of
+    # a mirror feed its diode node, and the output copies only the channel's
+    # share of a signal current
+    lassign [MirrorWells [{*}$get pmirror_ref] [{*}$get pmirror_out] $i3] channel well_current well_conductance
+    set copy [expr {$channel / $ut / ($channel / $ut + $well_conductance)}]
+
+    # Each OTA's Gm is one output's current over the differential input
+    set ro1 [expr {1.0 / $g1}]
+    set ro2 [expr {1.0 / $g2}]
+    set gm2 [expr {$gm2_device / 2.0}]
+    set gm3 [expr {$gm3_device / 2.0 * $copy}]
+    set k [expr {4 * $ro1 * $ro2 * $gm2 * $gm3}]
+
+    # Node capacitances, the next gate's Miller part counted twice
+    set c1 [expr {[Capacitance $load {cgs cgb}] + [Capacitance $pair2 {cgs cgb}] \
+        + 2 * [Capacitance $pair2 cgd] + [Capacitance [{*}$get follower] {cgd cbd}]}]
+    set c2 [expr {[Capacitance $load2 {cgs cgb}] + [Capacitance $pair3 {cgs cgb}] \
+        + 2 * [Capacitance $pair3 cgd] + [Capacitance $pair2 {cgd cbd}]}]
+    set pref [{*}$get pmirror_ref]
+    set pout [{*}$get pmirror_out]
+    set c3 [expr {[Capacitance $pref {cgs cgd cgb cbs}] + [Capacitance $pout {cgs cgb cbs}] \
+        + [Capacitance $pair3 {cgd cbd}]}]
+    set nref [{*}$get nmirror_ref]
+    set nout [{*}$get nmirror_out]
+    set c4 [expr {[Capacitance $nref {cgs cgd cgb cbd}] + [Capacitance $nout {cgs cgb}] \
+        + [Capacitance $pout {cgd cbd}]}]
+    # A DTMOS diode's conductance is ID/UT, a rail diode's ID/(n UT)
+    set g3 [expr {$i3 / $ut}]
+    set g4 [expr {[dict get $i mirror] / ([dict get $nref n] * $ut)}]
+    set poles [dict create p1 [expr {$g1 / $c1}] p2 [expr {$g2 / $c2}] \
+        p3 [expr {$g3 / $c3}] p4 [expr {$g4 / $c4}]]
+
+    return [dict create ut $ut currents $i gm1 $gm1 ro1 $ro1 ro2 $ro2 gm2 $gm2 gm3 $gm3 \
+        gm2_device $gm2_device gm3_device $gm3_device k $k copy $copy \
+        well_current $well_current well_ratio [expr {$well_conductance * $ut / $channel}] \
+        capacitances [dict create c1 $c1 c2 $c2 c3 $c3 c4 $c4] poles $poles devices $devices]
+}
+
+# Standard deviations from mismatch: each stage's differential output and
+# the current into X, from every matched pair of devices in the signal path
+proc susize::model::mismatch {fits design corner setting} {
+    set small [small_signal $fits $design $corner $setting]
+    set d [dict get $small devices]
+    set ut [dict get $small ut]
+    foreach name {load sink pair2 load2 pair3 pmirror_ref nmirror_ref} {
+        if {![dict exists $d $name sigma_vt]} {
+            error "the fits have no avt for the [dict get $d $name type] of $name at $corner"
+        }
+        set sigma($name) [dict get $d $name sigma_vt]
+        set slope($name) [expr {[dict get $d $name n] * $ut}]
+    }
+    set i3 [dict get $small currents i3]
+
+    # The sinks' current error crosses the loads' conductance I/(n UT)
+    set stage1 [expr {sqrt(2 * ($sigma(load) ** 2 \
+        + ($slope(load) / $slope(sink) * $sigma(sink)) ** 2))}]
+    set gain2 [expr {[dict get $small gm2_device] * [dict get $small ro2]}]
+    set stage2 [expr {sqrt($gain2 ** 2 * ($stage1 ** 2 + 2 * $sigma(pair2) ** 2) \
+        + 2 * $sigma(load2) ** 2)}]
+
+    # Both pfet mirrors and the nfet mirror copy the third OTA's halves to X
+    set current [expr {sqrt([dict get $small gm3_device] ** 2 * ($stage2 ** 2 + 2 * $sigma(pair3) ** 2) \
+        + $i3 ** 2 * (4 * ($sigma(pmirror_ref) / $slope(pmirror_ref)) ** 2 \
+        + 2 * ($sigma(nmirror_ref) / $slope(nmirror_ref)) ** 2))}]
+    return [dict create stage1 $stage1 stage2 $stage2 current $current \
+        next1 [expr {$slope(pair2)}] next2 [expr {$slope(pair3)}]]
+}
+
+# Early voltage at a current, between the fitted 1 nA and 10 nA figures of
+# the same current density; outside them, the nearer one
+proc susize::model::Early {device drain_current} {
+    set scaled [expr {$drain_current * [dict get $device fit_squares] / [dict get $device squares]}]
+    set position [expr {log10($scaled / 1e-9)}]
+    set position [expr {min(1.0, max(0.0, $position))}]
+    set low [dict get $device va_1n]
+    set high [dict get $device va_10n]
+    return [expr {$low + ($high - $low) * $position}]
+}
+
+# Junction conductance of a DTMOS gate at a drain current; none for other bodies
+proc susize::model::Junction {device drain_current} {
+    if {[dict get $device body] ne "dtmos"} {
+        return 0.0
+    }
+    lassign [JunctionFigures $device $drain_current] current conductance
+    return $conductance
+}
+
+# Junction current and conductance of a DTMOS device, scaled from the fitted
+# 1 nA point by its width and by exp(VGS/UT) at the same gate voltage shift
+proc susize::model::JunctionFigures {device drain_current} {
+    set ij [expr {max(0.0, [dict get $device ij_1n])}]
+    set gj [expr {max(0.0, [dict get $device gj_1n])}]
+    set vgs [gate_voltage $device $drain_current]
+    set exponent [expr {($vgs - [dict get $device vgs_1n]) / [dict get $device ut]}]
+    set scale [expr {double([dict get $device w]) / [dict get $device fit_w] * exp($exponent)}]
+    return [list [expr {$ij * $scale}] [expr {$gj * $scale}]]
+}
+
+# Channel current of a DTMOS mirror diode whose two source junctions share
+# the diode node with it, and the junctions' current and conductance there
+proc susize::model::MirrorWells {reference output drain_current} {
+    set channel $drain_current
+    for {set pass 0} {$pass < 30} {incr pass} {
+        lassign [JunctionFigures $reference $channel] reference_current reference_conductance
+        set vgs [gate_voltage $reference $channel]
+        # The output's junction sees the same gate voltage
+        set scale [expr {double([dict get $output w]) / [dict get $reference w]}]
+        set current [expr {$reference_current * (1 + $scale)}]
+        set next [expr {$drain_current - $current}]
+        if {$next < 0.05 * $drain_current} {
+            set next [expr {0.05 * $drain_current}]
+        }
+        set channel [expr {($channel + $next) / 2.0}]
+    }
+    return [list $channel $current [expr {$reference_conductance * (1 + $scale)}]]
+}
+
+# Sum of capacitances of a device; a missing one fails
+proc susize::model::Capacitance {device keys} {
+    set sum 0.0
+    foreach key $keys {
+        if {![dict exists $device $key]} {
+            error "the fits have no $key capacitance for the [dict get $device type]\
+                W [dict get $device fit_w] L [dict get $device fit_l]"
+        }
+        set sum [expr {$sum + abs([dict get $device $key])}]
+    }
+    return $sum
+}
+
+# Multiplication factor at s = j omega, with the internal poles. The fourth
+# pole acts on half of the output current only.
+proc susize::model::Factor {small omega} {
+    set real [dict get $small k]
+    set imaginary 0.0
+    foreach pole {p1 p2 p3} {
+        lassign [Divide $real $imaginary 1.0 [expr {$omega / [dict get $small poles $pole]}]] real imaginary
+    }
+    lassign [Divide 1.0 0.0 1.0 [expr {$omega / [dict get $small poles p4]}]] half_real half_imaginary
+    set half_real [expr {(1.0 + $half_real) / 2.0}]
+    set half_imaginary [expr {$half_imaginary / 2.0}]
+    return [Multiply $real $imaginary $half_real $half_imaginary]
+}
+
+proc susize::model::Multiply {a b c d} {
+    return [list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]]
+}
+
+proc susize::model::Divide {a b c d} {
+    set denominator [expr {$c * $c + $d * $d}]
+    return [list [expr {($a * $c + $b * $d) / $denominator}] [expr {($b * $c - $a * $d) / $denominator}]]
+}
+
+# Impedance at X: Z = (1 + sC/Gm1) / (sC (1 + k(s)))
+proc susize::model::impedance {small capacitance frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    lassign [Factor $small $omega] k_real k_imaginary
+    set sc [expr {$omega * $capacitance}]
+    # sC (1 + k) = j wC (1 + kr + j ki)
+    set den_real [expr {-$sc * $k_imaginary}]
+    set den_imaginary [expr {$sc * (1.0 + $k_real)}]
+    return [Divide 1.0 [expr {$sc / [dict get $small gm1]}] $den_real $den_imaginary]
+}
+
+# Loop gain R k(s) sC / (1 + sC/Gm1), the admittance the multiplied current adds at X
+proc susize::model::loop {resistance capacitance gm1 small frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    lassign [Factor $small $omega] k_real k_imaginary
+    set sc [expr {$omega * $capacitance}]
+    lassign [Multiply $k_real $k_imaginary 0.0 [expr {$resistance * $sc}]] real imaginary
+    return [Divide $real $imaginary 1.0 [expr {$sc / $gm1}]]
+}
+
+# Peak of the loop gain, its last unity crossing and the phase margin there
+proc susize::model::loop_margin {resistance capacitance small} {
+    variable grid
+    set gm1 [dict get $small gm1]
+    set from [dict get $grid from]
+    set decades [expr {log10([dict get $grid to] / $from)}]
+    set count [expr {int(round($decades * [dict get $grid per_decade]))}]
+    set peak 0.0
+    set crossing {}
+    set previous {}
+    set phase 0.0
+    set last_angle {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set frequency [expr {$from * pow(10.0, $index / double([dict get $grid per_decade]))}]
+        lassign [loop $resistance $capacitance $gm1 $small $frequency] real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        # Unwrap the phase from one point to the next
+        set angle [expr {atan2($imaginary, $real)}]
+        if {$last_angle ne ""} {
+            set step [expr {$angle - $last_angle}]
+            set step [expr {$step - 2 * acos(-1) * round($step / (2 * acos(-1)))}]
+            set phase [expr {$phase + $step}]
+        } else {
+            set phase $angle
+        }
+        set last_angle $angle
+        set peak [expr {max($peak, $magnitude)}]
+        if {$previous ne ""} {
+            lassign $previous last_frequency last_magnitude last_phase
+            if {$last_magnitude >= 1.0 && $magnitude < 1.0} {
+                set fraction [expr {log($last_magnitude) / log($last_magnitude / $magnitude)}]
+                set crossing [list \
+                    [expr {$last_frequency * pow($frequency / $last_frequency, $fraction)}] \
+                    [expr {$last_phase + ($phase - $last_phase) * $fraction}]]
+            }
+        }
+        set previous [list $frequency $magnitude $phase]
+    }
+    if {[lindex $previous 1] >= 1.0} {
+        error "the loop gain stays above 1 up to [dict get $grid to] Hz"
+    }
+    if {$crossing eq ""} {
+        return [dict create peak $peak crossing_hz {} margin_deg {}]
+    }
+    lassign $crossing frequency phase
+    set degrees [expr {$phase * 180 / acos(-1)}]
+    set margin [expr {180.0 - abs($degrees)}]
+    return [dict create peak $peak crossing_hz $frequency margin_deg $margin]
+}
+
+# Drain current noise of a device at a current and frequency: the fitted
+# thermal coefficient times gm, and the fitted flicker term at the gate
+proc susize::model::DrainNoise {device drain_current frequency gm} {
+    set thermal [expr {[dict get $device st] * $gm}]
+    set flicker [expr {$gm * $gm * [dict get $device sf] / pow($frequency, [dict get $device ef])}]
+    return [expr {$thermal + $flicker}]
+}
+
+# Gate-referred noise of a device, S = St/gm + Sf/f
+proc susize::model::GateNoise {device drain_current frequency gm} {
+    return [expr {[DrainNoise $device $drain_current $frequency $gm] / ($gm * $gm)}]
+}
+
+# Short-circuit noise current density at X, A^2/Hz, by source
+proc susize::model::noise_sources {small capacitance frequency} {
+    set d [dict get $small devices]
+    set get [list dict get $d]
+    set i [dict get $small currents]
+    set ut [dict get $small ut]
+    set i1 [dict get $i i1]
+    set i2 [dict get $i i2]
+    set i3 [dict get $i i3]
+    set gm1 [dict get $small gm1]
+    set k [dict get $small k]
+    set ro1 [dict get $small ro1]
+    set gm2 [dict get $small gm2]
+    set gm3 [dict get $small gm3]
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set sc [expr {$omega * $capacitance}]
+    set rolloff [expr {1.0 + ($sc / $gm1) ** 2}]
+
+    set sink_gm [expr {$i1 / ([dict get [{*}$get sink] n] * $ut)}]
+    set load_gm [expr {$i1 / ([dict get [{*}$get load] n] * $ut)}]
+    set sink [DrainNoise [{*}$get sink] $i1 $frequency $sink_gm]
+    set load [DrainNoise [{*}$get load] $i1 $frequency $load_gm]
+    set follower [DrainNoise [{*}$get follower] $i1 $frequency $gm1]
+    set pair2 [GateNoise [{*}$get pair2] $i2 $frequency [expr {2 * $gm2}]]
+    set load2_gm [expr {$i2 / ([dict get [{*}$get load2] n] * $ut)}]
+    set load2 [DrainNoise [{*}$get load2] $i2 $frequency $load2_gm]
+    set pair3 [GateNoise [{*}$get pair3] $i3 $frequency [expr {2 * $gm3}]]
+    set mirror [dict get $i mirror]
+    set pmirror 0.0
+    foreach name {pmirror_ref pmirror_out} {
+        set device [{*}$get $name]
+        set pmirror [expr {$pmirror + [DrainNoise $device $i3 $frequency [expr {$i3 / ([dict get $device n] * $ut)}]]}]
+    }
+    set nmirror 0.0
+    foreach name {nmirror_ref nmirror_out} {
+        set device [{*}$get $name]
+        set nmirror [expr {$nmirror + [DrainNoise $device $mirror $frequency [expr {$mirror / ([dict get $device n] * $ut)}]]}]
+    }
+
+    # The sensing sink's current reaches the follower's drain below Gm1/C and
+    # C above it, the follower's own noise only above it; the replica branch
+    # has no capacitor and passes its sink's current whole
+    set sources [dict create \
+        sense_sink [expr {$sink * (($k * $gm1) ** 2 + $sc ** 2) / ($gm1 ** 2 * $rolloff)}] \
+        sense_follower [expr {$follower * ((1.0 + $k) * $sc / $gm1) ** 2 / $rolloff}] \
+        replica_sink [expr {$sink * $k ** 2}] \
+        loads [expr {2 * $load * $k ** 2}] \
+        gain_pair [expr {2 * $pair2 * ($k / $ro1) ** 2}] \
+        gain_loads [expr {2 * $load2 * ($k / (2 * $gm2 * $ro1)) ** 2}] \
+        out_pair [expr {2 * $pair3 * (2 * $gm3) ** 2}] \
+        out_mirrors [expr {2 * $pmirror + $nmirror}]]
+    return $sources
+}
+
+# Input-referred noise density of the low-pass of R and the multiplier,
+# V^2/Hz: R's own 4kTR and R^2 times the short-circuit current at X
+proc susize::model::noise_density {small resistance capacitance frequency} {
+    variable boltzmann
+    set kelvin [Kelvin [dict get $small ut]]
+    set current 0.0
+    foreach value [dict values [noise_sources $small $capacitance $frequency]] {
+        set current [expr {$current + $value}]
+    }
+    return [expr {4 * $boltzmann * $kelvin * $resistance + $resistance ** 2 * $current}]
+}
+
+# Integral of a density over frequency, Simpson's rule on a log scale
+proc susize::model::integrate {function from to {points 400}} {
+    if {$to <= $from} {
+        error "noise band from $from to $to Hz is empty"
+    }
+    if {$points % 2} {
+        incr points
+    }
+    set span [expr {log($to / $from)}]
+    set step [expr {$span / $points}]
+    set sum 0.0
+    for {set index 0} {$index <= $points} {incr index} {
+        set frequency [expr {$from * exp($index * $step)}]
+        set weight [expr {($index == 0 || $index == $points) ? 1 : (($index % 2) ? 4 : 2)}]
+        # df = f dln(f)
+        set sum [expr {$sum + $weight * [{*}$function $frequency] * $frequency}]
+    }
+    return [expr {$sum * $step / 3.0}]
+}
+
+proc susize::model::Density {small resistance capacitance frequency} {
+    return [noise_density $small $resistance $capacitance $frequency]
+}
+
+# k and the first OTA's input junction current, without the loop and noise
+proc susize::model::dc_figures {fits design corner setting} {
+    set small [small_signal $fits $design $corner $setting]
+    set i1 [dict get $small currents i1]
+    lassign [JunctionFigures [dict get $small devices follower] $i1] junction -
+    return [dict create k [dict get $small k] junction_a $junction]
+}
+
+# Everything the proof compares, at one corner and bias set
+proc susize::model::predict {fits design corner setting} {
+    if {![dict exists $design settings $setting]} {
+        error "the design has no bias set $setting"
+    }
+    set resistance [dict get $design resistance]
+    set capacitance [dict get $design capacitance]
+    set small [small_signal $fits $design $corner $setting]
+    set k [dict get $small k]
+    set gm1 [dict get $small gm1]
+    set fc [expr {1.0 / (2 * acos(-1) * $k * $resistance * $capacitance)}]
+    set noise [integrate [list [namespace current]::Density $small $resistance $capacitance] 0.5 $fc]
+    set loop [loop_margin $resistance $capacitance $small]
+    set i1 [dict get $small currents i1]
+    set follower [dict get $small devices follower]
+    set go1 [expr {$i1 / [Early $follower $i1]}]
+    lassign [JunctionFigures $follower $i1] junction -
+
+    # The gamma of 1/(2 kappa) that the fitted thermal coefficient replaces
+    set kelvin [Kelvin [dict get $small ut]]
+    variable boltzmann
+    set gamma_fit [expr {[dict get $small devices sink st] / (4 * $boltzmann * $kelvin)}]
+    set gamma_kappa [expr {[dict get $small devices sink n] / 2.0}]
+
+    return [dict create k $k gm1 $gm1 fc_hz $fc noise_v2 $noise \
+        noise_uvrms [expr {sqrt($noise) * 1e6}] \
+        resistance $resistance capacitance $capacitance \
+        ro1 [dict get $small ro1] ro2 [dict get $small ro2] \
+        gm2 [dict get $small gm2] gm3 [dict get $small gm3] \
+        c_ratio [expr {$k * [dict get $design settings $setting ib1] / [dict get $design settings $setting ib3]}] \
+        x1 [expr {$gm1 * $k * $resistance}] \
+        loop_peak [dict get $loop peak] crossing_hz [dict get $loop crossing_hz] \
+        margin_deg [dict get $loop margin_deg] \
+        r_k_go1 [expr {$resistance * $k * $go1}] \
+        junction_a $junction \
+        supply_a [dict get $small currents supply] \
+        gamma_fit $gamma_fit gamma_kappa $gamma_kappa \
+        poles_hz [dict map {name pole} [dict get $small poles] {expr {$pole / (2 * acos(-1))}}]]
+}
+
+# The reference document's own points, recomputed for comparison only
+proc susize::model::reference_points {} {
+    set k 6000
+    set capacitance 10e-12
+    set resistance 100e3
+    set equation [expr {1.0 / (2 * acos(-1) * $k * $resistance * $capacitance)}]
+    return [dict create k $k capacitance $capacitance multiplied [expr {$capacitance * (1 + $k)}] \
+        resistance $resistance reported_hz 0.5 equation_hz $equation \
+        ro_product [expr {$k / (4 * 4.7e-9 * 6.8e-9)}]]
+}

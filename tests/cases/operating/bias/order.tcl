@@ -1,0 +1,3 @@
+# Bias file with the settings out of order
+resistance 20e6
+settings {lowest {ib1 21e-12 ib2 0.2e-9 ib3 5e-9} highest {ib1 0.92e-9 ib2 0.2e-9 ib3 5e-9} middle {ib1 0.14e-9 ib2 0.2e-9 ib3 5e-9}}

@@ -123,7 +123,11 @@ The multiplier's schematic is drawn from templates under `cells/`: `ota_sense`, 
 | `fit.test` | the fit of a synthetic sweep of known parameters (written by `tests/cases/fit/synthetic.tcl`), each limit of the fit, and garbled or missing raw files and corners |
 | `sweep.test` | the device list, the deck, the kit and ngspice failures, and a sweep that does not converge |
 | `study.test` | the study's figure reader at and past each limit, and the study decks on ideal networks with a known k, phase margin, R·k·go1 and a damped and a growing step |
-| `devices.test` | the fits of four variants at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 against a second ngspice run (the bias, the EKV current, the current at VGS = 0, gm/ID, the Early voltage, the junction current and its slope, and the noise at 1 Hz and 1 kHz), and a DTMOS sweep with its body left on the rail, which must fail | A case that fails is kept and listed in `signoff/pending` as `miss:tests:CASE`, which the runner does not count against CI, and a listed case that passes fails the run so that its row is removed.
+| `devices.test` | the fits of four variants at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 against a second ngspice run (the bias, the EKV current, the current at VGS = 0, gm/ID, the Early voltage, the junction current and its slope, and the noise at 1 Hz and 1 kHz), and a DTMOS sweep with its body left on the rail, which must fail |
+| `model.test` | `susize predict` on synthetic fits against hand figures for k, Z, the cut-off and the noise density, the integration of the noise, the phase margin against an ngspice AC of an ideal loop with the same poles, the device lookup, the EKV gate voltage and stack, and missing corners, bias sets, fits keys and garbled design files, which must fail |
+| `size.test` | every sizing check just inside and just past its limit, the worst row in both orders, the mirror error and the 3σ shift by hand, the bias sets against their cut-offs, and garbled targets, fits without a corner of the limits file and a missing pending list, which must fail |
+
+A case that fails is kept and listed in `signoff/pending` as `miss:tests:CASE`, which the runner does not count against CI, and a listed case that passes fails the run so that its row is removed.
 
 ## Open items
 
