@@ -40,17 +40,19 @@ set gm3 [expr {$i3 / ($n * $ut) / 2}]
 
 puts "model: k, Z and the cut-off against the hand figures"
 
+# The second and third pairs keep 7.9 and 6.0 UT here, and their drain
+# conductance, exp(-6) of the diode's, takes 0.3 % from k
 test k-hand {k = 4 Ro1 Ro2 Gm2 Gm3 at one point, which is IB3/IB1 here} -body {
     set small [susize::model::small_signal $fits $design tt_027C_0v80 lowest]
     set hand [expr {4 * $ro1 * $ro2 * $gm2 * $gm3}]
-    list [near [dict get $small k] $hand 1e-4] [near $hand 50 1e-9] \
+    list [near [dict get $small k] $hand 0.005] [near $hand 50 1e-9] \
         [near [dict get $small gm1] [expr {$i1 / $ut}] 1e-9]
 } -result {1 1 1}
 
 test k-follows-ib1 {k halves when IB1 doubles} -body {
     set lowest [dict get [susize::model::small_signal $fits $design tt_027C_0v80 lowest] k]
     set middle [dict get [susize::model::small_signal $fits $design tt_027C_0v80 middle] k]
-    near [expr {$lowest / $middle}] 2 1e-4
+    near [expr {$lowest / $middle}] 2 0.005
 } -result 1
 
 test mirror-wells-hand {a pfet mirror whose wells draw part of its current copies the channel's share} -body {
@@ -74,7 +76,7 @@ test mirror-wells-hand {a pfet mirror whose wells draw part of its current copie
 
 test fc-hand {fc = 1/(2 pi k R C)} -body {
     set prediction [susize::model::predict $fits $design tt_027C_0v80 lowest]
-    near [dict get $prediction fc_hz] [expr {1 / (2 * acos(-1) * 50 * 20e6 * 15e-12)}] 1e-4
+    near [dict get $prediction fc_hz] [expr {1 / (2 * acos(-1) * 50 * 20e6 * 15e-12)}] 0.005
 } -result 1
 
 test impedance-hand {Z at a tenth of Gm1/(2 pi C) is C (1 + k) in series with 1/(Gm1 (1 + k))} -body {
@@ -108,8 +110,33 @@ test noise-hand {input-referred noise density at one point, every source by hand
     set third [expr {2 * $st * $gm3_device + 4 * $st * $gm_pfet + 2 * $st * $gm3_device}]
     set kelvin [expr {$ut * 1.602176634e-19 / 1.380649e-23}]
     set hand [expr {4 * 1.380649e-23 * $kelvin * 20e6 + 20e6 ** 2 * ($first + $follower + $second + $third)}]
-    near [susize::model::noise_density $small 20e6 15e-12 $frequency] $hand 1e-3
+    near [susize::model::noise_density $small 20e6 15e-12 $frequency] $hand 0.01
 } -result 1
+
+test triode-hand {a drain at 2 UT adds I e^-2/(UT (1 - e^-2)) of conductance} -body {
+    near [susize::model::Triode 1e-9 0.05 0.025] [expr {1e-9 * exp(-2) / (0.025 * (1 - exp(-2)))}] 1e-9
+} -result 1
+
+test triode-reversed {a drain at or below its source takes the conductance at a tenth of UT} -body {
+    list [near [susize::model::Triode 1e-9 0 0.025] [susize::model::Triode 1e-9 0.0025 0.025] 1e-12] \
+        [near [susize::model::Triode 1e-9 -0.01 0.025] [susize::model::Triode 1e-9 0.0025 0.025] 1e-12]
+} -result {1 1}
+
+test supply-from-name {the supply comes from the corner name's last field} -body {
+    list [susize::model::supply ss_n40C_0v72] [susize::model::supply tt_027C_0v80]
+} -result {0.72 0.8}
+
+test supply-garbled-name {a corner name without its supply fails} -body {
+    susize::model::supply nokit_027C
+} -returnCodes error -match glob -result {*does not end in its supply*}
+
+test thermal-by-current {the thermal coefficient follows the current between 10 pA, 100 pA and 1 nA} -body {
+    set device [dict create st 3e-20 st_100p 2e-20 st_10p 1e-20]
+    list [format %.3g [susize::model::Thermal $device 1e-12]] [format %.3g [susize::model::Thermal $device 1e-11]] \
+        [format %.3g [susize::model::Thermal [dict create st 3e-20 st_100p 1e-20 st_10p 2e-20] [expr {sqrt(1e-11 * 1e-10)}]]] \
+        [format %.3g [susize::model::Thermal $device 1e-10]] [format %.3g [susize::model::Thermal $device 1e-8]] \
+        [format %.3g [susize::model::Thermal [dict create st 3e-20] 1e-11]]
+} -result {1e-20 1e-20 1.5e-20 2e-20 3e-20 3e-20}
 
 test noise-integral-flat {integrated noise of a flat density is the density times the band} -body {
     proc flat {frequency} { return 3e-12 }
@@ -270,6 +297,18 @@ test design-garbled-current {a bias current that is no number fails} -body {
 test design-missing-file {a missing bias file fails} -body {
     susize::model::read_design $sizes [file join $::scratch none.tcl]
 } -returnCodes error -match glob -result {*no such bias file}
+
+test factor-four-applies {the factor_four patch applies to a copy of the model and drops the 4} -body {
+    set copy [file join $::scratch patched]
+    file delete -force $copy
+    file mkdir [file join $copy susize lib]
+    file copy [file join $root susize lib model.tcl] [file join $copy susize lib model.tcl]
+    exec patch -p1 -d $copy -i [file join $root tests faults factor_four.patch] >@stdout 2>@1
+    set handle [open [file join $copy susize lib model.tcl]]
+    set text [read $handle]
+    close $handle
+    list [regexp {set k \[expr \{4 \*} $text] [regexp {set k \[expr \{\$ro1 \*} $text]
+} -result {0 1}
 
 test reference-points {the reference document's k and cut-off, recomputed} -body {
     set reference [susize::model::reference_points]

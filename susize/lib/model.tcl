@@ -69,6 +69,15 @@ proc susize::model::Kelvin {ut} {
     return [expr {$ut * $charge / $boltzmann}]
 }
 
+# Supply of a corner from the last field of its name, as the specification
+# writes it (0v72 is 0.72 V)
+proc susize::model::supply {corner} {
+    if {![regexp {_([0-9]+)v([0-9]+)$} $corner -> volts fraction]} {
+        error "corner $corner does not end in its supply, such as _0v72"
+    }
+    return [expr {double("$volts.$fraction")}]
+}
+
 # Fits of one corner, failing on a corner the fits lack
 proc susize::model::Corner {fits corner} {
     if {![dict exists $fits $corner]} {
@@ -129,6 +138,11 @@ proc susize::model::device {fits corner type body w l {count 1}} {
         fit_squares [expr {double($fit_w) / $fit_l}]]
     foreach key {ut n vt0 ispec st ef va_1n va_10n} {
         dict set device $key [dict get $best $key]
+    }
+    foreach key {st_10p st_100p} {
+        if {[dict exists $best $key]} {
+            dict set device $key [dict get $best $key]
+        }
     }
     dict set device floor [expr {[dict get $best i_vgs0] * $fit_l / $fit_w}]
     dict set device sf [expr {[dict get $best sf] * $fit_area / $area}]
@@ -336,7 +350,9 @@ proc susize::model::operating {fits design corner vdd setting {shift 0}} {
 
     # Third OTA, X held at REF
     set s3 [expr {$p2 - [gate_voltage [{*}$get pair3] $i3]}]
-    set d1 [expr {$vdd - [gate_voltage [{*}$get pmirror_ref] $i3]}]
+    # The mirror's wells take part of the diode's current from its channel
+    lassign [MirrorWells [{*}$get pmirror_ref] [{*}$get pmirror_out] $i3] channel
+    set d1 [expr {$vdd - [gate_voltage [{*}$get pmirror_ref] $channel]}]
     set dn [gate_voltage [{*}$get nmirror_ref] [dict get $i mirror]]
     set x $ref
 
@@ -383,8 +399,13 @@ proc susize::model::small_signal {fits design corner setting} {
     set g1 [expr {$i1 / ([dict get $load n] * $ut) + $i1 / [Early $load $i1] \
         + [Junction $pair2 $i2]}]
     set gm2_device [expr {$i2 / ([dict get $pair2 n] * $ut)}]
+    # A pair whose drain keeps only a few UT adds its drain conductance
+    # I exp(-VDS/UT) / (UT (1 - exp(-VDS/UT))) to the node it drives
+    set op [operating $fits $design $corner [supply $corner] $setting]
+    set triode2 [Triode $i2 [dict get $op stacks gain_pair] $ut]
+    set triode3 [Triode $i3 [dict get $op stacks out_pair] $ut]
     set g2 [expr {$i2 / ([dict get $load2 n] * $ut) + $i2 / [Early $load2 $i2] \
-        + $i2 / [Early $pair2 $i2] + [Junction $pair3 $i3]}]
+        + $i2 / [Early $pair2 $i2] + $triode2 + [Junction $pair3 $i3]}]
     set gm3_device [expr {$i3 / ([dict get $pair3 n] * $ut)}]
 
     # The pfet mirrors' wells sit on their gates, so both source junctions of
@@ -393,12 +414,20 @@ proc susize::model::small_signal {fits design corner setting} {
     lassign [MirrorWells [{*}$get pmirror_ref] [{*}$get pmirror_out] $i3] channel well_current well_conductance
     set copy [expr {$channel / $ut / ($channel / $ut + $well_conductance)}]
 
+    # The third pair's own drain conductance takes its share at the diode too
+    set diode [expr {$channel / $ut + $well_conductance}]
+    set saturation [expr {$diode / ($diode + $triode3)}]
+
     # Each OTA's Gm is one output's current over the differential input
     set ro1 [expr {1.0 / $g1}]
     set ro2 [expr {1.0 / $g2}]
     set gm2 [expr {$gm2_device / 2.0}]
-    set gm3 [expr {$gm3_device / 2.0 * $copy}]
+    set gm3 [expr {$gm3_device / 2.0 * $copy * $saturation}]
     set k [expr {4 * $ro1 * $ro2 * $gm2 * $gm3}]
+
+    # The same without the wells' share and without the pairs' drain
+    # conductance short of saturation, the multiplier as it is meant to work
+    set intact [expr {$k / ($copy * $saturation) * (1.0 + $triode2 / ($g2 - $triode2))}]
 
     # Node capacitances, the next gate's Miller part counted twice
     set c1 [expr {[Capacitance $load {cgs cgb}] + [Capacitance $pair2 {cgs cgb}] \
@@ -420,7 +449,8 @@ proc susize::model::small_signal {fits design corner setting} {
         p3 [expr {$g3 / $c3}] p4 [expr {$g4 / $c4}]]
 
     return [dict create ut $ut currents $i gm1 $gm1 ro1 $ro1 ro2 $ro2 gm2 $gm2 gm3 $gm3 \
-        gm2_device $gm2_device gm3_device $gm3_device k $k copy $copy \
+        gm2_device $gm2_device gm3_device $gm3_device k $k k_intact $intact \
+        copy $copy saturation $saturation \
         well_current $well_current well_ratio [expr {$well_conductance * $ut / $channel}] \
         capacitances [dict create c1 $c1 c2 $c2 c3 $c3 c4 $c4] poles $poles devices $devices]
 }
@@ -453,6 +483,15 @@ proc susize::model::mismatch {fits design corner setting} {
         + 2 * ($sigma(nmirror_ref) / $slope(nmirror_ref)) ** 2))}]
     return [dict create stage1 $stage1 stage2 $stage2 current $current \
         next1 [expr {$slope(pair2)}] next2 [expr {$slope(pair3)}]]
+}
+
+# Drain conductance of a weak-inversion device beyond its saturated
+# conductance, at a drain-source voltage
+proc susize::model::Triode {drain_current vds ut} {
+    # A drain at or below its source takes the conductance of a tenth of UT
+    set vds [expr {max($vds, 0.1 * $ut)}]
+    set lost [expr {exp(-$vds / $ut)}]
+    return [expr {$drain_current * $lost / ($ut * (1 - $lost))}]
 }
 
 # Early voltage at a current, between the fitted 1 nA and 10 nA figures of
@@ -614,9 +653,26 @@ proc susize::model::loop_margin {resistance capacitance small} {
 # Drain current noise of a device at a current and frequency: the fitted
 # thermal coefficient times gm, and the fitted flicker term at the gate
 proc susize::model::DrainNoise {device drain_current frequency gm} {
-    set thermal [expr {[dict get $device st] * $gm}]
+    set thermal [expr {[Thermal $device $drain_current] * $gm}]
     set flicker [expr {$gm * $gm * [dict get $device sf] / pow($frequency, [dict get $device ef])}]
     return [expr {$thermal + $flicker}]
+}
+
+# Thermal coefficient at a drain current. The kit's coefficient follows the
+# current rather than the geometry, so it is taken between the fitted 10 pA,
+# 100 pA and 1 nA figures on a log scale, and held outside them.
+proc susize::model::Thermal {device drain_current} {
+    if {![dict exists $device st_10p] || ![dict exists $device st_100p]} {
+        return [dict get $device st]
+    }
+    set points [list -11.0 [dict get $device st_10p] -10.0 [dict get $device st_100p] -9.0 [dict get $device st]]
+    set position [expr {min(-9.0, max(-11.0, log10($drain_current)))}]
+    foreach {low low_value high high_value} [list {*}[lrange $points 0 3] {*}[lrange $points 2 5]] {
+        if {$position <= $high} {
+            return [expr {$low_value + ($high_value - $low_value) * ($position - $low) / ($high - $low)}]
+        }
+    }
+    return [dict get $device st]
 }
 
 # Gate-referred noise of a device, S = St/gm + Sf/f

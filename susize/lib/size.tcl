@@ -85,11 +85,12 @@ proc susize::size::bias_sets {fits targets sizes corners} {
     # x1 = Gm1 k R grows with IB3 alone, so one step sets it
     set design [Design $sizes $resistance $capacitance $settings]
     set least {}
-    # The share that the pfet mirror wells take from k is a fault that the
-    # junction check reports, so IB3 is not raised to make up for it
+    # The shares that the pfet mirror wells and a third pair short of
+    # saturation take from k are faults that the junction and stack checks
+    # report, so IB3 is not raised to make up for them
     foreach name $corners {
         set small [susize::model::small_signal $fits $design $name middle]
-        set x1 [expr {[dict get $small gm1] * [dict get $small k] / [dict get $small copy] * $resistance}]
+        set x1 [expr {[dict get $small gm1] * [dict get $small k_intact] * $resistance}]
         if {$least eq "" || $x1 < $least} {
             set least $x1
         }
@@ -111,9 +112,9 @@ proc susize::size::bias_sets {fits targets sizes corners} {
     return $settings
 }
 
-# Round up to a step, leaving a value within a millionth of a step on it
+# Round up to a step, leaving a value within a thousandth of a step on it
 proc susize::size::Round {value step} {
-    set count [expr {ceil($value / $step * (1 - 1e-6))}]
+    set count [expr {ceil($value / $step * (1 - 1e-3))}]
     return [format %.4g [expr {$count * $step}]]
 }
 
@@ -317,10 +318,11 @@ proc susize::size::Junctions {fits design corner setting} {
 # Ratio error of the first bias mirror. Its diode keeps VDS = VGS, so its
 # current carries 1 - exp(-VGS/UT) of the saturated value that the sinks copy.
 proc susize::size::MirrorError {fits design corner setting} {
-    set small [susize::model::small_signal $fits $design $corner $setting]
-    set diode [dict get $small devices bias1]
-    set vgs [susize::model::gate_voltage $diode [dict get $small currents i1] 0.4]
-    return [mirror_error $vgs [dict get $small ut]]
+    set devices [susize::model::devices $fits $design $corner]
+    set currents [susize::model::currents $devices [dict get $design settings $setting]]
+    set diode [dict get $devices bias1]
+    set vgs [susize::model::gate_voltage $diode [dict get $currents i1] 0.4]
+    return [mirror_error $vgs [dict get $diode ut]]
 }
 
 # Mirror errors of the third OTA's pfet and nfet mirror diodes
@@ -441,6 +443,9 @@ proc susize::size::run {targets_path fits_path limits_path out pending_path} {
         }
         lappend corners $name
         dict set conditions $name [dict create vdd [dict get $corner vdd] temp [dict get $corner temp]]
+        if {abs([susize::model::supply $name] - [dict get $corner vdd]) > 1e-9} {
+            error "$limits_path: corner $name has a supply of [dict get $corner vdd] V, not the one its name gives"
+        }
     }
     set pending [pending_keys $pending_path]
     foreach key $pending {

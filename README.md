@@ -2,7 +2,7 @@
 
 susize sizes weak-inversion analog blocks on the SkyWater SKY130 kit and proves the sizes on the blocks it sizes. It characterises the kit's low-threshold transistors in ngspice, fits a compact weak-inversion model at every corner of the specification, and sizes a block from the equations of its topology. The sizes drive both the SPICE schematics and the Magic Tcl procedures that draw the layout, so one set of numbers reaches the extracted netlist that is signed off.
 
-The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, the device sweeps and fits at every corner, and the multiplier's schematic with its study. What is not built or not met yet is listed in `signoff/pending`.
+The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, the device sweeps and fits at every corner, the multiplier's schematic with its study, the multiplier model and sizing, and the proof of that model against ngspice on the schematic. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Tools
 
@@ -36,12 +36,13 @@ When you want the verdict, run `make signoff` (or `signoff run signoff/lowpass.t
 
 | Target | What it does |
 |---|---|
-| `make` | Runs `make fits` and `make views` |
+| `make` | Runs `make fits`, `make sizes` and `make views` |
 | `make fits` | Sweeps the devices at every corner into `build/sweep/` and fits them into `build/models/sky130A.fits.tcl` |
+| `make sizes` | Sizes the capacitor multiplier into `build/designs/cmult/` (`susize size cmult`) |
 | `make views` | Writes `build/cells/CELL.spice` from the templates and `build/mag/CELL.mag` from the leaf procedures |
-| `make test` | Builds the fits when they are missing or stale, then runs every `tests/*.test` file |
+| `make test` | Builds the fits, the multiplier's sizes and its schematics when they are missing or stale, then runs every `tests/*.test` file |
 | `make signoff` | Runs `signoff run signoff/lowpass.toml` on the built views |
-| `make update` | Copies the built fits over `models/sky130A.fits.tcl` |
+| `make update` | Copies the built fits over `models/sky130A.fits.tcl` and the multiplier's sizes and bias sets over `designs/cmult/` |
 | `make review` | Runs the device decks behind the design review (`docs/review.md`), outside CI |
 | `make benchmark` | Times the sweeps and fits and writes `docs/benchmarks.md`, outside CI |
 | `make study` | Runs the multiplier study on the hand-sized schematics and writes `docs/cmult-study-figures.md`, outside CI |
@@ -80,10 +81,14 @@ The defaults are `signoff/lowpass.limits.toml`, `models/devices.tcl`, `build/swe
 | Transfer | \|VDS\| = 0.4 V, \|VGS\| from −0.6 to 0.9 V in 5 mV steps | the EKV fit, the current at VGS = 0, the gate voltage for 1 nA and 10 nA, gm at 1 nA, and the gate current of a DTMOS device |
 | Output | gate held at the 1 nA and the 10 nA voltage, \|VDS\| from 0.1 to 0.8 V | the Early voltage at each current |
 | Noise | 1 nA, 0.1 Hz to 10 kHz, 10 points a decade | the drain current noise spectrum |
+| Operating point | 1 nA, \|VDS\| = 0.4 V | the capacitances |
+| Mismatch | 40 copies of every variant in the corner's mismatch section, \|VDS\| = 0.4 V, gate 0.1 V either side of the 1 nA voltage in 5 mV steps | `avt` and `sigma_id` |
+
+After each sweep session, `susize sweep` runs a second session for the corner that loads its mismatch section of the combined library (`tt_mm`, `ss_mm`, `ff_mm`, `sf_mm` or `fs_mm`) at the corner's temperature. It holds 40 copies of every variant, and the kit draws an independent threshold mismatch for each copy from seed 1, which is set before the netlist is parsed. The session writes only each copy's gate voltage for 1 nA and its current at the nominal bias, to `build/sweep/CORNER.mismatch.raw`, and prints `mismatch 7/21 ss_n40C_0v72`.
 
 The gate sweep is wider than the 0 to 0.6 V of the design range, because both ends are needed to bias every variant at 1 nA. In `models/sky130A.fits.tcl` (commit 7c5334a), the W 4 / L 0.35 pfet carries 318 nA at VGS = 0 at ff_085C_0v88 and needs VSG = −0.30 V for 1 nA, while the W 0.42 / L 8 pfet with its body on VDD needs 0.65 V for 1 nA and 0.77 V for 10 nA at sf_n40C_0v72.
 
-The sweeps do not depend on the corner's supply, so two corners that differ only in VDD get equal fits (tt_n40C_0v72 and tt_n40C_0v88 are equal line for line in `models/sky130A.fits.tcl`). One session still runs for every corner, so that each fit is made at a corner that is signed off. On a machine where `nproc` gives 8, the sweeps and fits of all 21 corners took 78 s with 2 workers and 32 s with 8 (`docs/benchmarks.md`).
+The sweeps do not depend on the corner's supply, so two corners that differ only in VDD get equal fits (tt_n40C_0v72 and tt_n40C_0v88 are equal line for line in `models/sky130A.fits.tcl`). One session still runs for every corner, so that each fit is made at a corner that is signed off. With the mismatch sessions, `make fits` took 260 s with 2 workers and 104 s with 8 on a machine where `nproc` gives 8. Each mismatch session needs about 0.8 GB, and nearly all of its time goes into expanding the kit's subcircuits for its 1,280 instances.
 
 Each entry of the fits file holds these keys, in V, A and S:
 
@@ -99,6 +104,13 @@ Each entry of the fits file holds these keys, in V, A and S:
 | `gm_1n` | transconductance at 1 nA from the transfer sweep, which for DTMOS is gm + gmbs |
 | `ij_1n`, `gj_1n` | DTMOS only: gate current at 1 nA, which is the source-body and drain-body junction current, and its slope |
 | `st`, `sf`, `ef` | drain current noise S(f) = st·gm + sf·gm²/f^ef, so the input-referred noise is st/gm + sf/f^ef (sf in V² at 1 Hz) |
+| `cgg_1n` | gate capacitance at 1 nA in F, the intrinsic `cgg` plus the overlaps `cgso`, `cgdo` and `cgbo` |
+| `cgs_1n`, `cgd_1n`, `cgb_1n` | parts of `cgg_1n` to source, drain and body, each its overlap less the intrinsic derivative of the gate charge |
+| `cbd_1n`, `cbs_1n` | drain-body and source-body junction capacitances (`capbd`, `capbs`) |
+| `avt` | standard deviation over the 40 copies of the gate voltage for 1 nA, times sqrt(W·L), in V·um |
+| `sigma_id` | relative standard deviation of the copies' drain current at `vgs_1n` |
+
+`susize fit` stops if a corner has no mismatch sweep, if a variant has other than 40 copies, or if two copies share a gate voltage (the kit would then not have drawn a mismatch for every instance). It also stops if the copies' mean gate voltage lies more than one standard deviation from `vgs_1n`, if the gate or a junction capacitance is not positive, or if the intrinsic gate capacitances do not sum to zero within 1 % of `cgg`. In `models/sky130A.fits.tcl`, `avt` of the devices with the body on the rail lies between 4.4 and 5.7 mV·um for the nfets and between 8.6 and 9.9 mV·um for the pfets at every corner. Each figure comes from 40 copies, so it carries a sampling error of about 11 %, and because the seed is fixed that error is the same at every corner. The W 4 / L 8 device has `cgg_1n` of 3.18 fF/um² (nfet) and 2.00 fF/um² (pfet) at tt_027C_0v80.
 
 The EKV fit takes the points from 10 pA, or ten times the leakage floor when that is higher, up to 1 uA a square. The slope factor of the low-threshold pfets drifts over the decades below 10 pA. While the window was being chosen, a fit that reached down to ten times the leakage floor missed the operating point's ID/(gm·UT) at 1 nA by 17 % for the W 0.42 / L 2 pfet at ss_n40C_0v72, in the comparison that `tests/devices.test` makes, run over all 32 variants. With the window above, the same comparison stayed within 8 % at ss_n40C_0v72, sf_n40C_0v72, tt_027C_0v80, ff_085C_0v88 and fs_085C_0v72.
 
@@ -107,6 +119,47 @@ Two properties of the kit's models matter for the noise model. Their thermal noi
 ## Capacitor multiplier
 
 The multiplier's schematic is drawn from templates under `cells/`: `ota_sense`, `ota_gain`, `ota_out` and `cm_amp` inside `cmult`, whose pins are X, REF, VDD, VSS and the bias inputs IB1 to IB3. The plan's first circuit is kept beside it as `ota_sense_plan`, `ota_gain_plan`, `ota_out_plan` and `cmult_plan`. Their hand sizes are in `designs/cmult/study-sizes.tcl`, and `susize cell CELL designs/cmult/study-sizes.tcl OUT` writes each one. `docs/cmult-study.md` explains the choice between them, and `make study` runs the decks of `benches/study/` that it rests on, with the corners, bias sets and probes of `designs/cmult/study.tcl`.
+
+### Model and sizing
+
+`susize size cmult` sizes the chosen circuit from the fits at every corner of the limits file and writes `build/designs/cmult/sizes.tcl` and `build/designs/cmult/bias.tcl`, which `make update` copies to `designs/cmult/` and two `[[rebuilt]]` entries compare. It reads its targets from `designs/cmult/targets.tcl`: the start sizes (the study's), the filter resistance R, the base capacitance C, the cut-off 1/(2π·k·R·C) of each bias set at the target corner, the least loop plateau x1 = Gm1·k·R, the fixed IB2, the REF swing and the devices that the rules may change. It then
+
+1. sets IB3 for the least x1 over the corners and IB1 for each cut-off,
+2. gives the first bias reference and its sinks 20 um and the widest width that keeps the mirror error within half its limit at every corner,
+3. grows the matched devices' area until the 3σ DC shift meets 0.95 of its limit, keeping each density device's current density,
+4. applies every check below at every corner and bias set, with REF at its level and 50 mV either side for the stacks, and prints each check's worst figure with its corner, setting and device.
+
+| Check | Limit |
+|---|---|
+| `shift_mv`: 3σ of X less REF with 2R from X to REF, plus k times the first OTA's input junction current | ≤ 25 mV |
+| `headroom_ut`: voltage across the tail of each pair whose input sits on REF, REF 50 mV low | ≥ 4·UT |
+| `stack_ut`: voltage across every current source, pair and tail | ≥ 4·UT |
+| `stage_nut`: 3σ of each stage's differential output over n·UT of the next pair | ≤ 2 |
+| `junction_ratio`: junction conductance of the next pair's gates, and of the third OTA's pfet mirror wells, over the conductance they sit on, at 85 °C | ≤ 0.1 |
+| `mirror_error`: ratio error of the first bias mirror and the third OTA's mirror diodes, lowest setting | ≤ 0.05 |
+| `r_k_go1`: R·k·go1 with go1 the follower's output conductance | ≤ 0.05 |
+| `margin_deg`: phase margin of the loop R·k(s)·sC/(1 + sC/Gm1) at its last unity crossing | ≥ 45° |
+
+A check that misses its limit fails the command unless `signoff/pending` lists it as `size:cmult:CHECK`, and a listed check that is met fails it too, so that its row is removed. `make` passes `--pending signoff/pending`. `docs/cmult-sizing.md` describes the model and gives the figures.
+
+`susize predict ?--fits FILE? ?--sizes FILE? ?--bias FILE? ?--corner NAME ...? ?--setting NAME ...?` prints, for each corner and bias set of the committed design, k = 4·Ro1·Ro2·Gm2·Gm3, the cut-off, the input noise of the low-pass of R and the multiplier from 0.5 Hz to that cut-off, the VDD current, x1, the phase margin, R·k·go1 and k·IB1/IB3. It also prints the reference document's own figures, recomputed, for comparison only. `tclsh scripts/cmult-report.tcl CORNER ...` prints the same figures with each check's worst row at the corners you name.
+
+### Operating point
+
+`tclsh benches/operating/run.tcl ?--sizes FILE? ?--bias FILE? ?--cells DIR? ?--workers N?` solves the sized multiplier at every corner and bias set with 2R from X to REF, in one ngspice session a corner, and prints each stage's outputs, X less REF and every stack in UT. It fails when an operating point does not converge or comes from ngspice's transient fallback, a figure is missing or garbled, or a stage's differential output lies outside ±2·UT of the next pair or that pair keeps less than 4·UT across its tail or pair. `tests/operating.test` runs it.
+
+### Proof bench
+
+The proof bench compares the multiplier that `signoff` hands over with the prediction of `susize::model` at the same corner. `signoff` runs `tclsh benches/proof/run.tcl` once for each corner and mismatch sample, with the schematic, and later the extracted netlist, in `$SIGNOFF_NETLIST`. The command predicts each bias set of `designs/cmult/bias.tcl` from `models/sky130A.fits.tcl` and `designs/cmult/sizes.tcl`, writes one ngspice deck that takes the bias sets in turn through `alterparam` and `reset`, and reads the raw files with `susize::proof`. A failed analysis or an unread file makes the command exit non-zero. The deck places R between an input source at REF's level and X, and drives X with 1 A of AC current and with a current step that moves X by 1 mV.
+
+| Figure | Analysis | Definition |
+|---|---|---|
+| `k_ratio` | AC at a tenth of Gm1/(2π·C), with Gm1 from the prediction | simulated over predicted k, where k = C_eq/C − 1 and C_eq = Im(1/Z)/ω |
+| `noise_error_db` | `.noise` from the input source to X, 0.5 Hz to the predicted cut-off | 20·log10 of the simulated over the predicted rms input noise |
+| `settle_ratio` | transient after the step | peak-to-peak of X in the last of ten time constants R·(1+k)·C, k simulated, over that in the first |
+| `x_shift_mv` | operating point with 2R in place of R | X less REF in mV |
+
+Each figure is printed once for each bias set, lowest first. A row with `at = {setting = 1}` runs the lowest set alone (2 is the middle set and 3 the highest), as the mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` do. The value must be a number, because `signoff` also writes it into `$SIGNOFF_HEADER` as a `.param`. `signoff sim signoff/lowpass.toml proof --schematic --corner tt_027C_0v80` prints the figures of one corner. The `[[fault]]` `factor_four` drops the 4 from k in a copy of the project, which the proof must catch.
 
 ## Specification
 
@@ -124,8 +177,10 @@ The multiplier's schematic is drawn from templates under `cells/`: `ota_sense`, 
 | `sweep.test` | the device list, the deck, the kit and ngspice failures, and a sweep that does not converge |
 | `study.test` | the study's figure reader at and past each limit, and the study decks on ideal networks with a known k, phase margin, R·k·go1 and a damped and a growing step |
 | `devices.test` | the fits of four variants at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 against a second ngspice run (the bias, the EKV current, the current at VGS = 0, gm/ID, the Early voltage, the junction current and its slope, and the noise at 1 Hz and 1 kHz), and a DTMOS sweep with its body left on the rail, which must fail |
-| `model.test` | `susize predict` on synthetic fits against hand figures for k, Z, the cut-off and the noise density, the integration of the noise, the phase margin against an ngspice AC of an ideal loop with the same poles, the device lookup, the EKV gate voltage and stack, and missing corners, bias sets, fits keys and garbled design files, which must fail |
-| `size.test` | every sizing check just inside and just past its limit, the worst row in both orders, the mirror error and the 3σ shift by hand, the bias sets against their cut-offs, and garbled targets, fits without a corner of the limits file and a missing pending list, which must fail |
+| `model.test` | `susize predict` on synthetic fits against hand figures for k, Z, the cut-off and the noise density, the pfet mirror wells' share, a pair's drain conductance short of saturation and the thermal coefficient by current, the integration of the noise, the phase margin against an ngspice AC of an ideal loop with the same poles, the device lookup, the EKV gate voltage and stack, the `factor_four` patch applied to a copy, and missing corners, bias sets, fits keys, supplies and garbled design files, which must fail |
+| `operating.test` | the operating-point bench's judging at and just past 2·UT and 4·UT, the least stack with unequal values in both orders, the bias file, the cell hierarchy and a stale netlist, and corner logs with a missing corner, a missing figure, a garbled value and a solution from ngspice's transient fallback, which must fail; the deck on an ideal network against hand figures, and the bench on the sized multiplier at all 21 corners |
+| `proof.test` | the proof bench's reading limit and a reading just past it, k from the admittance of an ideal multiplied capacitor, the settling of a damped and a growing pole pair, the noise integral of a 1/f density and of a resistor divider, a hand-written run and copies of it with missing, garbled and failed outputs, and a bench run that ngspice cannot finish |
+| `size.test` | every sizing check just inside and just past its limit, the worst row in both orders, the mirror error and the 3σ shift by hand, the bias sets against their cut-offs, the floor-bound mirror and the area rule, the verdict against the pending list, and garbled targets, fits without a corner of the limits file and a missing pending list, which must fail |
 
 A case that fails is kept and listed in `signoff/pending` as `miss:tests:CASE`, which the runner does not count against CI, and a listed case that passes fails the run so that its row is removed.
 
