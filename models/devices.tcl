@@ -23,6 +23,11 @@ transfer {from -0.6 to 0.9 step 0.005 vds 0.4}
 output {from 0.1 to 0.8 step 0.01 currents {1e-9 1e-8}}
 noise {current 1e-9 from 0.1 to 1e4 points 10}
 
+# Thermal noise at lower currents, over a band where the flicker noise
+# stays below a tenth of the spectrum, which the fit checks. The smallest
+# pfet (W 0.42 / L 2) comes nearest, at 100 pA in the cold.
+thermal {currents {1e-11 1e-10} from 1e3 to 1e5 points 5}
+
 # Mismatch copies of every variant, swept over a gate window around the
 # nominal bias for the current. The window holds more than 8 standard
 # deviations of the smallest device (W 0.42 / L 2).

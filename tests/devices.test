@@ -31,6 +31,9 @@ set mismatch_checked pfet_rail_w0p42_l8
 set capacitance_checked {nfet_rail_w4_l0p35 pfet_rail_w0p42_l8}
 set capacitance_tolerance 0.05
 
+# The thermal level at 10 pA is checked on one rail device of each type
+set thermal_checked {nfet_rail_w4_l8 pfet_rail_w4_l8}
+
 # Write and run a deck that biases each device at its fitted 1 nA gate
 # voltage and prints its operating point, its gate current 1 mV either side,
 # and its drain current noise at 1 Hz and 1 kHz. Returns name to figures.
@@ -204,6 +207,66 @@ proc admittance_run {name fits corner settings devices} {
     return $figures
 }
 
+# Find the gate voltage for 10 pA of each device by a sweep of 1 mV steps
+# below its fitted 1 nA bias, then run its operating point and its drain
+# current noise at 1 kHz there. Returns name to figures.
+proc thermal_run {name fits corner settings devices} {
+    global library
+    set lines [list "* thermal noise check $name" ".lib $library [dict get $settings process]" \
+        ".temp [dict get $settings temp]" ".option gmin=1e-15 abstol=1e-16"]
+    set control {}
+    set number 0
+    foreach device $devices {
+        incr number
+        set fit [dict get $fits $corner $device]
+        dict with fit {}
+        set sign [expr {$type eq "nfet" ? 1 : -1}]
+        set geometry "w=$w l=$l ad=[expr {$w * 0.29}] as=[expr {$w * 0.29}] pd=[expr {2 * ($w + 0.29)}] ps=[expr {2 * ($w + 0.29)}]"
+        lappend lines "vd_$number d_$number 0 [expr {$sign * 0.4}]" "vg_$number g_$number 0 dc 0 ac 1" \
+            "xm_$number d_$number g_$number 0 0 $model $geometry" "hs_$number s_$number 0 vd_$number 1"
+
+        # Sweep the gate magnitude up to the 1 nA bias, and take the last rise through 10 pA
+        set low [format %.4f [expr {$vgs_1n - 0.4}]]
+        set high [format %.4f $vgs_1n]
+        if {$sign > 0} {
+            lappend control "dc vg_$number $low $high 0.001" "let current_$number = abs(i(vd_$number))" \
+                "meas dc vb_$number when current_$number=1e-11 rise=last"
+        } else {
+            lappend control "dc vg_$number [expr {-$high}] [expr {-$low}] 0.001" "let current_$number = abs(i(vd_$number))" \
+                "meas dc vb_$number when current_$number=1e-11 fall=1"
+        }
+        set inner "@m.xm_$number.m$model"
+        lappend control "alter vg_$number dc=\$&vb_$number" "op" "let id_$number = abs(i(vd_$number))" \
+            "let gm_$number = ${inner}\[gm\]" "print id_$number gm_$number" \
+            "noise v(s_$number) vg_$number dec 1 1k 10k" "setplot previous" \
+            "let sid1k_$number = onoise_spectrum\[0\] * onoise_spectrum\[0\]" "print sid1k_$number" \
+            "alter vg_$number dc=0" "setplot const"
+    }
+    lappend lines ".control" {*}$control ".endc" ".end"
+    set figures {}
+    foreach line [deck_run $name $lines] {
+        if {[regexp {^(\w+)_(\d+) = (\S+)$} $line -> figure index value]} {
+            dict set figures [lindex $devices $index-1] $figure $value
+        }
+    }
+    foreach device $devices {
+        foreach figure {id gm sid1k} {
+            if {![dict exists $figures $device $figure]} {
+                error "$name: no $figure of $device in the log"
+            }
+        }
+    }
+    return $figures
+}
+
+# Ratios of the 10 pA bias and of the noise at 1 kHz predicted from st_10p,
+# sf and ef with the operating point's gm, over the simulated ones
+proc thermal_ratios {fit figures {scale 1.0}} {
+    dict with figures {}
+    set predicted [expr {$scale * [dict get $fit st_10p] * $gm + [dict get $fit sf] * $gm ** 2 / 1000.0 ** [dict get $fit ef]}]
+    return [dict create bias [expr {$id / 1e-11}] noise [expr {$predicted / $sid1k}]]
+}
+
 # Ratios of fitted over simulated figures of one device
 proc ratios {fit figures {with_body 1}} {
     dict with figures {}
@@ -303,6 +366,29 @@ dict for {corner settings} $corners {
         } -result {}
     }
 }
+
+# Thermal level at 10 pA against a second noise run there
+dict for {corner settings} $corners {
+    puts "devices.test: noise at 10 pA at $corner"
+    flush stdout
+    set figures [thermal_run thermal_$corner $fits $corner $settings $thermal_checked]
+    if {$corner eq "tt_027C_0v80"} {
+        set thermal_figures $figures
+    }
+    foreach device $thermal_checked {
+        test thermal-$corner-$device "st_10p of $device at $corner agrees with its noise at 10 pA" -body {
+            outside [thermal_ratios [dict get $fits $corner $device] [dict get $figures $device]]
+        } -result {}
+    }
+}
+
+test thermal-factor-two "twice and half the fitted st_10p fall outside the comparison" -body {
+    set device [lindex $thermal_checked 0]
+    lmap scale {2.0 0.5} {
+        dict exists [outside [thermal_ratios [dict get $fits tt_027C_0v80 $device] \
+            [dict get $thermal_figures $device] $scale]] noise
+    }
+} -result {1 1}
 
 # A fitted avt twice or half its value must fall outside the comparison
 test mismatch-factor-two "twice and half the fitted avt of $mismatch_checked fail the comparison" -body {

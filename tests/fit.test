@@ -51,7 +51,7 @@ foreach name [dict keys $truth] {
     test synthetic-$name "the fit recovers every parameter of $name within 1 %" -body {
         set fit [dict get $synthetic $name]
         set misses {}
-        foreach key {n vt0 ispec va_1n va_10n st sf ef} {
+        foreach key {n vt0 ispec va_1n va_10n st sf ef st_10p st_100p} {
             if {![near [dict get $fit $key] [dict get $truth $name $key] 0.01]} {
                 lappend misses $key [dict get $fit $key]
             }
@@ -220,6 +220,97 @@ test noise-five-points {five spectrum points fail} -body {
 test noise-zero {a spectrum value that is not positive fails} -body {
     susize::fit::fit_noise {1 10 100 1000 10000 100000} {1e-26 1e-27 0 1e-28 1e-28 1e-28}
 } -returnCodes error -result {the noise spectrum is not positive everywhere}
+
+# Thermal level with a held flicker term
+proc band {} {
+    lmap k {0 1 2 3 4 5 6 7 8 9 10} {expr {1e3 * 10 ** ($k / 5.0)}}
+}
+
+# Flicker term of 1/f whose share of the spectrum at 1 kHz is share
+proc flicker_for {white share} {
+    expr {$white * $share / (1 - $share) * 1e3}
+}
+
+foreach {key white flicker ef} {10p 1.9e-30 4e-28 1.2 100p 2.4e-29 5.5e-28 0.88} {
+    test thermal-recovers-$key "the thermal level of a $key band is recovered within 1 % with its flicker term held" -body {
+        set spectrum [lmap f [band] {expr {$white + $flicker * $f ** -$ef}}]
+        set fit [susize::fit::fit_thermal [band] $spectrum $flicker $ef]
+        list [near [dict get $fit white] $white 0.01] [expr {[dict get $fit rms] < 1e-6}]
+    } -result {1 1}
+}
+
+test thermal-without-flicker-term {a fit that ignores the flicker term fails or misses the thermal level by more than 1 %} -body {
+    set spectrum [lmap f [band] {expr {2.4e-29 + 5.5e-28 * $f ** -0.88}}]
+    expr {[catch {susize::fit::fit_thermal [band] $spectrum 0 0.88} fit]
+        || ![near [dict get $fit white] 2.4e-29 0.01]}
+} -result 1
+
+test thermal-six-points {six band values are enough} -body {
+    set frequency [lrange [band] 0 5]
+    near [dict get [susize::fit::fit_thermal $frequency [lrepeat 6 3e-30] 0 1] white] 3e-30 0.01
+} -result 1
+
+test thermal-five-points {five band values fail} -body {
+    susize::fit::fit_thermal [lrange [band] 0 4] [lrepeat 5 3e-30] 0 1
+} -returnCodes error -result {the thermal noise band has 5 values at 5 frequencies, not 6 or more of each}
+
+test thermal-count-differs {a band with fewer values than frequencies fails} -body {
+    susize::fit::fit_thermal [band] [lrepeat 10 3e-30] 0 1
+} -returnCodes error -result {the thermal noise band has 10 values at 11 frequencies, not 6 or more of each}
+
+test thermal-zero {a band value that is not positive fails} -body {
+    susize::fit::fit_thermal [band] [lreplace [lrepeat 11 3e-30] 3 3 0] 0 1
+} -returnCodes error -result {the thermal noise band is not positive everywhere}
+
+test thermal-garbled {a band value that is no number fails} -body {
+    susize::fit::fit_thermal [band] [lreplace [lrepeat 11 3e-30] 3 3 3e-3x0] 0 1
+} -returnCodes error -result {the thermal noise band is not positive everywhere}
+
+foreach {name share result} {
+    above 0.101 error
+    inside 0.099 ok
+} {
+    test thermal-share-$name "a held flicker term of [expr {100 * $share}] % at the band's lowest frequency gives $result" -body {
+        set flicker [flicker_for 3e-30 $share]
+        set spectrum [lmap f [band] {expr {3e-30 + $flicker / $f}}]
+        set code [catch {susize::fit::fit_thermal [band] $spectrum $flicker 1} message]
+        list [expr {$code ? "error" : "ok"}] [string match {the held flicker term is 10.1 % of the noise at 1000 Hz, more than 10 %} $message]
+    } -result [list $result [expr {$result eq "error"}]]
+}
+
+test thermal-share-lowest {the share is taken at the lowest frequency when the band falls} -body {
+    set flicker [flicker_for 3e-30 0.101]
+    set frequency [lreverse [band]]
+    set spectrum [lmap f $frequency {expr {3e-30 + $flicker / $f}}]
+    susize::fit::fit_thermal $frequency $spectrum $flicker 1
+} -returnCodes error -result {the held flicker term is 10.1 % of the noise at 1000 Hz, more than 10 %}
+
+# Ten values alternating a factor exp(d) above and below a level leave a
+# residual of exactly d rms
+foreach {name spread result} {
+    above 0.0201 error
+    inside 0.0199 ok
+} {
+    test thermal-rms-$name "a band spread by [expr {100 * $spread}] % rms gives $result" -body {
+        set frequency [lrange [band] 0 9]
+        set spectrum [lmap k {0 1 2 3 4 5 6 7 8 9} {expr {3e-30 * exp(($k % 2 ? 1 : -1) * $spread)}}]
+        set code [catch {susize::fit::fit_thermal $frequency $spectrum 0 1} message]
+        list [expr {$code ? "error" : "ok"}] [string match {the thermal noise band departs from its fit by 2.01 % rms, more than 2 %} $message]
+    } -result [list $result [expr {$result eq "error"}]]
+}
+
+test corner-missing-thermal {a variant without its 10 pA band fails} -body {
+    susize::fit::fit_corner [file join $cases no_thermal.raw] [file join $cases synthetic.mismatch.raw] \
+        $devices {name tt_027C_0v80 temp 27}
+} -returnCodes error -match glob -result {*no_thermal.raw: pfet_rail_w0p42_l8: no vector sid_10p_pfet_rail_w0p42_l8 in the sweep}
+
+test corner-thermal-no-crossing {a variant whose current never rises through 10 pA fails} -body {
+    set vectors [susize::fit::Vectors [file join $cases synthetic.raw]]
+    set variant [lindex [susize::sweep::variants $devices] 0]
+    lassign [dict get $vectors id_nfet_rail_w4_l0p5] vg id
+    set id [lmap i $id {expr {max($i, 2e-11)}}]
+    susize::fit::fit_variant $variant $devices 27 [dict replace $vectors id_nfet_rail_w4_l0p5 [list $vg $id]]
+} -returnCodes error -result {nfet_rail_w4_l0p5 at 10p: the current never rises through 1e-11 A in the sweep}
 
 # Raw files
 foreach {name message} {
@@ -417,6 +508,16 @@ test run-garbled {a garbled sweep fails and leaves no fits file} -body {
     fit_run [file join $cases typical.toml] $folder
 } -match regexp -result {^1 \{susize: \S+tt_027C_0v80.raw:\d+: not a value of point 1: .*\} 0 0$}
 
+test run-missing-thermal {a sweep without a 10 pA band fails and leaves no fits file} -body {
+    set folder [sweep_folder missing-thermal {no_thermal.raw tt_027C_0v80.raw synthetic.mismatch.raw tt_027C_0v80.mismatch.raw}]
+    fit_run [file join $cases typical.toml] $folder
+} -match regexp -result {^1 \{susize: \S+tt_027C_0v80.raw: pfet_rail_w0p42_l8: no vector sid_10p_pfet_rail_w0p42_l8 in the sweep\} 0 0$}
+
+test run-garbled-thermal {a sweep with a garbled 10 pA band fails and leaves no fits file} -body {
+    set folder [sweep_folder garbled-thermal {garbled_thermal.raw tt_027C_0v80.raw synthetic.mismatch.raw tt_027C_0v80.mismatch.raw}]
+    fit_run [file join $cases typical.toml] $folder
+} -match regexp -result {^1 \{susize: \S+tt_027C_0v80.raw:\d+: not a value of point 4: .*2\.7x0e-30\} 0 0$}
+
 test run-garbled-mismatch {a garbled mismatch sweep fails and leaves no fits file} -body {
     set folder [sweep_folder garbled-mismatch {synthetic.raw tt_027C_0v80.raw garbled.mismatch.raw tt_027C_0v80.mismatch.raw}]
     fit_run [file join $cases typical.toml] $folder
@@ -440,6 +541,12 @@ test write-read {the fits file reads back with four significant digits} -body {
         gm_1n 2.84e-8 st 2.2e-20 sf 4e-11 ef 1.2}}} $out test
     dict get [susize::fit::read $out] tt dev
 } -result {model m type nfet body rail w 4 l 0.5 ut 0.02586 n 1.35 kappa 0.7407 vt0 0.45 ispec 5.001e-07 fit_rms 2.4e-05 i_vgs0 1e-11 vgs_1n 0.1609 vgs_10n 0.2425 va_1n 3 va_10n 2.5 gm_1n 2.84e-08 st 2.2e-20 sf 4e-11 ef 1.2}
+
+test write-thermal-order {the thermal levels at 10 pA and 100 pA follow ef in order of current} -body {
+    set out [file join $scratch thermal.tcl]
+    susize::fit::write {tt {dev {st_100p 2.2e-20 model m st 2.1e-20 sf 4e-12 ef 1.2 st_10p 6.3e-21}}} $out test
+    dict keys [dict get [susize::fit::read $out] tt dev]
+} -result {model st sf ef st_10p st_100p}
 
 test write-unknown-key {a fit key with no place in the file fails} -body {
     susize::fit::write {tt {dev {model m n 1.3 strange 1}}} [file join $scratch unknown.tcl] test

@@ -13,6 +13,21 @@ set scratch [makeDirectory sweep-scratch]
 set devices [susize::sweep::read_devices [file join $root models devices.tcl]]
 set corner {name tt_027C_0v80 process tt temp 27 vdd 0.8}
 
+# Write a copy of the one-nfet device list with one text replaced
+proc scratch_list {name from to} {
+    set handle [open [file join $::cases dtmos_nfet.tcl]]
+    set text [read $handle]
+    close $handle
+    if {[string first $from $text] < 0} {
+        error "dtmos_nfet.tcl holds no $from"
+    }
+    set path [file join $::scratch $name.tcl]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    return $path
+}
+
 # Device list
 test devices-count {the project's list holds 32 variants} -body {
     llength [susize::sweep::variants $devices]
@@ -41,6 +56,29 @@ foreach {name message} {
         susize::sweep::read_devices [file join $cases $name]
     } -returnCodes error -match glob -result "*$message"
 }
+
+test devices-no-thermal {a device list with no thermal entry fails} -body {
+    susize::sweep::read_devices [scratch_list no_thermal {thermal {currents {1e-11 1e-10} from 1e3 to 1e5 points 5}} {}]
+} -returnCodes error -match glob -result {*no_thermal.tcl: no thermal entry}
+
+foreach {name thermal message} {
+    no_currents {currents {} from 1e3 to 1e5 points 5} {thermal has no currents}
+    zero_current {currents {0 1e-10} from 1e3 to 1e5 points 5} {thermal current 0 is not a positive number}
+    word_current {currents {1e-11 ten} from 1e3 to 1e5 points 5} {thermal current ten is not a positive number}
+    equal_band {currents {1e-11 1e-10} from 1e5 to 1e5 points 5} {thermal band 1e5 to 1e5 Hz is not a rising band of positive frequencies}
+    zero_from {currents {1e-11 1e-10} from 0 to 1e5 points 5} {thermal band 0 to 1e5 Hz is not a rising band of positive frequencies}
+    no_points {currents {1e-11 1e-10} from 1e3 to 1e5} {thermal has no points}
+} {
+    test devices-thermal-$name "a thermal entry with [string map {_ { }} $name] fails" -body {
+        susize::sweep::read_devices [scratch_list thermal_$name {thermal {currents {1e-11 1e-10} from 1e3 to 1e5 points 5}} \
+            "thermal {$thermal}"]
+    } -returnCodes error -match glob -result "*$message"
+}
+
+test devices-thermal-narrow {a thermal band just above one frequency passes} -body {
+    set list [scratch_list thermal_narrow {from 1e3 to 1e5} {from 0.99999e5 to 1e5}]
+    dict get [susize::sweep::read_devices $list] thermal from
+} -result 0.99999e5
 
 test devices-two-copies {two mismatch copies are enough} -body {
     dict get [susize::sweep::read_devices [file join $cases two_copies.tcl]] mismatch copies
@@ -84,8 +122,35 @@ test deck-bias {the bias for each current is the last rise of log10(ID) through 
 } -result {1 1}
 
 test deck-noise {every variant has a noise run that writes its spectrum} -body {
-    llength [regexp -all -line -inline {^write sweep.raw sid_} $deck]
+    llength [regexp -all -line -inline {^write sweep.raw sid_[a-z]} $deck]
 } -result 32
+
+test deck-thermal {every variant has a noise run over the thermal band at 10 pA and at 100 pA} -body {
+    list [llength [regexp -all -line -inline {^write sweep.raw sid_10p_[a-z]} $deck]] \
+        [llength [regexp -all -line -inline {^write sweep.raw sid_100p_[a-z]} $deck]] \
+        [llength [regexp -all -line -inline {^noise v\(s_\d+\) vgate dec 5 1e3 1e5$} $deck]]
+} -result {32 32 64}
+
+test deck-thermal-bias {the bias for each thermal current is the last rise of log10(ID) through it} -body {
+    list [regexp -line {^meas dc vn1_pfet_rail_w0p42_l8 when lid_pfet_rail_w0p42_l8=-11 rise=last$} $deck] \
+        [regexp -line {^meas dc vn2_pfet_rail_w0p42_l8 when lid_pfet_rail_w0p42_l8=-10 rise=last$} $deck]
+} -result {1 1}
+
+test deck-thermal-order {the gates move to the 10 pA bias after the last 1 nA noise run and before the first 10 pA one} -body {
+    set lines [split $deck \n]
+    set moved [lsearch -exact $lines "alter vg_1 dc=dc1.vn1_nfet_rail_w4_l0p35"]
+    set last_1n [lsearch -exact $lines "write sweep.raw sid_pfet_dtmos_w0p42_l8"]
+    set first_10p [lsearch -exact $lines "write sweep.raw sid_10p_nfet_rail_w4_l0p35"]
+    set moved_100p [lsearch -exact $lines "alter vg_32 dc=dc1.vn2_pfet_dtmos_w0p42_l8"]
+    list [expr {$moved > $last_1n}] [expr {$moved < $first_10p}] [expr {$moved_100p > $first_10p}]
+} -result {1 1 1}
+
+# Noise keys
+foreach {current key} {1e-11 10p 1e-10 100p 9.99e-10 999p 1e-9 1n 1e-8 10n} {
+    test noise-key-$key "a noise current of $current A is named $key" -body {
+        susize::sweep::noise_key $current
+    } -result $key
+}
 
 test deck-capacitance {every variant writes its nine op parameters at the noise bias in one plot} -body {
     llength [regexp -all -line -inline \
@@ -281,7 +346,7 @@ test run-good {a sweep of one DTMOS nfet leaves its sweep and its mismatch sweep
     list $code $output [llength $vg] [llength [lsort -unique -real $vg]] \
         [llength [susize::spice::read_raw [file join $out tt_027C_0v80.raw]]]
 } -result {0 {sweep 1/1 tt_027C_0v80
-mismatch 1/1 tt_027C_0v80} 40 40 5}
+mismatch 1/1 tt_027C_0v80} 40 40 7}
 
 test run-narrow-window {a mismatch window that misses the copies' crossings fails and leaves no mismatch sweep} -body {
     set out [file join $scratch narrow]

@@ -20,6 +20,12 @@ namespace eval susize::fit {
     # cgg + cgs + cgd + cgb vanishes. A larger sum means the sweep wrote
     # the op parameters under the wrong names.
     variable capacitance_balance 0.01
+
+    # The thermal level at 10 pA and 100 pA is fitted with the flicker term
+    # held at the 1 nA fit. The held term may reach a tenth of the spectrum
+    # at the band's lowest frequency, and the residuals of ln(S) may spread
+    # by 2 % about a flat spectrum, or the band does not show a thermal level.
+    variable thermal {flicker_most 0.1 rms_most 0.02}
 }
 
 # Thermal voltage at a temperature in degrees C
@@ -412,6 +418,55 @@ proc susize::fit::NoiseResiduals {frequency logs parameters} {
     return [list $residuals [list $by_a $by_b $by_ef]]
 }
 
+# Fit the thermal level A of S(f) = A + F(f) to a drain current noise band in
+# A^2/Hz, with the flicker term F(f) = flicker f^-ef held from another fit
+proc susize::fit::fit_thermal {frequency spectrum flicker ef} {
+    variable thermal
+    if {[llength $frequency] < 6 || [llength $spectrum] != [llength $frequency]} {
+        error "the thermal noise band has [llength $spectrum] values at [llength $frequency] frequencies, not 6 or more of each"
+    }
+    foreach value $spectrum {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the thermal noise band is not positive everywhere"
+        }
+    }
+    set held [lmap f $frequency {expr {$flicker * $f ** -$ef}}]
+
+    # Start from the band's least value less its flicker term
+    set start [tcl::mathfunc::min {*}[lmap s $spectrum h $held {expr {max($s - $h, 1e-3 * $s)}}]]
+    set logs [lmap s $spectrum {expr {log($s)}}]
+    set command [list susize::fit::ThermalResiduals $held $logs]
+    lassign [levenberg $command [list [expr {log($start)}]]] parameters cost
+    set white [expr {exp([lindex $parameters 0])}]
+    set rms [expr {sqrt($cost / [llength $frequency])}]
+
+    # Check the held flicker term and the flatness of the band
+    set lowest [expr {[lsearch -exact -real $frequency [tcl::mathfunc::min {*}$frequency]]}]
+    set share [expr {[lindex $held $lowest] / [lindex $spectrum $lowest]}]
+    if {$share > [dict get $thermal flicker_most]} {
+        error "the held flicker term is [format %.3g [expr {100 * $share}]] % of the noise at\
+            [format %g [lindex $frequency $lowest]] Hz, more than [format %g [expr {100 * [dict get $thermal flicker_most]}]] %"
+    }
+    if {$rms > [dict get $thermal rms_most]} {
+        error "the thermal noise band departs from its fit by [format %.3g [expr {100 * $rms}]] % rms,\
+            more than [format %g [expr {100 * [dict get $thermal rms_most]}]] %"
+    }
+    return [dict create white $white share $share rms $rms]
+}
+
+# Residuals of ln(S) and their derivative by ln(A)
+proc susize::fit::ThermalResiduals {held logs parameters} {
+    set white [expr {exp([lindex $parameters 0])}]
+    set residuals {}
+    set by_a {}
+    foreach h $held l $logs {
+        set total [expr {$white + $h}]
+        lappend residuals [expr {log($total) - $l}]
+        lappend by_a [expr {$white / $total}]
+    }
+    return [list $residuals [list $by_a]]
+}
+
 # Capacitances in F from the BSIM4 op parameters of one device (a dict of
 # cgg cgs cgd cgb cgso cgdo cgbo capbd capbs). The gate capacitance to each
 # terminal is its overlap less the intrinsic derivative of the gate charge,
@@ -551,6 +606,24 @@ proc susize::fit::fit_variant {variant devices temp vectors} {
     dict set fit sf [expr {[dict get $noise flicker] / ($gm * $gm)}]
     dict set fit ef [dict get $noise ef]
 
+    # Thermal level at each lower noise current, over the fitted gm there
+    foreach low [dict get $devices thermal currents] {
+        set low_key [susize::sweep::noise_key $low]
+        if {[catch {crossing $vg $id $low} low_bias]} {
+            error "$name at $low_key: $low_bias"
+        }
+        set gm_there [expr {$low * [Slope $vg $log_id $low_bias]}]
+        if {![dict exists $vectors sid_${low_key}_$name]} {
+            error "$name: no vector sid_${low_key}_$name in the sweep"
+        }
+        lassign [dict get $vectors sid_${low_key}_$name] frequency spectrum
+        set flicker [expr {[dict get $fit sf] * $gm_there * $gm_there}]
+        if {[catch {fit_thermal $frequency $spectrum $flicker [dict get $fit ef]} level]} {
+            error "$name noise at $low_key: $level"
+        }
+        dict set fit st_$low_key [expr {[dict get $level white] / $gm_there}]
+    }
+
     # Capacitances at the noise current
     set parameters {}
     foreach parameter $susize::sweep::capacitances {
@@ -661,7 +734,8 @@ proc susize::fit::Order {fit} {
         lappend order {*}[lsort -dictionary [lsearch -all -inline [dict keys $fit] ${prefix}_*]]
     }
     lappend order {*}[lsearch -all -inline [dict keys $fit] gm_*] \
-        {*}[lsearch -all -inline [dict keys $fit] ij_*] {*}[lsearch -all -inline [dict keys $fit] gj_*] st sf ef
+        {*}[lsearch -all -inline [dict keys $fit] ij_*] {*}[lsearch -all -inline [dict keys $fit] gj_*] st sf ef \
+        {*}[lsort -dictionary [lsearch -all -inline [dict keys $fit] st_*]]
     foreach prefix {cgg cgs cgd cgb cbd cbs} {
         lappend order {*}[lsearch -all -inline [dict keys $fit] ${prefix}_*]
     }
@@ -677,6 +751,7 @@ proc susize::fit::Order {fit} {
 proc susize::fit::write {fits out command} {
     set lines [list "# sky130A weak-inversion fits, written by $command" \
         "# Units are V, A and S. ispec is in A a square, st in A^2/Hz per S of gm, and sf in V^2 at 1 Hz." \
+        "# st, sf and ef fit the drain current noise at 1 nA. st_10p and st_100p are the thermal levels at 10 pA and 100 pA over gm there, fitted over the device list's thermal band with the flicker term held at sf and ef of the 1 nA fit, scaled by gm^2 at that bias." \
         "# cgg_1n is the gate capacitance at 1 nA in F, overlaps included. cgs_1n, cgd_1n and cgb_1n are its parts to source, drain and body, and cbd_1n and cbs_1n are the drain and source junction capacitances." \
         "# avt is the standard deviation over the mismatch copies of the gate voltage for 1 nA, times sqrt(W L), in V um. sigma_id is the relative standard deviation of their drain current at vgs_1n."]
     dict for {corner variants} $fits {

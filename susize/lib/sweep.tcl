@@ -6,7 +6,7 @@ package require susize::spice
 package require susize::cell
 
 namespace eval susize::sweep {
-    namespace export read_devices variants deck mismatch_deck run
+    namespace export read_devices variants deck mismatch_deck run noise_key
 
     # BSIM4 op parameters kept at the noise bias. cgg, cgs, cgd and cgb are
     # the intrinsic derivatives of the gate charge, and the overlap
@@ -17,7 +17,7 @@ namespace eval susize::sweep {
 # Read and check a device list file
 proc susize::sweep::read_devices {path} {
     set body [susize::cell::read_dict $path "device list" "keys and values"]
-    foreach key {variants bodies diffusion transfer output noise mismatch options} {
+    foreach key {variants bodies diffusion transfer output noise thermal mismatch options} {
         if {![dict exists $body $key]} {
             error "$path: no $key entry"
         }
@@ -27,6 +27,7 @@ proc susize::sweep::read_devices {path} {
     Numbers $path transfer [dict get $body transfer] {from to step vds}
     Numbers $path output [dict get $body output] {from to step}
     Numbers $path noise [dict get $body noise] {current from to points}
+    Numbers $path thermal [dict get $body thermal] {from to points}
     Numbers $path mismatch [dict get $body mismatch] {current copies seed window step}
     Numbers $path {} [dict create diffusion [dict get $body diffusion]] {diffusion}
     set currents [dict get $body output currents]
@@ -37,6 +38,20 @@ proc susize::sweep::read_devices {path} {
         if {![string is double -strict $current] || $current <= 0} {
             error "$path: output current $current is not a positive number"
         }
+    }
+
+    # Check the thermal noise currents and band
+    set thermal [dict get $body thermal]
+    if {![dict exists $thermal currents] || [llength [dict get $thermal currents]] == 0} {
+        error "$path: thermal has no currents"
+    }
+    foreach current [dict get $thermal currents] {
+        if {![string is double -strict $current] || $current <= 0} {
+            error "$path: thermal current $current is not a positive number"
+        }
+    }
+    if {[dict get $thermal from] <= 0 || [dict get $thermal from] >= [dict get $thermal to]} {
+        error "$path: thermal band [dict get $thermal from] to [dict get $thermal to] Hz is not a rising band of positive frequencies"
     }
 
     # Check the mismatch copies and seed, which ngspice takes as random when 0
@@ -168,6 +183,11 @@ proc susize::sweep::deck {devices library corner} {
             incr index
             lappend lines "meas dc vg${index}_$name when lid_$name=[format %.6g [expr {log10($current)}]] rise=last"
         }
+        set index 0
+        foreach current [dict get $devices thermal currents] {
+            incr index
+            lappend lines "meas dc vn${index}_$name when lid_$name=[format %.6g [expr {log10($current)}]] rise=last"
+        }
     }
 
     # Output sweeps at each current
@@ -238,8 +258,40 @@ proc susize::sweep::deck {devices library corner} {
             "let sid_$name = onoise_spectrum * onoise_spectrum" \
             "write sweep.raw sid_$name"
     }
+
+    # Thermal noise band of each variant at the lower currents
+    set thermal [dict get $devices thermal]
+    set index 0
+    foreach current [dict get $thermal currents] {
+        incr index
+        set key [noise_key $current]
+        lappend lines "" "* Thermal noise at [format %g $current] A"
+        set number 0
+        foreach variant $variants {
+            incr number
+            lappend lines "alter vg_$number dc=dc1.vn${index}_[dict get $variant name]"
+        }
+        set number 0
+        foreach variant $variants {
+            incr number
+            set name [dict get $variant name]
+            lappend lines "noise v(s_$number) vgate dec [dict get $thermal points] [dict get $thermal from] [dict get $thermal to]" \
+                "setplot previous" \
+                "let sid_${key}_$name = onoise_spectrum * onoise_spectrum" \
+                "write sweep.raw sid_${key}_$name"
+        }
+    }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# Name a noise current as it appears in the vector and fit keys, in pA
+# below 1 nA and in nA from there (10p, 100p, 1n)
+proc susize::sweep::noise_key {current} {
+    if {$current < 1e-9 * (1 - 1e-9)} {
+        return "[format %g [expr {$current * 1e12}]]p"
+    }
+    return "[format %g [expr {$current * 1e9}]]n"
 }
 
 # Write the ngspice deck of the mismatch session of one corner. Each
@@ -365,7 +417,8 @@ proc susize::sweep::run {limits devices_path out workers {names {}}} {
     }
     set variants [variants $devices]
     set results [susize::spice::pool $jobs $workers [list susize::sweep::Progress sweep]]
-    set plots [expr {(3 + [llength [dict get $devices output currents]]) * [llength $variants]}]
+    set analyses [expr {3 + [llength [dict get $devices output currents]] + [llength [dict get $devices thermal currents]]}]
+    set plots [expr {$analyses * [llength $variants]}]
     Keep $jobs $results sweep.raw $plots $out .raw sweep
 
     # One mismatch job a corner, after its sweep has given the nominal biases

@@ -80,6 +80,10 @@ set frequencies {}
 for {set k 0} {$k <= 50} {incr k} {
     lappend frequencies [expr {0.1 * 10 ** ($k / 10.0)}]
 }
+set band {}
+for {set k 0} {$k <= 10} {incr k} {
+    lappend band [expr {1e3 * 10 ** ($k / 5.0)}]
+}
 
 # Mismatch offsets of the copies, scaled to a mean of 0 and a sample
 # standard deviation of 1
@@ -100,6 +104,7 @@ set mismatch_vectors {}
 
 set handle [open [file join $here synthetic.raw] w]
 set expected {}
+set thermal_plots {}
 dict for {name parameters} $truth {
     lassign [dict get $sizes $name] w l
     set squares [expr {double($w) / $l}]
@@ -128,6 +133,18 @@ dict for {name parameters} $truth {
     dict with parameters {}
     set sid [lmap f $frequencies {expr {$st * $gm + $sf * $gm * $gm / $f ** $ef}}]
     plot $handle "Noise Spectral Density Curves" frequency $frequencies [list sid_$name $sid]
+
+    # Thermal band at 10 pA and 100 pA, with the flicker term of 1 nA
+    # scaled by gm^2 there
+    foreach current {1e-11 1e-10} key {10p 100p} {
+        set there [bias $current $parameters $squares]
+        set gm_there [expr {([current [expr {$there + 1e-6}] $parameters $squares]
+            - [current [expr {$there - 1e-6}] $parameters $squares]) / 2e-6}]
+        set level [dict get $parameters st_$key]
+        set sid [lmap f $band {expr {$level * $gm_there + $sf * $gm_there * $gm_there / $f ** $ef}}]
+        plot $handle "Noise Spectral Density Curves" frequency $band [list sid_${key}_$name $sid]
+        dict set thermal_plots $name $key $sid
+    }
 
     # BSIM4 op parameters at 1 nA
     set op {}
@@ -162,6 +179,23 @@ close $handle
 
 set handle [open [file join $here synthetic.mismatch.raw] w]
 plot $handle unknown copy $numbers $mismatch_vectors
+close $handle
+
+# Sweeps that must fail: one without the 10 pA band of the first pfet,
+# and one with a value of that band garbled
+set handle [open [file join $here synthetic.raw]]
+set text [read $handle]
+close $handle
+set at [string first "\tsid_10p_pfet_rail_w0p42_l8\t" $text]
+set begin [string last "Title:" $text $at]
+set end [string first "Title:" $text $at]
+set handle [open [file join $here no_thermal.raw] w]
+puts -nonewline $handle [string replace $text $begin [expr {$end - 1}]]
+close $handle
+set value [format "\t%.15e" [lindex [dict get $thermal_plots pfet_rail_w0p42_l8 10p] 4]]
+set at [string first $value $text $at]
+set handle [open [file join $here garbled_thermal.raw] w]
+puts -nonewline $handle [string replace $text $at [expr {$at + [string length $value] - 1}] "\t2.7x0e-30"]
 close $handle
 
 # Mismatch sweeps that must fail: one without the copies of the second

@@ -13,3 +13,7 @@ Each row runs the sweeps of all 21 corners of `signoff/lowpass.limits.toml` for 
 | one session a corner and variant | 672 | 8 | 516.9 | not run | |
 
 With 8 workers, one session a corner and variant took 32.0 times as long as one session a corner.
+
+## Filter sign-off with the proof rows
+
+`signoff run signoff/lowpass.toml` with the proof bench (21 corner runs of three bias sets, about 4 s each, and 120 single-set mismatch runs, about 1.3 s each) and the `factor_four` fault took 52 s on this machine with `nproc` workers (8) at commit 9db8a34. `signoff run signoff/lowpass.toml --only spec -j 2` took 128 s for the same 141 proof runs. The plan gives the filter's sign-off 30 minutes of CI on 2 cores.
