@@ -660,7 +660,7 @@ proc susize::model::DrainNoise {device drain_current frequency gm} {
 
 # Thermal coefficient at a drain current. The kit's coefficient follows the
 # current rather than the geometry, so it is taken between the fitted 10 pA,
-# 100 pA and 1 nA figures on a log scale, and held outside them.
+# 100 pA and 1 nA figures on a log scale, and kept constant beyond them.
 proc susize::model::Thermal {device drain_current} {
     if {![dict exists $device st_10p] || ![dict exists $device st_100p]} {
         return [dict get $device st]

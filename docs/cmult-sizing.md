@@ -57,7 +57,7 @@ Worst figure of each check over all corners and bias sets (`make sizes`):
 | r_k_go1 | 0.032 | ≤ 0.05 | follower, ff_n40C_0v88 |
 | margin_deg | 70.8° | ≥ 45° | loop, ss_n40C_0v88, middle |
 
-Against the schematic in ngspice (`signoff run signoff/lowpass.toml`): k_ratio lies between 0.858 and 1.165 over 63 values, the settling ratio is at most 0.0057 (sf_085C_0v72), and over 40 mismatch samples at the lowest setting at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, X less REF lies between −14.7 and 9.9 mV and k_ratio between 0.79 and 1.04. The predicted noise is 3.0 to 4.2 dB above the simulated at the lowest setting at every corner, and within 2.2 dB at the middle and highest settings. At tt_027C_0v80, lowest, the model puts 18 uVrms on each sink stack and 27 uVrms on the loads, where ngspice's noise summary gives 11 and 16 uVrms. A single-device run shows why: the kit's thermal noise is about 2.1 times 2qI at 0.1 to 1 nA, where `st` is fitted, but 0.6 to 0.9 times 2qI at 10 to 15 pA, the first OTA's current at the lowest setting. The model takes the coefficient by current once the fits carry it at 10 pA and 100 pA (`st_10p`, `st_100p`), and holds the 1 nA figure until then.
+Against the schematic in ngspice (`signoff run signoff/lowpass.toml`): k_ratio lies between 0.858 and 1.165 over 63 values, the settling ratio is at most 0.0057 (sf_085C_0v72), and over 40 mismatch samples at the lowest setting at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, X less REF lies between −14.7 and 9.9 mV and k_ratio between 0.79 and 1.04. With the thermal coefficient fitted at 1 nA alone, the predicted noise was 3.0 to 4.2 dB above the simulated at the lowest setting at every corner (commit d7f006a). A single-device run showed why: the kit's thermal noise is about 2.1 times 2qI at 0.1 to 1 nA but 0.6 to 0.9 times 2qI at 10 to 15 pA, the first OTA's current at the lowest setting. The fits now carry the coefficient at 10 pA and 100 pA (`st_10p`, `st_100p`), the model takes it by current, and `noise_prediction` is met on the schematic at every corner and bias set (`.ci/run` at the commit after 0206bea); the tt_027C_0v80 figures in the table above are from the 1 nA coefficient and fall to 29.1 uVrms at the lowest setting.
 
 ## What is not met
 
