@@ -32,16 +32,7 @@ foreach corner $argv {
             [dict get $prediction k] [dict get $prediction fc_hz] [dict get $prediction noise_uvrms] \
             [expr {[dict get $prediction supply_a] * 1e9}]]
         # Worst row of each check that this corner and set run
-        set worst {}
-        foreach row [lsearch -all -inline -index 3 $rows $setting] {
-            lassign $row check figure
-            set sense [lindex [dict get $susize::size::limits $check] 0]
-            if {![dict exists $worst $check]
-                || ($sense eq "max" && $figure > [lindex [dict get $worst $check] 1])
-                || ($sense eq "min" && $figure < [lindex [dict get $worst $check] 1])} {
-                dict set worst $check $row
-            }
-        }
+        set worst [susize::size::worst [lsearch -all -inline -index 3 $rows $setting] 0]
         dict for {check row} $worst {
             lassign $row - figure - - shift where
             puts [format "    %-15s %9.4g  %-4s  REF %+3.0f mV  %s" $check $figure \

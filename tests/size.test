@@ -64,6 +64,11 @@ test worst-missing-check {rows without a phase margin fail} -body {
     susize::size::worst [lrange [rows_with shift_mv 1 2] 0 end-3]
 } -returnCodes error -match glob -result {*gave no figure*}
 
+test worst-partial {rows of some checks alone give their worst when completeness is not asked} -body {
+    set worst [susize::size::worst {{shift_mv 12 a lowest 0 x} {shift_mv 30 b lowest 0 x}} 0]
+    list [dict keys $worst] [lindex [dict get $worst shift_mv] 1]
+} -result {shift_mv 30}
+
 test worst-garbled-figure {a figure that is no number fails} -body {
     susize::size::worst [rows_with shift_mv 1 nan?]
 } -returnCodes error -match glob -result {*has no number*}

@@ -126,17 +126,21 @@ proc susize::size::Design {sizes resistance capacitance settings} {
 # from X to REF, and k times the first OTA's input junction current added
 proc susize::size::Shifts {fits design corners} {
     set rows {}
-    set resistance [dict get $design resistance]
     foreach corner $corners {
         foreach setting $susize::model::settings {
             set mismatch [susize::model::mismatch $fits $design $corner $setting]
             set predicted [susize::model::dc_figures $fits $design $corner $setting]
-            set shift [expr {(3 * [dict get $mismatch current] \
-                + [dict get $predicted k] * [dict get $predicted junction_a]) * 2 * $resistance * 1e3}]
-            lappend rows [list $corner $setting $shift $mismatch $predicted]
+            lappend rows [list $corner $setting [ShiftFigure $design $mismatch $predicted] $mismatch $predicted]
         }
     }
     return $rows
+}
+
+# 3 sigma of the current into X and k times the input junction current,
+# across 2R, in mV
+proc susize::size::ShiftFigure {design mismatch predicted} {
+    return [expr {(3 * [dict get $mismatch current] + [dict get $predicted k] \
+        * [dict get $predicted junction_a]) * 2 * [dict get $design resistance] * 1e3}]
 }
 
 # Largest shift over the corners and bias sets, in mV
@@ -249,7 +253,6 @@ proc susize::size::size_floor {fits targets sizes settings corners} {
 proc susize::size::checks {fits design corners conditions swing} {
     variable headroom
     set rows {}
-    set resistance [dict get $design resistance]
     foreach corner $corners {
         set vdd [dict get $conditions $corner vdd]
         set hot [expr {[dict get $conditions $corner temp] >= 85}]
@@ -268,9 +271,8 @@ proc susize::size::checks {fits design corners conditions swing} {
 
             set predicted [susize::model::predict $fits $design $corner $setting]
             set mismatch [susize::model::mismatch $fits $design $corner $setting]
-            set shift_mv [expr {(3 * [dict get $mismatch current] \
-                + [dict get $predicted k] * [dict get $predicted junction_a]) * 2 * $resistance * 1e3}]
-            lappend rows [list shift_mv $shift_mv $corner $setting 0 "X less REF, 2R to REF"]
+            lappend rows [list shift_mv [ShiftFigure $design $mismatch $predicted] \
+                $corner $setting 0 "X less REF, 2R to REF"]
             lappend rows [list stage_nut [expr {3 * [dict get $mismatch stage1] / [dict get $mismatch next1]}] \
                 $corner $setting 0 "first OTA output at the second pair"]
             lappend rows [list stage_nut [expr {3 * [dict get $mismatch stage2] / [dict get $mismatch next2]}] \
@@ -346,8 +348,9 @@ proc susize::size::mirror_error {vgs ut} {
     return [expr {$lost / (1 - $lost)}]
 }
 
-# The worst row of each check; rows of equal figures keep the first
-proc susize::size::worst {rows} {
+# The worst row of each check; rows of equal figures keep the first. With
+# complete set, every check must have a row.
+proc susize::size::worst {rows {complete 1}} {
     variable limits
     set worst {}
     foreach row $rows {
@@ -369,9 +372,11 @@ proc susize::size::worst {rows} {
             dict set worst $check $row
         }
     }
-    dict for {check -} $limits {
-        if {![dict exists $worst $check]} {
-            error "check $check gave no figure"
+    if {$complete} {
+        dict for {check -} $limits {
+            if {![dict exists $worst $check]} {
+                error "check $check gave no figure"
+            }
         }
     }
     return $worst
