@@ -99,8 +99,8 @@ review:
 study: $(STUDY_CELLS:%=build/study/cells/%.spice)
 	tclsh benches/study/run.tcl docs/cmult-study-figures.md
 
-# Time the sweeps and fits, outside CI
-benchmark:
+# Time the sweeps, the fits and the filter sign-off, outside CI
+benchmark: all
 	tclsh scripts/benchmark.tcl docs/benchmarks.md
 
 # Copy built views over the committed ones

@@ -1,5 +1,5 @@
-# Sweep and fit benchmark
-# Usage: tclsh scripts/benchmark.tcl OUT.md (from the project root, as make benchmark does)
+# Sweep, fit and sign-off benchmark
+# Usage: tclsh scripts/benchmark.tcl OUT.md (from the project root after make, as make benchmark does)
 
 if {$argc != 1} {
     puts stderr "usage: tclsh scripts/benchmark.tcl OUT.md"
@@ -70,6 +70,20 @@ dict for {name result} $results {
 }
 lappend rows [list "one session a corner and variant" [llength $jobs] $processors $variant_sweep {}]
 
+# Time the whole filter sign-off at 2 and at nproc workers
+set signoff_rows {}
+foreach workers [lsort -unique -integer [list 2 $processors]] {
+    puts "benchmark: signoff run signoff/lowpass.toml -j $workers"
+    flush stdout
+    set seconds [seconds {set status [catch {exec signoff run signoff/lowpass.toml -j $workers 2>@1} output]}]
+    set verdict [lindex [split [string trimright $output] \n] end]
+    if {$status || ![regexp {^SIGNOFF (PASS|OPEN) } $verdict]} {
+        puts stderr "benchmark: signoff run -j $workers ended with \"$verdict\", so the table is not written"
+        exit 1
+    }
+    lappend signoff_rows [list $workers $seconds [lindex $verdict 1]]
+}
+
 # Write the table
 set commit [exec git rev-parse --short HEAD]
 set dirty [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
@@ -88,6 +102,13 @@ foreach row $rows {
     }
 }
 lappend lines "" "With $processors workers, one session a corner and variant took [format %.1f [expr {$variant_sweep / $corner_sweep($processors)}]] times as long as one session a corner."
+lappend lines "" "## Filter sign-off" "" \
+    "Each row runs `signoff run signoff/lowpass.toml -j WORKERS` after `make`. The run holds the leaf cells' DRC, LVS and extraction, the proof bench at 21 corners of three bias sets each, 120 single-set mismatch runs and the `factor_four` fault. The plan gives the filter's sign-off 30 minutes of CI on 2 cores." "" \
+    "| Workers | Sign-off (s) | Verdict |" "|---|---|---|"
+foreach row $signoff_rows {
+    lassign $row workers seconds verdict
+    lappend lines "| $workers | [format %.1f $seconds] | SIGNOFF $verdict |"
+}
 set handle [open $out w]
 puts $handle [join $lines \n]
 close $handle

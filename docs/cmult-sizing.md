@@ -1,6 +1,6 @@
 # Capacitor multiplier sizing
 
-`susize size cmult` sizes the circuit that the multiplier study chose (`docs/cmult-study.md`) from the fitted device model, and `susize predict` gives the figures that the proof bench compares with ngspice. This page describes the model and the rules, and gives the result. Every figure below comes from `susize predict`, `tclsh scripts/cmult-report.tcl` or `signoff run signoff/lowpass.toml` at commit d7f006a, unless it says otherwise.
+`susize size cmult` sizes the circuit that the multiplier study chose (`docs/cmult-study.md`) from the fitted device model, and `susize predict` gives the figures that the proof bench compares with ngspice. This page describes the model and the rules, and gives the result. Every figure below comes from `tclsh scripts/cmult-report.tcl tt_027C_0v80 ss_n40C_0v72 ff_085C_0v88`, `make sizes` or `signoff run signoff/lowpass.toml` at commit 6fe14b6, unless it says otherwise.
 
 ## The model
 
@@ -36,28 +36,30 @@ The sizes and bias sets are in `designs/cmult/sizes.tcl` and `designs/cmult/bias
 
 | Corner | Setting | k | fc (Hz) | Noise, 0.5 Hz to fc (uVrms) | VDD current (nA) |
 |---|---|---|---|---|---|
-| tt_027C_0v80 | lowest | 226 | 2.35 | 40.8 | 13.6 |
-| tt_027C_0v80 | middle | 35.3 | 15.0 | 58.5 | 13.9 |
-| tt_027C_0v80 | highest | 5.64 | 94.0 | 110 | 15.3 |
-| ss_n40C_0v72 | lowest | 227 | 2.33 | 39.4 | 13.6 |
-| ss_n40C_0v72 | highest | 5.68 | 93.4 | 106 | 15.3 |
-| ff_085C_0v88 | lowest | 199 | 2.66 | 39.4 | 13.6 |
-| ff_085C_0v88 | highest | 4.53 | 117 | 101 | 15.3 |
+| tt_027C_0v80 | lowest | 226 | 2.35 | 29.1 | 13.6 |
+| tt_027C_0v80 | middle | 35.3 | 15.0 | 59.3 | 13.9 |
+| tt_027C_0v80 | highest | 5.64 | 94.0 | 113 | 15.3 |
+| ss_n40C_0v72 | lowest | 227 | 2.33 | 30.2 | 13.6 |
+| ss_n40C_0v72 | middle | 35.5 | 14.9 | 57.9 | 13.9 |
+| ss_n40C_0v72 | highest | 5.68 | 93.4 | 109 | 15.3 |
+| ff_085C_0v88 | lowest | 199 | 2.66 | 26.0 | 13.6 |
+| ff_085C_0v88 | middle | 30.2 | 17.6 | 55.4 | 13.9 |
+| ff_085C_0v88 | highest | 4.53 | 117 | 103 | 15.3 |
 
 Worst figure of each check over all corners and bias sets (`make sizes`):
 
 | Check | Worst | Limit | Where |
 |---|---|---|---|
-| shift_mv | 25.0 mV | ≤ 25 | fs_n40C_0v72, highest |
-| headroom_ut | 1.09 | ≥ 4 | first OTA's sink, fs_n40C_0v72, highest, REF 50 mV low |
-| stack_ut | −0.75 | ≥ 4 | third pair, sf_085C_0v72, lowest, REF 50 mV high |
+| shift_mv | 25.01 mV | ≤ 25 | fs_n40C_0v72, highest |
+| headroom_ut | 1.09·UT | ≥ 4·UT | first OTA's sink, fs_n40C_0v72, highest, REF 50 mV low |
+| stack_ut | −0.75·UT | ≥ 4·UT | third pair, sf_085C_0v72, lowest, REF 50 mV high |
 | stage_nut | 0.14 | ≤ 2 | second OTA's output, fs_n40C_0v72 |
 | junction_ratio | 0.54 | ≤ 0.1 | third OTA's pfet mirror wells, sf_085C_0v72 |
 | mirror_error | 0.030 | ≤ 0.05 | third OTA's pfet mirror diode, fs_085C_0v72, lowest |
 | r_k_go1 | 0.032 | ≤ 0.05 | follower, ff_n40C_0v88 |
 | margin_deg | 70.8° | ≥ 45° | loop, ss_n40C_0v88, middle |
 
-Against the schematic in ngspice (`signoff run signoff/lowpass.toml`): k_ratio lies between 0.858 and 1.165 over 63 values, the settling ratio is at most 0.0057 (sf_085C_0v72), and over 40 mismatch samples at the lowest setting at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, X less REF lies between −14.7 and 9.9 mV and k_ratio between 0.79 and 1.04. With the thermal coefficient fitted at 1 nA alone, the predicted noise was 3.0 to 4.2 dB above the simulated at the lowest setting at every corner (commit d7f006a). A single-device run showed why: the kit's thermal noise is about 2.1 times 2qI at 0.1 to 1 nA but 0.6 to 0.9 times 2qI at 10 to 15 pA, the first OTA's current at the lowest setting. The fits now carry the coefficient at 10 pA and 100 pA (`st_10p`, `st_100p`), the model takes it by current, and `noise_prediction` is met on the schematic at every corner and bias set (`.ci/run` at the commit after 0206bea); the tt_027C_0v80 figures in the table above are from the 1 nA coefficient and fall to 29.1 uVrms at the lowest setting.
+Against the schematic in ngspice (`signoff run signoff/lowpass.toml`): k_ratio lies between 0.858 and 1.165 over 63 values, the settling ratio is at most 0.0057 (sf_085C_0v72), and over 40 mismatch samples at the lowest setting at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, X less REF lies between −14.7 and 9.9 mV and k_ratio between 0.79 and 1.04. With the thermal coefficient fitted at 1 nA alone, the predicted noise was 3.0 to 4.2 dB above the simulated at the lowest setting at every corner (commit d7f006a). A single-device run showed why: the kit's thermal noise is about 2.1 times 2qI at 0.1 to 1 nA but 0.6 to 0.9 times 2qI at 10 to 15 pA, the first OTA's current at the lowest setting. The fits now carry the coefficient at 10 pA and 100 pA (`st_10p`, `st_100p`), the model takes it by current, and `noise_prediction` is met on the schematic at every corner and bias set (`.ci/run` at the commit after 0206bea). The noise column above uses the coefficient by current; with the 1 nA coefficient the lowest setting read 40.8 uVrms at tt_027C_0v80 (commit d7f006a).
 
 ## What is not met
 
