@@ -26,10 +26,11 @@ proc scratch_file {name text} {
     return $path
 }
 
-# Hand figures of the synthetic corner: every nfet has n = 1.25, UT = 25 mV,
-# the Early voltage is out of the way and flicker noise is zero
+# Hand figures of the synthetic corner: every nfet has n = 1.25 (1.05 as
+# DTMOS), UT = 25 mV, the Early voltage is out of the way and flicker noise is zero
 set ut 0.025
 set n 1.25
+set n_dtmos 1.05
 set i1 [expr {0.1e-9 / 2}]
 set i2 [expr {0.2e-9 / 2}]
 set i3 [expr {5e-9 / 2}]
@@ -46,7 +47,7 @@ test k-hand {k = 4 Ro1 Ro2 Gm2 Gm3 at one point, which is IB3/IB1 here} -body {
     set small [susize::model::small_signal $fits $design tt_027C_0v80 lowest]
     set hand [expr {4 * $ro1 * $ro2 * $gm2 * $gm3}]
     list [near [dict get $small k] $hand 0.005] [near $hand 50 1e-9] \
-        [near [dict get $small gm1] [expr {$i1 / $ut}] 1e-9]
+        [near [dict get $small gm1] [expr {$i1 / ($n_dtmos * $ut)}] 1e-9]
 } -result {1 1 1}
 
 test k-follows-ib1 {k halves when IB1 doubles} -body {
@@ -74,6 +75,72 @@ test mirror-wells-hand {a pfet mirror whose wells draw part of its current copie
         [expr {$current > 0.05e-9 && $current < 0.3e-9}]
 } -result {1 1 1 1}
 
+# Return the synthetic fits with one figure of a variant changed
+proc fits_with {variant key value} {
+    set changed $::fits
+    dict set changed tt_027C_0v80 $variant $key $value
+    return $changed
+}
+
+# Return the synthetic fits with a leaky pfet DTMOS well, as in mirror-wells-hand
+proc leaky_fits {} {
+    set fitted [susize::model::device $::fits tt_027C_0v80 pfet dtmos 4 8]
+    set leaky [fits_with pfet_dtmos_w4_l8 vgs_1n [susize::model::gate_voltage $fitted 1e-9]]
+    dict set leaky tt_027C_0v80 pfet_dtmos_w4_l8 ij_1n 2e-11
+    dict set leaky tt_027C_0v80 pfet_dtmos_w4_l8 gj_1n 8e-10
+    return $leaky
+}
+
+test dtmos-mirror-gate-body {a DTMOS mirror's gate-body capacitance does not load its diode, its gate-source capacitance does} -body {
+    set pole [dict get [susize::model::small_signal $fits $design tt_027C_0v80 highest] poles p3]
+    set gate_body [dict get [susize::model::small_signal [fits_with pfet_dtmos_w4_l8 cgb_1n 1e-13] \
+        $design tt_027C_0v80 highest] poles p3]
+    set gate_source [dict get [susize::model::small_signal [fits_with pfet_dtmos_w4_l8 cgs_1n 1e-13] \
+        $design tt_027C_0v80 highest] poles p3]
+    list [near $gate_body $pole 1e-12] [expr {$gate_source < 0.5 * $pole}]
+} -result {1 1}
+
+test mirror-copies-channel {with leaky wells the mirrors and VDD carry the channel's share} -body {
+    set leaky [leaky_fits]
+    set tight [susize::model::currents [susize::model::devices $fits $design tt_027C_0v80] \
+        [dict get $design settings lowest]]
+    set leaking [susize::model::currents [susize::model::devices $leaky $design tt_027C_0v80] \
+        [dict get $design settings lowest]]
+    set i3 [dict get $leaking i3]
+    set channel [dict get $leaking channel]
+    list [near [dict get $tight mirror] $i3 1e-9] [near [dict get $leaking mirror] $channel 1e-9] \
+        [expr {$channel < 0.95 * $i3}] \
+        [near [expr {[dict get $tight supply] - [dict get $leaking supply]}] [expr {2 * ($i3 - $channel)}] 1e-9]
+} -result {1 1 1 1}
+
+test out-pair-noise-copy {the third pair's drain noise reaches X with the square of the copied share} -body {
+    set small [susize::model::small_signal [leaky_fits] $design tt_027C_0v80 lowest]
+    set share [expr {[dict get $small copy] * [dict get $small saturation]}]
+    set frequency 10.0
+    set sources [susize::model::noise_sources $small 15e-12 $frequency]
+    list [near [dict get $sources out_pair] [expr {2 * 2e-20 * $gm3 * 2 * $share ** 2}] 1e-6] \
+        [expr {$share < 0.95}]
+} -result {1 1}
+
+test mirror-ratios {a pfet mirror of ratio 2 doubles k, an nfet mirror of ratio 2 raises it by half} -body {
+    set k [dict get [susize::model::small_signal $fits $design tt_027C_0v80 lowest] k]
+    set wide $design
+    dict set wide sizes ota_out w_out [expr {2 * [dict get $design sizes ota_out w_out]}]
+    set pfet [dict get [susize::model::small_signal $fits $wide tt_027C_0v80 lowest] k]
+    set wide $design
+    dict set wide sizes ota_out w_nout [expr {2 * [dict get $design sizes ota_out w_nout]}]
+    set nfet [dict get [susize::model::small_signal $fits $wide tt_027C_0v80 lowest] k]
+    list [near [expr {$pfet / $k}] 2 1e-3] [near [expr {$nfet / $k}] 1.5 1e-3]
+} -result {1 1}
+
+test load-stack-mismatch {the first OTA's two-device loads mismatch as one device of twice their length} -body {
+    set sense [dict get $design sizes ota_sense]
+    set load [expr {0.005 / sqrt(2 * [dict get $sense w_load] * [dict get $sense l_load])}]
+    set sink [expr {0.005 / sqrt(3 * [dict get $sense w_sink] * [dict get $sense l_sink])}]
+    set stage1 [dict get [susize::model::mismatch $fits $design tt_027C_0v80 lowest] stage1]
+    near $stage1 [expr {sqrt(2 * ($load ** 2 + $sink ** 2))}] 1e-9
+} -result 1
+
 test fc-hand {fc = 1/(2 pi k R C)} -body {
     set prediction [susize::model::predict $fits $design tt_027C_0v80 lowest]
     near [dict get $prediction fc_hz] [expr {1 / (2 * acos(-1) * 50 * 20e6 * 15e-12)}] 0.005
@@ -81,7 +148,7 @@ test fc-hand {fc = 1/(2 pi k R C)} -body {
 
 test impedance-hand {Z at a tenth of Gm1/(2 pi C) is C (1 + k) in series with 1/(Gm1 (1 + k))} -body {
     set small [susize::model::small_signal $fits $design tt_027C_0v80 lowest]
-    set gm1 [expr {$i1 / $ut}]
+    set gm1 [expr {$i1 / ($n_dtmos * $ut)}]
     set frequency [expr {0.1 * $gm1 / (2 * acos(-1) * 15e-12)}]
     lassign [susize::model::impedance $small 15e-12 $frequency] real imaginary
     set omega [expr {2 * acos(-1) * $frequency}]
@@ -93,7 +160,7 @@ test noise-hand {input-referred noise density at one point, every source by hand
     set small [susize::model::small_signal $fits $design tt_027C_0v80 lowest]
     set k 50.0
     set st 2e-20
-    set gm1 [expr {$i1 / $ut}]
+    set gm1 [expr {$i1 / ($n_dtmos * $ut)}]
     set frequency [expr {0.01 * $gm1 / (2 * acos(-1) * 15e-12)}]
     set x [expr {0.01}]
     set gm_first [expr {$i1 / ($n * $ut)}]
@@ -314,5 +381,43 @@ test reference-points {the reference document's k and cut-off, recomputed} -body
     set reference [susize::model::reference_points]
     list [format %.3g [dict get $reference equation_hz]] [format %.3g [dict get $reference multiplied]]
 } -result {26.5 6e-08}
+
+# The sized multiplier at one corner and bias set in ngspice: VDD's current
+# against the model's, bias references excluded as the bench feeds them
+puts "model: VDD current against ngspice"
+test supply-against-ngspice {the model's VDD current agrees with an ngspice operating point within 10 %} -body {
+    package require susize::cell
+    set folder [file join $scratch supply]
+    file delete -force $folder
+    set sizes [file join $root designs cmult sizes.tcl]
+    set bias [file join $root designs cmult bias.tcl]
+    foreach cell {cm_amp ota_sense ota_gain ota_out cmult} {
+        susize::cell::write $cell $sizes [file join $root cells] [file join $folder cells $cell.spice]
+    }
+    set sized [susize::model::read_design $sizes $bias]
+    set currents [dict get $sized settings highest]
+    set corner [dict create name tt_027C_0v80 process tt temp 27]
+    set library [susize::spice::library sky130]
+    set lines [list "* VDD current of the sized multiplier" [susize::spice::corner_lines $library $corner]]
+    foreach cell {cm_amp ota_sense ota_gain ota_out cmult} {
+        lappend lines ".include [file join $folder cells $cell.spice]"
+    }
+    lappend lines "XDUT X REF VDD 0 IB1 IB2 IB3 cmult" "VDD VDD 0 0.8" "VREF REF 0 0.4" \
+        "RDC X REF 40e6" ".nodeset v(xdut.xs.vg)=0.6 v(xdut.xg.vg)=0.6" \
+        "IB1 0 IB1 [dict get $currents ib1]" "IB2 0 IB2 [dict get $currents ib2]" \
+        "IB3 0 IB3 [dict get $currents ib3]" ".option gmin=1e-15 abstol=1e-16 reltol=1e-4" \
+        ".control" "set filetype=ascii" "op" "let supply = -i(vdd)" "write op.raw supply" ".endc" ".end"
+    set job [dict create name supply dir [file join $folder run] deck [join $lines \n]\n]
+    set result [dict get [susize::spice::pool [list $job] 1] supply]
+    if {$result ne "ok"} {
+        error "ngspice: $result"
+    }
+    set plot [lindex [susize::spice::read_raw [file join $folder run op.raw]] 0]
+    set simulated [lindex [dict get $plot vectors supply] 0]
+    set model [susize::fit::read [file join $root models sky130A.fits.tcl]]
+    set predicted [dict get [susize::model::predict $model $sized tt_027C_0v80 highest] supply_a]
+    puts [format "model: VDD current %.4g nA in ngspice, %.4g nA in the model" [expr {$simulated * 1e9}] [expr {$predicted * 1e9}]]
+    near $predicted $simulated 0.1
+} -result 1
 
 cleanupTests

@@ -24,6 +24,7 @@ proc scratch_file {name text} {
 puts "size: limits of every check"
 foreach {check inside past} {
     shift_mv 24.99 25.01
+    supply_na 14.99 15.01
     headroom_ut 4.001 3.999
     stack_ut 4.001 3.999
     stage_nut 1.999 2.001
@@ -95,7 +96,8 @@ test shift-hand {3 sigma of the current into X from the matched pairs, by hand} 
     set sizes [dict get $design sizes]
     set area [list apply {{cell w l count} {
         expr {[dict get $::design sizes $cell $w] * [dict get $::design sizes $cell $l] * $count}}}]
-    set load [expr {0.005 / sqrt([{*}$area ota_sense w_load l_load 1])}]
+    # The first OTA's loads are two-device stacks
+    set load [expr {0.005 / sqrt([{*}$area ota_sense w_load l_load 2])}]
     set sink [expr {0.005 / sqrt([{*}$area ota_sense w_sink l_sink 3])}]
     set pair2 [expr {0.005 / sqrt([{*}$area ota_gain w_pair l_pair 1])}]
     set load2 [expr {0.005 / sqrt([{*}$area ota_gain w_load l_load 1])}]
@@ -203,11 +205,12 @@ test scale-met-stays {sizes whose shift meets its share are kept} -body {
 test bias-hand {IB1 of each set gives its cut-off at the target corner, IB3 the least x1} -body {
     set targets [susize::size::read_targets [scratch_file targets.tcl $targets_text]]
     set settings [susize::size::bias_sets $fits $targets [dict get $design sizes] {tt_027C_0v80}]
-    # Here k = IB3/IB1 and x1 = Gm1 k R = IB3 R/(2 UT), so IB3 = 2 UT x1/R = 5 nA
+    # Here k = IB3/IB1 and x1 = Gm1 k R = IB3 R/(2 n UT) with the follower's
+    # n = 1.05, so IB3 = 2 n UT x1/R = 5.25 nA, rounded up to 0.1 nA
     set ib3 [dict get $settings lowest ib3]
     set k [expr {1 / (2 * acos(-1) * 2.35 * 20e6 * 15e-12)}]
     list $ib3 [expr {abs([dict get $settings lowest ib1] / ($ib3 / $k) - 1) < 0.01}]
-} -result {5e-09 1}
+} -result {5.3e-09 1}
 
 test bias-target-corner {a target corner outside the specification fails} -body {
     set targets [susize::size::read_targets [scratch_file targets.tcl $targets_text]]

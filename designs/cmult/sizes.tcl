@@ -7,7 +7,7 @@ cmult {
     c_w 10
     c_l 10
     c_units 75
-    w_bias1 1.32
+    w_bias1 1.52
     l_bias1 20
     w_bias2 1
     l_bias2 8
@@ -19,7 +19,7 @@ ota_sense {
     amp cm_amp
     w_follower 2
     l_follower 0.5
-    w_sink 1.32
+    w_sink 1.52
     l_sink 20
     w_load 5.00
     l_load 20.00
@@ -29,8 +29,8 @@ ota_sense {
 ota_gain {
     leaf ota_gain
     amp cm_amp
-    w_pair 41.37
-    l_pair 10.37
+    w_pair 49.94
+    l_pair 12.52
     w_tail 1
     l_tail 8
     w_load 20.00
@@ -42,17 +42,17 @@ ota_gain {
 }
 ota_out {
     leaf ota_out
-    w_pair 20.70
-    l_pair 10.37
+    w_pair 25.00
+    l_pair 12.52
     w_tail 1
     l_tail 8
     w_ref 5.00
     l_ref 20.00
     w_out 5.00
     l_out 20.00
-    w_nref 21.42
+    w_nref 31.21
     l_nref 20.00
-    w_nout 21.42
+    w_nout 31.21
     l_nout 20.00
 }
 cm_amp {

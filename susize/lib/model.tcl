@@ -149,12 +149,13 @@ proc susize::model::device {fits corner type body w l {count 1}} {
     if {[dict exists $best avt]} {
         dict set device sigma_vt [expr {[dict get $best avt] / sqrt($area)}]
     }
-    foreach key {cgs cgd cgb} {
+    foreach key {cgs cgb} {
         if {[dict exists $best ${key}_1n]} {
             dict set device $key [expr {[dict get $best ${key}_1n] * $area / $fit_area}]
         }
     }
-    foreach key {cbd cbs} {
+    # Overlap and junction capacitances scale with the width
+    foreach key {cgd cbd cbs} {
         if {[dict exists $best ${key}_1n]} {
             dict set device $key [expr {[dict get $best ${key}_1n] * $w / $fit_w}]
         }
@@ -265,13 +266,14 @@ proc susize::model::devices {fits design corner} {
     dict set d follower [device $fits $corner nfet dtmos [dict get $sense w_follower] [dict get $sense l_follower]]
     dict set d sink [device $fits $corner nfet rail [dict get $sense w_sink] [dict get $sense l_sink] 3]
     dict set d load [device $fits $corner nfet source [dict get $sense w_load] [dict get $sense l_load]]
+    # The loads are two-device stacks, so their mismatch and flicker noise are those of twice the length
+    dict set d load_stack [device $fits $corner nfet source [dict get $sense w_load] [dict get $sense l_load] 2]
     dict set d replica [device $fits $corner nfet source [dict get $sense w_replica] [dict get $sense l_replica]]
     dict set d bias1 [device $fits $corner nfet rail [dict get $top w_bias1] [dict get $top l_bias1] 3]
     dict set d bias2 [device $fits $corner nfet rail [dict get $top w_bias2] [dict get $top l_bias2]]
     dict set d bias3 [device $fits $corner nfet rail [expr {5 * [dict get $top w_bias3]}] [dict get $top l_bias3]]
     dict set d amp_pair [device $fits $corner nfet dtmos [dict get $amp w_pair] [dict get $amp l_pair]]
     dict set d amp_tail [device $fits $corner nfet rail [dict get $amp w_tail] [dict get $amp l_tail]]
-    dict set d amp_mirror [device $fits $corner pfet dtmos [dict get $amp w_mirror_ref] [dict get $amp l_mirror_ref]]
     dict set d pair2 [device $fits $corner nfet source [dict get $gain w_pair] [dict get $gain l_pair]]
     dict set d tail2 [device $fits $corner nfet rail [dict get $gain w_tail] [dict get $gain l_tail]]
     dict set d load2 [device $fits $corner nfet source [dict get $gain w_load] [dict get $gain l_load]]
@@ -299,13 +301,17 @@ proc susize::model::currents {devices bias} {
     set amp [expr {$ib2 * [Ratio [{*}$get amp_tail] [{*}$get bias2]]}]
     set replica2 [expr {$ib2 * [Ratio [{*}$get replica_sink2] [{*}$get bias2]]}]
     set i3 [expr {$tail3 / 2.0}]
-    set mirror [expr {$i3 * [Ratio [{*}$get pmirror_out] [{*}$get pmirror_ref]]}]
+
+    # The pfet mirror wells take part of the diode's current, and the output
+    # copies the channel's share
+    lassign [MirrorWells [{*}$get pmirror_ref] [{*}$get pmirror_out] $i3] channel
+    set mirror [expr {$channel * [Ratio [{*}$get pmirror_out] [{*}$get pmirror_ref]]}]
     # VDD carries the follower, replica and loop replica branches, both
     # loop amplifiers, the second OTA with its replica, and the third OTA's
     # two mirror references and two outputs
     set supply [expr {3 * $i1 + 2 * $amp + $tail2 + $replica2 + 2 * $i3 + 2 * $mirror}]
     return [dict create i1 $i1 i2 [expr {$tail2 / 2.0}] i3 $i3 tail2 $tail2 tail3 $tail3 \
-        amp $amp replica2 $replica2 mirror $mirror supply $supply]
+        amp $amp replica2 $replica2 channel $channel mirror $mirror supply $supply]
 }
 
 # Common source of a loop amplifier's pair. The higher gate takes the whole
@@ -350,9 +356,7 @@ proc susize::model::operating {fits design corner vdd setting {shift 0}} {
 
     # Third OTA, X held at REF
     set s3 [expr {$p2 - [gate_voltage [{*}$get pair3] $i3]}]
-    # The mirror's wells take part of the diode's current from its channel
-    lassign [MirrorWells [{*}$get pmirror_ref] [{*}$get pmirror_out] $i3] channel
-    set d1 [expr {$vdd - [gate_voltage [{*}$get pmirror_ref] $channel]}]
+    set d1 [expr {$vdd - [gate_voltage [{*}$get pmirror_ref] [dict get $i channel]]}]
     set dn [gate_voltage [{*}$get nmirror_ref] [dict get $i mirror]]
     set x $ref
 
@@ -391,8 +395,10 @@ proc susize::model::small_signal {fits design corner setting} {
     set load2 [{*}$get load2]
     set pair3 [{*}$get pair3]
 
-    # The follower's source conductance is ID/UT, its gate and body being one node
-    set gm1 [expr {$i1 / $ut}]
+    # The follower's gate and body sit on REF, so its source conductance is
+    # gm + gmbs, which the DTMOS fit's slope factor gives as ID/(n UT)
+    set follower [{*}$get follower]
+    set gm1 [expr {$i1 / ([dict get $follower n] * $ut)}]
 
     # First output: the load's source conductance and drain conductance, and
     # the junction of the second pair's gates (none with bodies on sources)
@@ -411,18 +417,26 @@ proc susize::model::small_signal {fits design corner setting} {
     # The pfet mirrors' wells sit on their gates, so both source junctions of
     # a mirror feed its diode node, and the output copies only the channel's
     # share of a signal current
-    lassign [MirrorWells [{*}$get pmirror_ref] [{*}$get pmirror_out] $i3] channel well_current well_conductance
-    set copy [expr {$channel / $ut / ($channel / $ut + $well_conductance)}]
+    set pref [{*}$get pmirror_ref]
+    set pout [{*}$get pmirror_out]
+    lassign [MirrorWells $pref $pout $i3] channel well_current well_conductance
+    set channel_conductance [expr {$channel / ([dict get $pref n] * $ut)}]
+    set diode [expr {$channel_conductance + $well_conductance}]
+    set copy [expr {$channel_conductance / $diode}]
 
     # The third pair's own drain conductance takes its share at the diode too
-    set diode [expr {$channel / $ut + $well_conductance}]
     set saturation [expr {$diode / ($diode + $triode3)}]
+
+    # One half reaches X through a pfet mirror, the other through a pfet and the nfet mirror
+    set nref [{*}$get nmirror_ref]
+    set nout [{*}$get nmirror_out]
+    set ratios [expr {[Ratio $pout $pref] * (1 + [Ratio $nout $nref]) / 2.0}]
 
     # Each OTA's Gm is one output's current over the differential input
     set ro1 [expr {1.0 / $g1}]
     set ro2 [expr {1.0 / $g2}]
     set gm2 [expr {$gm2_device / 2.0}]
-    set gm3 [expr {$gm3_device / 2.0 * $copy * $saturation}]
+    set gm3 [expr {$gm3_device / 2.0 * $copy * $saturation * $ratios}]
     set k [expr {4 * $ro1 * $ro2 * $gm2 * $gm3}]
 
     # The same without the wells' share and without the pairs' drain
@@ -434,16 +448,13 @@ proc susize::model::small_signal {fits design corner setting} {
         + 2 * [Capacitance $pair2 cgd] + [Capacitance [{*}$get follower] {cgd cbd}]}]
     set c2 [expr {[Capacitance $load2 {cgs cgb}] + [Capacitance $pair3 {cgs cgb}] \
         + 2 * [Capacitance $pair3 cgd] + [Capacitance $pair2 {cgd cbd}]}]
-    set pref [{*}$get pmirror_ref]
-    set pout [{*}$get pmirror_out]
-    set c3 [expr {[Capacitance $pref {cgs cgd cgb cbs}] + [Capacitance $pout {cgs cgb cbs}] \
+    # A DTMOS mirror's gate, drain and well are one node at its diode, so
+    # only its source side and the output's drain side load that node
+    set c3 [expr {[Capacitance $pref {cgs cbs}] + [Capacitance $pout {cgs cbs cgd cbd}] \
         + [Capacitance $pair3 {cgd cbd}]}]
-    set nref [{*}$get nmirror_ref]
-    set nout [{*}$get nmirror_out]
-    set c4 [expr {[Capacitance $nref {cgs cgd cgb cbd}] + [Capacitance $nout {cgs cgb}] \
+    set c4 [expr {[Capacitance $nref {cgs cgb cbd}] + [Capacitance $nout {cgs cgb cgd}] \
         + [Capacitance $pout {cgd cbd}]}]
-    # A DTMOS diode's conductance is ID/UT, a rail diode's ID/(n UT)
-    set g3 [expr {$i3 / $ut}]
+    set g3 $diode
     set g4 [expr {[dict get $i mirror] / ([dict get $nref n] * $ut)}]
     set poles [dict create p1 [expr {$g1 / $c1}] p2 [expr {$g2 / $c2}] \
         p3 [expr {$g3 / $c3}] p4 [expr {$g4 / $c4}]]
@@ -451,7 +462,7 @@ proc susize::model::small_signal {fits design corner setting} {
     return [dict create ut $ut currents $i gm1 $gm1 ro1 $ro1 ro2 $ro2 gm2 $gm2 gm3 $gm3 \
         gm2_device $gm2_device gm3_device $gm3_device k $k k_intact $intact \
         copy $copy saturation $saturation \
-        well_current $well_current well_ratio [expr {$well_conductance * $ut / $channel}] \
+        well_current $well_current well_ratio [expr {$well_conductance / $channel_conductance}] \
         capacitances [dict create c1 $c1 c2 $c2 c3 $c3 c4 $c4] poles $poles devices $devices]
 }
 
@@ -461,7 +472,7 @@ proc susize::model::mismatch {fits design corner setting} {
     set small [small_signal $fits $design $corner $setting]
     set d [dict get $small devices]
     set ut [dict get $small ut]
-    foreach name {load sink pair2 load2 pair3 pmirror_ref nmirror_ref} {
+    foreach name {load_stack sink pair2 load2 pair3 pmirror_ref nmirror_ref} {
         if {![dict exists $d $name sigma_vt]} {
             error "the fits have no avt for the [dict get $d $name type] of $name at $corner"
         }
@@ -471,8 +482,8 @@ proc susize::model::mismatch {fits design corner setting} {
     set i3 [dict get $small currents i3]
 
     # The sinks' current error crosses the loads' conductance I/(n UT)
-    set stage1 [expr {sqrt(2 * ($sigma(load) ** 2 \
-        + ($slope(load) / $slope(sink) * $sigma(sink)) ** 2))}]
+    set stage1 [expr {sqrt(2 * ($sigma(load_stack) ** 2 \
+        + ($slope(load_stack) / $slope(sink) * $sigma(sink)) ** 2))}]
     set gain2 [expr {[dict get $small gm2_device] * [dict get $small ro2]}]
     set stage2 [expr {sqrt($gain2 ** 2 * ($stage1 ** 2 + 2 * $sigma(pair2) ** 2) \
         + 2 * $sigma(load2) ** 2)}]
@@ -531,7 +542,6 @@ proc susize::model::MirrorWells {reference output drain_current} {
     set channel $drain_current
     for {set pass 0} {$pass < 30} {incr pass} {
         lassign [JunctionFigures $reference $channel] reference_current reference_conductance
-        set vgs [gate_voltage $reference $channel]
         # The output's junction sees the same gate voltage
         set scale [expr {double([dict get $output w]) / [dict get $reference w]}]
         set current [expr {$reference_current * (1 + $scale)}]
@@ -701,18 +711,22 @@ proc susize::model::noise_sources {small capacitance frequency} {
     set sink_gm [expr {$i1 / ([dict get [{*}$get sink] n] * $ut)}]
     set load_gm [expr {$i1 / ([dict get [{*}$get load] n] * $ut)}]
     set sink [DrainNoise [{*}$get sink] $i1 $frequency $sink_gm]
-    set load [DrainNoise [{*}$get load] $i1 $frequency $load_gm]
+    set load [DrainNoise [{*}$get load_stack] $i1 $frequency $load_gm]
     set follower [DrainNoise [{*}$get follower] $i1 $frequency $gm1]
     set pair2 [GateNoise [{*}$get pair2] $i2 $frequency [expr {2 * $gm2}]]
     set load2_gm [expr {$i2 / ([dict get [{*}$get load2] n] * $ut)}]
     set load2 [DrainNoise [{*}$get load2] $i2 $frequency $load2_gm]
-    set pair3 [GateNoise [{*}$get pair3] $i3 $frequency [expr {2 * $gm3}]]
+    # The pair's drain noise reaches X as its signal current does
+    set pair3 [expr {[DrainNoise [{*}$get pair3] $i3 $frequency [dict get $small gm3_device]] \
+        * (2 * $gm3 / [dict get $small gm3_device]) ** 2}]
+    # The pfet mirror output copies the channel's share of its reference's noise
     set mirror [dict get $i mirror]
-    set pmirror 0.0
-    foreach name {pmirror_ref pmirror_out} {
-        set device [{*}$get $name]
-        set pmirror [expr {$pmirror + [DrainNoise $device $i3 $frequency [expr {$i3 / ([dict get $device n] * $ut)}]]}]
-    }
+    set channel [dict get $i channel]
+    set pref [{*}$get pmirror_ref]
+    set pout [{*}$get pmirror_out]
+    set pmirror [expr {[DrainNoise $pref $channel $frequency [expr {$channel / ([dict get $pref n] * $ut)}]] \
+        * ([dict get $small copy] * [Ratio $pout $pref]) ** 2 \
+        + [DrainNoise $pout $mirror $frequency [expr {$mirror / ([dict get $pout n] * $ut)}]]}]
     set nmirror 0.0
     foreach name {nmirror_ref nmirror_out} {
         set device [{*}$get $name]
@@ -729,7 +743,7 @@ proc susize::model::noise_sources {small capacitance frequency} {
         loads [expr {2 * $load * $k ** 2}] \
         gain_pair [expr {2 * $pair2 * ($k / $ro1) ** 2}] \
         gain_loads [expr {2 * $load2 * ($k / (2 * $gm2 * $ro1)) ** 2}] \
-        out_pair [expr {2 * $pair3 * (2 * $gm3) ** 2}] \
+        out_pair [expr {2 * $pair3}] \
         out_mirrors [expr {2 * $pmirror + $nmirror}]]
     return $sources
 }
@@ -766,10 +780,6 @@ proc susize::model::integrate {function from to {points 400}} {
     return [expr {$sum * $step / 3.0}]
 }
 
-proc susize::model::Density {small resistance capacitance frequency} {
-    return [noise_density $small $resistance $capacitance $frequency]
-}
-
 # k and the first OTA's input junction current, without the loop and noise
 proc susize::model::dc_figures {fits design corner setting} {
     set small [small_signal $fits $design $corner $setting]
@@ -789,7 +799,7 @@ proc susize::model::predict {fits design corner setting} {
     set k [dict get $small k]
     set gm1 [dict get $small gm1]
     set fc [expr {1.0 / (2 * acos(-1) * $k * $resistance * $capacitance)}]
-    set noise [integrate [list [namespace current]::Density $small $resistance $capacitance] 0.5 $fc]
+    set noise [integrate [list [namespace current]::noise_density $small $resistance $capacitance] 0.5 $fc]
     set loop [loop_margin $resistance $capacitance $small]
     set i1 [dict get $small currents i1]
     set follower [dict get $small devices follower]

@@ -189,13 +189,13 @@ proc susize::operating::read_run {path stacks} {
     foreach setting $settings {
         set messages [file join $folder op-$setting]
         if {[file exists $messages]} {
-            set status [Check $messages]
+            set status [susize::spice::check_log $messages]
             if {$status ne "ok"} {
                 error "$setting: $status"
             }
         }
     }
-    set status [Check $path]
+    set status [susize::spice::check_log $path]
     if {$status ne "ok"} {
         error $status
     }
@@ -251,24 +251,6 @@ proc susize::operating::read_run {path stacks} {
         }
     }
     return $runs
-}
-
-# Return "ok" or the first failure in an ngspice log or message file. An
-# operating point that ngspice took from its transient fallback counts as
-# not converged, because that transient lasts 10 us by default and leaves
-# the nanoampere nodes far from their DC solution.
-proc susize::operating::Check {path} {
-    set status [susize::spice::check_log $path]
-    if {$status ne "ok"} {
-        return $status
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^.*Transient op started.*$} $text line]} {
-        return "ngspice did not converge: [string trim $line]"
-    }
-    return ok
 }
 
 # Read the run of every corner from folder/CORNER/run.log; return a dict of

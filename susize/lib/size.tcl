@@ -18,6 +18,7 @@ namespace eval susize::size {
         mirror_error {max 0.05}
         r_k_go1 {max 0.05}
         margin_deg {min 45}
+        supply_na {max 15}
     }
     # Stacks whose pair sits on REF, which the headroom check reads at REF less the swing
     variable headroom {sense_sink sense_loop_tail gain_loop_tail}
@@ -278,6 +279,8 @@ proc susize::size::checks {fits design corners conditions swing} {
             lappend rows [list stage_nut [expr {3 * [dict get $mismatch stage2] / [dict get $mismatch next2]}] \
                 $corner $setting 0 "second OTA output at the third pair"]
             lappend rows [list r_k_go1 [dict get $predicted r_k_go1] $corner $setting 0 "first OTA follower"]
+            lappend rows [list supply_na [expr {[dict get $predicted supply_a] * 1e9}] $corner $setting 0 \
+                "VDD current, bias references excluded"]
             set margin [dict get $predicted margin_deg]
             if {$margin eq ""} {
                 # A loop that never reaches 1 has no crossing to lose margin at
@@ -333,7 +336,7 @@ proc susize::size::ThirdMirrors {fits design corner setting} {
     set d [dict get $small devices]
     set ut [dict get $small ut]
     set i [dict get $small currents]
-    set pfet [susize::model::gate_voltage [dict get $d pmirror_ref] [dict get $i i3] 0.4]
+    set pfet [susize::model::gate_voltage [dict get $d pmirror_ref] [dict get $i channel] 0.4]
     set nfet [susize::model::gate_voltage [dict get $d nmirror_ref] [dict get $i mirror] 0.4]
     return [list "third OTA pfet mirror diode" [mirror_error $pfet $ut] \
         "third OTA nfet mirror diode" [mirror_error $nfet $ut]]

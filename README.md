@@ -81,6 +81,7 @@ The defaults are `signoff/lowpass.limits.toml`, `models/devices.tcl`, `build/swe
 | Transfer | \|VDS\| = 0.4 V, \|VGS\| from −0.6 to 0.9 V in 5 mV steps | the EKV fit, the current at VGS = 0, the gate voltage for 1 nA and 10 nA, gm at 1 nA, and the gate current of a DTMOS device |
 | Output | gate held at the 1 nA and the 10 nA voltage, \|VDS\| from 0.1 to 0.8 V | the Early voltage at each current |
 | Noise | 1 nA, 0.1 Hz to 10 kHz, 10 points a decade | the drain current noise spectrum |
+| Thermal noise | 10 pA and 100 pA, 1 kHz to 100 kHz, 5 points a decade | the thermal level at low currents |
 | Operating point | 1 nA, \|VDS\| = 0.4 V | the capacitances |
 | Mismatch | 40 copies of every variant in the corner's mismatch section, \|VDS\| = 0.4 V, gate 0.1 V either side of the 1 nA voltage in 5 mV steps | `avt` and `sigma_id` |
 
@@ -88,7 +89,7 @@ After each sweep session, `susize sweep` runs a second session for the corner th
 
 The gate sweep is wider than the 0 to 0.6 V of the design range, because both ends are needed to bias every variant at 1 nA. In `models/sky130A.fits.tcl` (commit 7c5334a), the W 4 / L 0.35 pfet carries 318 nA at VGS = 0 at ff_085C_0v88 and needs VSG = −0.30 V for 1 nA, while the W 0.42 / L 8 pfet with its body on VDD needs 0.65 V for 1 nA and 0.77 V for 10 nA at sf_n40C_0v72.
 
-The sweeps do not depend on the corner's supply, so two corners that differ only in VDD get equal fits (tt_n40C_0v72 and tt_n40C_0v88 are equal line for line in `models/sky130A.fits.tcl`). One session still runs for every corner, so that each fit is made at a corner that is signed off. With the mismatch sessions, `make fits` took 260 s with 2 workers and 104 s with 8 on a machine where `nproc` gives 8. Each mismatch session needs about 0.8 GB, and nearly all of its time goes into expanding the kit's subcircuits for its 1,280 instances.
+The sweeps do not depend on the corner's supply, so two corners that differ only in VDD get equal fits (tt_n40C_0v72 and tt_n40C_0v88 are equal line for line in `models/sky130A.fits.tcl`). One session still runs for every corner, so that each fit is made at a corner that is signed off. `docs/benchmarks.md` gives the time of the sweeps and fits at 2 workers and at `nproc`. Each mismatch session needs about 0.8 GB, and nearly all of its time goes into expanding the kit's subcircuits for its 1,280 instances.
 
 Each entry of the fits file holds these keys, in V, A and S:
 
@@ -104,6 +105,7 @@ Each entry of the fits file holds these keys, in V, A and S:
 | `gm_1n` | transconductance at 1 nA from the transfer sweep, which for DTMOS is gm + gmbs |
 | `ij_1n`, `gj_1n` | DTMOS only: gate current at 1 nA, which is the source-body and drain-body junction current, and its slope |
 | `st`, `sf`, `ef` | drain current noise S(f) = st·gm + sf·gm²/f^ef, so the input-referred noise is st/gm + sf/f^ef (sf in V² at 1 Hz) |
+| `st_10p`, `st_100p` | the thermal coefficient `st` at 10 pA and 100 pA, fitted from 1 kHz to 100 kHz with the flicker part held at the 1 nA fit scaled by gm² |
 | `cgg_1n` | gate capacitance at 1 nA in F, the intrinsic `cgg` plus the overlaps `cgso`, `cgdo` and `cgbo` |
 | `cgs_1n`, `cgd_1n`, `cgb_1n` | parts of `cgg_1n` to source, drain and body, each its overlap less the intrinsic derivative of the gate charge |
 | `cbd_1n`, `cbs_1n` | drain-body and source-body junction capacitances (`capbd`, `capbs`) |
@@ -139,6 +141,7 @@ The multiplier's schematic is drawn from templates under `cells/`: `ota_sense`, 
 | `mirror_error`: ratio error of the first bias mirror and the third OTA's mirror diodes, lowest setting | ≤ 0.05 |
 | `r_k_go1`: R·k·go1 with go1 the follower's output conductance | ≤ 0.05 |
 | `margin_deg`: phase margin of the loop R·k(s)·sC/(1 + sC/Gm1) at its last unity crossing | ≥ 45° |
+| `supply_na`: VDD current of the multiplier, bias references excluded, the plan's share of one multiplier | ≤ 15 nA |
 
 A check that misses its limit fails the command unless `signoff/pending` lists it as `size:cmult:CHECK`, and a listed check that is met fails it too, so that its row is removed. `make` passes `--pending signoff/pending`. `docs/cmult-sizing.md` describes the model and gives the figures.
 

@@ -6,13 +6,13 @@ This table follows every finding against the plan to the test or run that covers
 
 | ID | Finding | Covered by |
 |---|---|---|
-| R1 | k cannot be read from the phase of Z at X while a DC-path resistor sits in parallel | The proof bench (`benches/proof`, `susize/lib/proof.tcl`) reads k from the admittance, C_eq = Im(1/Z)/ω, at a tenth of Gm1/(2π·C) or below. `tests/proof.test` compares that reading with a hand calculation on an ideal network, a capacitor C·(1+k) in series with 1/(Gm1·(1+k)) and a parallel resistor (`admittance-hand`), and refuses a reading asked for just above a tenth (`admittance-above`). `signoff run signoff/lowpass.toml` judges `k_prediction` on the schematic at every corner and bias set: k_ratio 0.858 to 1.165 over 63 values. The row stays in `signoff/pending` until the multiplier's layout gives an extracted netlist (`lowpass:spec:k_prediction`). |
+| R1 | k cannot be read from the phase of Z at X while a DC-path resistor sits in parallel | The proof bench (`benches/proof`, `susize/lib/proof.tcl`) reads k from the admittance, C_eq = Im(1/Z)/ω, at a tenth of Gm1/(2π·C) or below. `tests/proof.test` compares that reading with a hand calculation on an ideal network, a capacitor C·(1+k) in series with 1/(Gm1·(1+k)) and a parallel resistor (`admittance-hand`), and refuses a reading asked for just above a tenth (`admittance-above`). `signoff run signoff/lowpass.toml` judges `k_prediction` on the schematic at every corner and bias set: k_ratio 0.852 to 1.21 over 63 values. The row stays in `signoff/pending` until the multiplier's layout gives an extracted netlist (`lowpass:spec:k_prediction`). |
 | R2 | A DTMOS slope factor checked against ID/(gm·UT) fails a correct fit by 27 % | `tests/devices.test` compares the ID/(gm·UT) of each fitted EKV curve at 1 nA with ID/((gm + gmbs)·UT) from `.op` for the DTMOS variants, and with ID/(gm·UT) for the rail variants, at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 (`check-CORNER-VARIANT`, within 10 %). `check-dtmos-body-on-rail` applies `tests/faults/dtmos_body_on_rail.patch` to a copy of susize, sweeps and fits that copy, and requires the comparison to fail. `check-dtmos-needs-gmbs` requires a correct DTMOS fit to miss ID/(gm·UT) alone. In `models/sky130A.fits.tcl` the W 4 / L 0.35 nfet has n = 1.13 as DTMOS and 1.40 with its body on the rail at tt_027C_0v80. |
 | R3 | Noise judged at the highest setting hides a 40 Hz setting that is about 1.2 times noisier | Not built yet for the filter. `susize size cmult` writes three bias sets of the multiplier alone (lowest, middle and highest, `designs/cmult/bias.tcl`). The filter's 40 Hz setting waits for `susize size lowpass`, and `input_uvrms` there and at the highest setting for the noise bench (`unbuilt:tool:size_lowpass`, `unbuilt:bench:noise`). |
 | R4 | Views written in place let a stale commit pass `[[rebuilt]]`, and sign-off ran twice | Every Makefile target writes under `build/`, and `make update` is the only step that copies to committed views. `.ci/run` fails when `make` or `make test` changes any file in the work tree, and it calls `signoff run` once. `[[rebuilt]]` entries compare the committed fits (`models/sky130A.fits.tcl`) and the multiplier's sizes and bias sets (`designs/cmult/sizes.tcl`, `designs/cmult/bias.tcl`) with the ones that `make` writes under `build/`. |
 | R5 | `tail_quarter` escapes when one width drives both devices of the tail mirror | The `mirror` leaf takes separate entries for the reference and the output device (`w_ref` with `nf_ref`, and `w_out` with `nf_out`, in fingers of one width `w_finger`), and both its schematic template and its layout follow each one. Finger counts must be even, because neighbouring fingers share their drains. The fault, which must fail `spec:fc_lowest`, waits for the filter and its tune bench (`unbuilt:fault:tail_quarter`). |
-| L1 | The DTMOS source-body junction current was missing from the model | Measured at the device level by `make review` (`dtmos_gate`, table below). The fits give the gate current of every DTMOS variant at 1 nA and its slope (`ij_1n`, `gj_1n`), which `tests/devices.test` compares with the gate current of an `.op` and its slope over ±1 mV at tt_027C_0v80 and ff_085C_0v88. `susize predict` adds the junction conductance of the gates that each stage output drives to Ro1 and Ro2, which is none in the chosen circuit, whose second and third pairs have their bodies on their sources. The junctions that stay are the third OTA's DTMOS pfet mirror wells on their diode node: the model takes the channel's share of the mirror current as the copied share (`tests/model.test`, `mirror-wells-hand`), and `susize size cmult` bounds the wells' current over the diode's by `junction_ratio`, 0.54 at sf_085C_0v72 against 0.1 (`size:cmult:junction_ratio`). The `dtmos_pair` template carries the drain and source areas and perimeters of its layout. |
-| L2 | No headroom at ss, −40 °C and 0.72 V, and mismatch sampled only at typical | `susize size cmult` checks `headroom_ut` and `stack_ut`, at least 4·UT across every sink and pair, at every corner and bias set with REF at its level and 50 mV above and below it (`tests/size.test`, `limit-headroom_ut`, `limit-stack_ut`, `worst-min-both-orders`). The operating bench (`benches/operating`, `tests/operating.test`) judges the same stacks in ngspice at 63 points. Neither is met: the model's least figures are 1.09·UT of headroom (fs_n40C_0v72, highest) and a third pair in triode at sf_085C_0v72, lowest, and ngspice finds 44 of 63 points below 4·UT (`size:cmult:headroom_ut`, `size:cmult:stack_ut`, `miss:tests:operating-pass`; `docs/cmult-sizing.md`, "What is not met"). The proof's mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` run 40 fixed-seed samples at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, the corners of the locked mismatch rows; the locked rows stay pending until the tune bench exists. |
+| L1 | The DTMOS source-body junction current was missing from the model | Measured at the device level by `make review` (`dtmos_gate`, table below). The fits give the gate current of every DTMOS variant at 1 nA and its slope (`ij_1n`, `gj_1n`), which `tests/devices.test` compares with the gate current of an `.op` and its slope over ±1 mV at tt_027C_0v80 and ff_085C_0v88. `susize predict` adds the junction conductance of the gates that each stage output drives to Ro1 and Ro2, which is none in the chosen circuit, whose second and third pairs have their bodies on their sources. The junctions that stay are the third OTA's DTMOS pfet mirror wells on their diode node: the model takes the channel's share of the mirror current as the copied share (`tests/model.test`, `mirror-wells-hand`), and `susize size cmult` bounds the wells' current over the diode's by `junction_ratio`, 0.65 at sf_085C_0v72 against 0.1 (`size:cmult:junction_ratio`). The `dtmos_pair` template carries the drain and source areas and perimeters of its layout. |
+| L2 | No headroom at ss, −40 °C and 0.72 V, and mismatch sampled only at typical | `susize size cmult` checks `headroom_ut` and `stack_ut`, at least 4·UT across every sink and pair, at every corner and bias set with REF at its level and 50 mV above and below it (`tests/size.test`, `limit-headroom_ut`, `limit-stack_ut`, `worst-min-both-orders`). The operating bench (`benches/operating`, `tests/operating.test`) judges the same stacks in ngspice at 63 points. Neither is met: the model's least figures are 0.93·UT of headroom (fs_n40C_0v72, highest) and a third pair in triode at sf_085C_0v72, lowest, and ngspice finds the second or third pair below 4·UT at 32 of 63 points (44 failures) (`size:cmult:headroom_ut`, `size:cmult:stack_ut`, `miss:tests:operating-pass`; `docs/cmult-sizing.md`, "What is not met"). The proof's mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` run 40 fixed-seed samples at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, the corners of the locked mismatch rows; the locked rows stay pending until the tune bench exists. |
 | L3 | One ngspice start a sweep point does not fit CI | `susize sweep` runs one ngspice session a corner that holds all 32 variants, 21 starts in all, in a pool of `nproc` workers. `tests/sweep.test` checks that the deck holds every variant and its noise run (`devices-count`, `deck-noise`). `docs/benchmarks.md` gives the times at 2 and at `nproc` workers and the ratio against one start a corner and variant. |
 | B1 | A 1/x stopband floor overspent Gm1 | Not built yet for the filter. `susize predict` gives one multiplier's impedance with its zero at Gm1/(2π·C) (`tests/model.test`, `impedance-hand`); the filter's fc and stopband from the full response with both multipliers wait for `susize size lowpass` and the tune bench (`unbuilt:tool:size_lowpass`, `unbuilt:bench:tune`). |
 | B2 | The second OTA's input noise was left out | `susize predict` sums every OTA's noise through its own transfer, the second pair's input noise divided by Ro1 and multiplied by k among them (`tests/model.test`, `noise-hand`, every source by hand at one point). `noise_prediction` compares the predicted input noise of the first-order low-pass with ngspice's on the schematic and is met at every corner and bias set; it stays in `signoff/pending` until the multiplier's layout exists (`lowpass:spec:noise_prediction`). The `ota_gain` pair's area is set by the DC shift, not yet by its flicker noise against the filter's noise limit, which waits for `susize size lowpass` (`unbuilt:tool:size_lowpass`). |
@@ -42,14 +42,14 @@ The multiplier study (`docs/cmult-study.md`) ran the plan's circuit and a circui
 
 | Case | Run | Figure | Open as |
 |---|---|---|---|
-| 1. DC shift at the lowest setting | `shift` at ff_085C_0v72, ff_085C_0v88, ss_085C_0v72 and fs_085C_0v72, 40 samples, 2R from X to REF | 3σ span of X less REF: 19.4 mV at most for the chosen circuit, within the 25 mV share of a multiplier, and 53.5 mV for the plan's. `susize size cmult` sizes the matched areas to 0.95 of 25 mV for the 3σ shift (`tests/size.test`, `shift-hand`, `scale-grows-to-goal`) and reaches 25.0 mV at fs_n40C_0v72 (`size:cmult:shift_mv`). The proof's `x_shift_mismatch` row, 40 samples with 2R at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, gives −14.7 to 9.9 mV on the sized schematic (`signoff run signoff/lowpass.toml`) | `lowpass:spec:x_shift_mismatch` until the layout exists |
-| 2. The loop can oscillate unseen | `response` and `step` at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v88, three bias sets | Phase margin at the upper crossing 84° at least and settling ratio 0.0024 at most for the chosen circuit. The plan's falls to 23° at ss_n40C_0v72, highest. The sizing's `margin_deg` is at least 70.8° (`tests/model.test`, `margin-ideal-network`, against ngspice within 1°). The proof's `loop_settles` row gives `settle_ratio` 0.0057 at most over every corner and bias set on the sized schematic (`signoff run signoff/lowpass.toml`); `tests/proof.test` checks the figure on a damped and a growing pole pair (`settle-damped`, `settle-growing`) | `lowpass:spec:loop_settles` until the layout exists |
+| 1. DC shift at the lowest setting | `shift` at ff_085C_0v72, ff_085C_0v88, ss_085C_0v72 and fs_085C_0v72, 40 samples, 2R from X to REF | 3σ span of X less REF: 19.4 mV at most for the chosen circuit, within the 25 mV share of a multiplier, and 53.5 mV for the plan's. `susize size cmult` sizes the matched areas to 0.95 of 25 mV for the 3σ shift (`tests/size.test`, `shift-hand`, `scale-grows-to-goal`) and reaches 26.03 mV at fs_n40C_0v72 (`size:cmult:shift_mv`). The proof's `x_shift_mismatch` row, 40 samples with 2R at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, gives −16.4 to 10.6 mV on the sized schematic (`signoff run signoff/lowpass.toml`) | `lowpass:spec:x_shift_mismatch` until the layout exists |
+| 2. The loop can oscillate unseen | `response` and `step` at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v88, three bias sets | Phase margin at the upper crossing 84° at least and settling ratio 0.0024 at most for the chosen circuit. The plan's falls to 23° at ss_n40C_0v72, highest. The sizing's `margin_deg` is at least 73.4° (`tests/model.test`, `margin-ideal-network`, against ngspice within 1°). The proof's `loop_settles` row gives `settle_ratio` 0.0065 at most over every corner and bias set on the sized schematic (`signoff run signoff/lowpass.toml`); `tests/proof.test` checks the figure on a damped and a growing pole pair (`settle-damped`, `settle-growing`) | `lowpass:spec:loop_settles` until the layout exists |
 | 3. DC feedback through C1's multiplier | `feedback`, X held at REF while REF moves by 10 mV, same corners and bias sets | R·k·go1 0.009 at most for the chosen circuit, 0.013 for the plan's. The chosen circuit's two sinks see the same move of REF, so their currents change together | |
 | 6. The pfet window | `models/sky130A.fits.tcl` and `shift` | At 85 °C the low-threshold pfets carry 0.57 to 5.1 nA a square at VGS = 0, against 11 to 21 pA a branch at the lowest setting. The plan's copies then carry their leakage and its copy ratio is off by 39 %. The chosen circuit keeps pfets at fixed currents only, at 20 nA a square | |
 | M1. The rule undercounted B | `shift` with 2R | The runs hold C2's multiplier to 25 mV with the 2R that it sees. The sizing's `shift_mv` and the proof's `x_shift_mv` both take 2R from X to REF. Over the same samples, `k_prediction_mismatch` gives k_ratio 0.79 to 1.04 on the sized schematic, so no sample passes the shift row with its multiplication lost | `lowpass:spec:k_prediction_mismatch` until the layout exists |
-| M2. The second OTA's gates swamp the first OTA's loads | `shift` | Junction conductance over load conductance 0.55 at ss_085C_0v72 for the plan's circuit. The chosen circuit's second and third pairs have their bodies on their sources, so no junction sits on a stage output. The sizing's `junction_ratio` also counts the third OTA's pfet mirror wells, 0.54 at sf_085C_0v72 for the sized circuit (L1 above) | `size:cmult:junction_ratio` |
-| M3. Tuning by I1 alone brings the stacks to the limit | `headroom` at ss_n40C_0v72 and fs_n40C_0v72, highest, REF ±50 mV | Least margin 1.5·UT at the first OTA's sink with REF 50 mV low (fs_n40C_0v72) for the chosen circuit, 3.7·UT with REF at its level. The plan's third OTA's tail keeps 1.3·UT. For the sized circuit the model gives 1.09·UT at the same sink and corner (`headroom_ut`, L2 above) | `size:cmult:headroom_ut` |
-| M4. Fixed-current pfets face the same floor | `headroom` at the lowest and highest settings | The chosen circuit's third-OTA pfets run at ten times their floor at fs, 85 °C. The second OTA's output stays inside the third OTA's window with at least 1.8·UT on the third pair (ss_085C_0v72, REF 50 mV high). For the sized circuit, whose pairs are longer, the model puts the third pair in triode at sf_085C_0v72, lowest, and the operating bench finds the second or third pair below 4·UT at 44 of 63 points (`stack_ut`, `mirror_error`; L2 above) | `size:cmult:stack_ut`, `miss:tests:operating-pass` |
+| M2. The second OTA's gates swamp the first OTA's loads | `shift` | Junction conductance over load conductance 0.55 at ss_085C_0v72 for the plan's circuit. The chosen circuit's second and third pairs have their bodies on their sources, so no junction sits on a stage output. The sizing's `junction_ratio` also counts the third OTA's pfet mirror wells, 0.65 at sf_085C_0v72 for the sized circuit (L1 above) | `size:cmult:junction_ratio` |
+| M3. Tuning by I1 alone brings the stacks to the limit | `headroom` at ss_n40C_0v72 and fs_n40C_0v72, highest, REF ±50 mV | Least margin 1.5·UT at the first OTA's sink with REF 50 mV low (fs_n40C_0v72) for the chosen circuit, 3.7·UT with REF at its level. The plan's third OTA's tail keeps 1.3·UT. For the sized circuit the model gives 0.93·UT at the same sink and corner (`headroom_ut`, L2 above) | `size:cmult:headroom_ut` |
+| M4. Fixed-current pfets face the same floor | `headroom` at the lowest and highest settings | The chosen circuit's third-OTA pfets run at ten times their floor at fs, 85 °C. The second OTA's output stays inside the third OTA's window with at least 1.8·UT on the third pair (ss_085C_0v72, REF 50 mV high). For the sized circuit, whose pairs are longer, the model puts the third pair in triode at sf_085C_0v72, lowest, and the operating bench finds the second or third pair below 4·UT at 32 of 63 points (`stack_ut`, `mirror_error`; L2 above) | `size:cmult:stack_ut`, `miss:tests:operating-pass` |
 
 ## Found while building the leaf cells
 
