@@ -56,15 +56,27 @@ test k-follows-ib1 {k halves when IB1 doubles} -body {
     near [expr {$lowest / $middle}] 2 0.005
 } -result 1
 
-test mirror-wells-hand {a pfet mirror whose wells draw part of its current copies the channel's share} -body {
-    # Give the W 4 L 8 DTMOS pfet a junction of 20 pA at 1 nA, at the model's
-    # own gate voltage for 1 nA, and a conductance of 20 pA/UT
-    set leaky $fits
-    set fitted [susize::model::device $fits tt_027C_0v80 pfet dtmos 4 8]
-    dict set leaky tt_027C_0v80 pfet_dtmos_w4_l8 vgs_1n [susize::model::gate_voltage $fitted 1e-9]
+# Return the synthetic fits with one figure of a variant changed
+proc fits_with {variant key value} {
+    set changed $::fits
+    dict set changed tt_027C_0v80 $variant $key $value
+    return $changed
+}
+
+# Return the synthetic fits with a leaky W 4 L 8 DTMOS pfet: a junction of
+# 20 pA at 1 nA, at the model's own gate voltage for 1 nA, and a conductance
+# of 20 pA/UT
+proc leaky_fits {} {
+    set fitted [susize::model::device $::fits tt_027C_0v80 pfet dtmos 4 8]
+    set leaky [fits_with pfet_dtmos_w4_l8 vgs_1n [susize::model::gate_voltage $fitted 1e-9]]
     dict set leaky tt_027C_0v80 pfet_dtmos_w4_l8 ij_1n 2e-11
     dict set leaky tt_027C_0v80 pfet_dtmos_w4_l8 gj_1n 8e-10
-    set reference [susize::model::device $leaky tt_027C_0v80 pfet dtmos 4 8 2]
+    return $leaky
+}
+
+test mirror-wells-hand {a pfet mirror whose wells draw part of its current copies the channel's share} -body {
+    set fitted [susize::model::device $fits tt_027C_0v80 pfet dtmos 4 8]
+    set reference [susize::model::device [leaky_fits] tt_027C_0v80 pfet dtmos 4 8 2]
     lassign [susize::model::MirrorWells $reference $reference 1e-9] channel current conductance
     # Each junction scales as exp(dVGS/UT) from the fitted point
     set scale [expr {exp(([susize::model::gate_voltage $reference $channel] \
@@ -74,22 +86,6 @@ test mirror-wells-hand {a pfet mirror whose wells draw part of its current copie
         [expr {abs($conductance - 1.6e-9 * $scale) < 1e-3 * $conductance}] \
         [expr {$current > 0.05e-9 && $current < 0.3e-9}]
 } -result {1 1 1 1}
-
-# Return the synthetic fits with one figure of a variant changed
-proc fits_with {variant key value} {
-    set changed $::fits
-    dict set changed tt_027C_0v80 $variant $key $value
-    return $changed
-}
-
-# Return the synthetic fits with a leaky pfet DTMOS well, as in mirror-wells-hand
-proc leaky_fits {} {
-    set fitted [susize::model::device $::fits tt_027C_0v80 pfet dtmos 4 8]
-    set leaky [fits_with pfet_dtmos_w4_l8 vgs_1n [susize::model::gate_voltage $fitted 1e-9]]
-    dict set leaky tt_027C_0v80 pfet_dtmos_w4_l8 ij_1n 2e-11
-    dict set leaky tt_027C_0v80 pfet_dtmos_w4_l8 gj_1n 8e-10
-    return $leaky
-}
 
 test dtmos-mirror-gate-body {a DTMOS mirror's gate-body capacitance does not load its diode, its gate-source capacitance does} -body {
     set pole [dict get [susize::model::small_signal $fits $design tt_027C_0v80 highest] poles p3]

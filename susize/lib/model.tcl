@@ -304,14 +304,15 @@ proc susize::model::currents {devices bias} {
 
     # The pfet mirror wells take part of the diode's current, and the output
     # copies the channel's share
-    lassign [MirrorWells [{*}$get pmirror_ref] [{*}$get pmirror_out] $i3] channel
+    lassign [MirrorWells [{*}$get pmirror_ref] [{*}$get pmirror_out] $i3] channel well_current well_conductance
     set mirror [expr {$channel * [Ratio [{*}$get pmirror_out] [{*}$get pmirror_ref]]}]
     # VDD carries the follower, replica and loop replica branches, both
     # loop amplifiers, the second OTA with its replica, and the third OTA's
     # two mirror references and two outputs
     set supply [expr {3 * $i1 + 2 * $amp + $tail2 + $replica2 + 2 * $i3 + 2 * $mirror}]
     return [dict create i1 $i1 i2 [expr {$tail2 / 2.0}] i3 $i3 tail2 $tail2 tail3 $tail3 \
-        amp $amp replica2 $replica2 channel $channel mirror $mirror supply $supply]
+        amp $amp replica2 $replica2 channel $channel well_current $well_current \
+        well_conductance $well_conductance mirror $mirror supply $supply]
 }
 
 # Common source of a loop amplifier's pair. The higher gate takes the whole
@@ -419,7 +420,8 @@ proc susize::model::small_signal {fits design corner setting} {
     # share of a signal current
     set pref [{*}$get pmirror_ref]
     set pout [{*}$get pmirror_out]
-    lassign [MirrorWells $pref $pout $i3] channel well_current well_conductance
+    set channel [dict get $i channel]
+    set well_conductance [dict get $i well_conductance]
     set channel_conductance [expr {$channel / ([dict get $pref n] * $ut)}]
     set diode [expr {$channel_conductance + $well_conductance}]
     set copy [expr {$channel_conductance / $diode}]
@@ -445,7 +447,7 @@ proc susize::model::small_signal {fits design corner setting} {
 
     # Node capacitances, the next gate's Miller part counted twice
     set c1 [expr {[Capacitance $load {cgs cgb}] + [Capacitance $pair2 {cgs cgb}] \
-        + 2 * [Capacitance $pair2 cgd] + [Capacitance [{*}$get follower] {cgd cbd}]}]
+        + 2 * [Capacitance $pair2 cgd] + [Capacitance $follower {cgd cbd}]}]
     set c2 [expr {[Capacitance $load2 {cgs cgb}] + [Capacitance $pair3 {cgs cgb}] \
         + 2 * [Capacitance $pair3 cgd] + [Capacitance $pair2 {cgd cbd}]}]
     # A DTMOS mirror's gate, drain and well are one node at its diode, so
@@ -462,7 +464,7 @@ proc susize::model::small_signal {fits design corner setting} {
     return [dict create ut $ut currents $i gm1 $gm1 ro1 $ro1 ro2 $ro2 gm2 $gm2 gm3 $gm3 \
         gm2_device $gm2_device gm3_device $gm3_device k $k k_intact $intact \
         copy $copy saturation $saturation \
-        well_current $well_current well_ratio [expr {$well_conductance / $channel_conductance}] \
+        well_current [dict get $i well_current] well_ratio [expr {$well_conductance / $channel_conductance}] \
         capacitances [dict create c1 $c1 c2 $c2 c3 $c3 c4 $c4] poles $poles devices $devices]
 }
 
