@@ -70,7 +70,7 @@ Up to commit 5ac7891 the model took the follower's and the pfet mirror diodes' c
 
 ## What is not met
 
-The 4·UT stack and headroom checks are out of reach for this circuit at 0.72 V. The follower, the second pair and the third pair each need 4·UT across them, and their levels are set by REF and by the third OTA's pfet mirror from VDD, so the chain holds only when VDD/2 − VSG(pfet mirror) + VGS(follower) + VGS(second pair) + VGS(third pair) ≥ 12·UT. At the hot corners the scaled devices sit near or below their zero-VGS current, and the model gives 4.2·UT for that sum at sf_085C_0v72, lowest, with REF at its level. The cold corners need the follower's VGS low for its sink, so the hot corners cannot be mended by raising it. Three sizings were tried: the study's hand sizes (least margin 1.19·UT in ngspice, `benches/operating`), a search that raises the least model margin over eight size choices (1.0·UT), and a search that lowers the summed shortfall (0.75·UT least). The searches are `tclsh scripts/stack-search.tcl least` and `tclsh scripts/stack-search.tcl deficit`.
+The 4·UT stack and headroom checks are out of reach for this circuit at 0.72 V. The follower, the second pair and the third pair each need 4·UT across them, and their levels are set by REF and by the third OTA's pfet mirror from VDD, so the chain holds only when VDD/2 − VSG(pfet mirror) + VGS(follower) + VGS(second pair) + VGS(third pair) ≥ 12·UT. At the hot corners the scaled devices sit near or below their zero-VGS current, and the sum of the three stacks' voltages in the model's operating point is 5.1·UT at sf_085C_0v72, lowest, with REF at its level (4.9·UT for the sizes of commit 6fe14b6). The cold corners need the follower's VGS low for its sink, so the hot corners cannot be mended by raising it. Three sizings were tried: the study's hand sizes (least margin 1.19·UT in ngspice, `benches/operating`), a search that raises the least model margin over eight size choices (1.0·UT), and a search that lowers the summed shortfall (0.75·UT least). The searches are `tclsh scripts/stack-search.tcl least` and `tclsh scripts/stack-search.tcl deficit`.
 
 The third OTA's DTMOS pfet mirrors lose about half of their current to their wells at sf_085C_0v72 (junction ratio 0.65). A shorter mirror lowers the wells' current but raises the mirror error at fs_085C_0v72, where the same devices sit near their zero-VGS current.
 
