@@ -17,7 +17,8 @@ foreach corner [susize::spec::corners $spec] {
     dict set corners [dict get $corner name] $corner
 }
 set workers [exec nproc]
-set folder [file join build study]
+# Keep the cells that make study wrote under build/study/cells
+set folder [file join build study run]
 file delete -force $folder
 
 # Read a deck template
