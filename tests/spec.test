@@ -143,6 +143,26 @@ test values-corner {a corner keeps res and cap and a fractional temperature} -bo
     case_corners values.toml
 } -result {{name ss_n40C_0v72 process ss temp -40.5 vdd 0.72 res high cap low}}
 
+test values-zero {a zero reads as an integer, with or without its sign, and 0.1 as a float} -body {
+    set spec [susize::spec::read [file join $cases zero.toml]]
+    set found {}
+    foreach key {zero signed_zero tenth} {
+        lappend found [dict get $spec $key] [susize::spec::type $spec $key]
+    }
+    set found
+} -result {0 integer -0 integer 0.1 float}
+
+test values-float-digits {a float reads whatever its leading digit} -body {
+    set spec [susize::spec::read [file join $cases float_digits.toml]]
+    list [dict get $spec floats] [dict get $spec @ types floats]
+} -result {{0.5 1.5 2.5 3.5 4.5 5.5 6.5 7.5 8.5 9.5} {array float float float float float float float float float float}}
+
+test values-compact-array {arrays read without blanks after their commas, a trailing comma included} -body {
+    set table [lindex [dict get [susize::spec::read [file join $cases compact_array.toml]] spec] 0]
+    list [dict get $table corners] [dict get $table @ types corners] \
+        [dict get $table at] [dict get $table @ types at]
+} -result {{tt_027C_0v80 ss_n40C_0v72 ff_085C_0v72} {array string string string} {0.72 0.88} {array float float}}
+
 # Corner errors
 test corner-no-vdd {a corner without vdd names its header line} -body {
     case_corners novdd.toml
@@ -233,6 +253,8 @@ foreach {name file message} {
         {6: text after the value of vdd: V}
     leading-zero leading_zero.toml
         {7: number 027 has a leading zero}
+    bare-fraction bare_fraction.toml
+        {6: value .8 is not a quoted string, a number, a boolean or an array}
 } {
     test syntax-$name "$file fails at its line" -body {
         susize::spec::read [file join $cases $file]
