@@ -33,10 +33,12 @@ STUDY_SIZES := designs/cmult/study-sizes.tcl
 CMULT_DIR := build/designs/cmult
 CMULT_SIZES := $(CMULT_DIR)/sizes.tcl
 CMULT_BIAS := $(CMULT_DIR)/bias.tcl
-CMULT_CELLS := cm_amp ota_sense ota_gain ota_out cmult
+CMULT_CELLS := cm_amp ota_sense ota_gain ota_out fold_bias cmult
 CMULT_VIEWS := $(CMULT_CELLS:%=build/cells/%.spice)
-MODEL_CODE := susize/lib/model.tcl susize/lib/size.tcl susize/lib/cell.tcl susize/lib/fit.tcl susize/lib/spec.tcl
-STUDY_CELLS := cm_amp ota_sense ota_gain ota_out cmult ota_sense_plan ota_gain_plan ota_out_plan cmult_plan
+MODEL_CODE := susize/lib/model.tcl susize/lib/size.tcl susize/lib/cell.tcl susize/lib/fit.tcl susize/lib/spec.tcl \
+	susize/lib/filter.tcl susize/lib/spice.tcl
+STUDY_CELLS := cm_amp ota_sense ota_gain ota_out fold_bias cmult ota_out_mirror cmult_mirror \
+	ota_sense_plan ota_gain_plan ota_out_plan cmult_plan
 
 .PHONY: all views fits sizes test signoff update clean review benchmark study
 

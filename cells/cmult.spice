@@ -17,8 +17,9 @@ XB32 IB3 IB3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={w_bias3} L={l_bias3} AD='{w_
 XB33 IB3 IB3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={w_bias3} L={l_bias3} AD='{w_bias3}*0.29' AS='{w_bias3}*0.29' PD='2*({w_bias3}+0.29)' PS='2*({w_bias3}+0.29)'
 XB34 IB3 IB3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={w_bias3} L={l_bias3} AD='{w_bias3}*0.29' AS='{w_bias3}*0.29' PD='2*({w_bias3}+0.29)' PS='2*({w_bias3}+0.29)'
 XB35 IB3 IB3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={w_bias3} L={l_bias3} AD='{w_bias3}*0.29' AS='{w_bias3}*0.29' PD='2*({w_bias3}+0.29)' PS='2*({w_bias3}+0.29)'
-* The three OTAs
+* The three OTAs and the bias of the folded third
 XS REF Y P1 N1 VDD VSS IB1 IB2 {sense}
 XG P1 N1 N2 P2 REF VDD VSS IB2 IB2 {gain}
-XO P2 N2 X VDD VSS IB3 {out}
+XO P2 N2 X PB PC NW VDD VSS IB3 {out}
+XB PB PC NW VDD VSS IB3 {bias}
 .ends

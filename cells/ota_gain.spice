@@ -1,8 +1,10 @@
 * Second OTA: junction-free pair into loads from VDD with a common-mode loop
 .subckt {cell} INP INN OUTP OUTN REF VDD VSS NB NBC
-* Pair, bodies on the common source
-XM1 OUTN INP S S sky130_fd_pr__nfet_01v8_lvt W={w_pair} L={l_pair} AD='{w_pair}*0.29' AS='{w_pair}*0.29' PD='2*({w_pair}+0.29)' PS='2*({w_pair}+0.29)'
-XM2 OUTP INN S S sky130_fd_pr__nfet_01v8_lvt W={w_pair} L={l_pair} AD='{w_pair}*0.29' AS='{w_pair}*0.29' PD='2*({w_pair}+0.29)' PS='2*({w_pair}+0.29)'
+* Pair, two devices in series a side, every body on the common source
+XM1A M1 INP S S sky130_fd_pr__nfet_01v8_lvt W={w_pair} L={l_pair} AD='{w_pair}*0.29' AS='{w_pair}*0.29' PD='2*({w_pair}+0.29)' PS='2*({w_pair}+0.29)'
+XM1B OUTN INP M1 S sky130_fd_pr__nfet_01v8_lvt W={w_pair} L={l_pair} AD='{w_pair}*0.29' AS='{w_pair}*0.29' PD='2*({w_pair}+0.29)' PS='2*({w_pair}+0.29)'
+XM2A M2 INN S S sky130_fd_pr__nfet_01v8_lvt W={w_pair} L={l_pair} AD='{w_pair}*0.29' AS='{w_pair}*0.29' PD='2*({w_pair}+0.29)' PS='2*({w_pair}+0.29)'
+XM2B OUTP INN M2 S sky130_fd_pr__nfet_01v8_lvt W={w_pair} L={l_pair} AD='{w_pair}*0.29' AS='{w_pair}*0.29' PD='2*({w_pair}+0.29)' PS='2*({w_pair}+0.29)'
 XT S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W={w_tail} L={l_tail} AD='{w_tail}*0.29' AS='{w_tail}*0.29' PD='2*({w_tail}+0.29)' PS='2*({w_tail}+0.29)'
 * Loads from VDD, bodies on their sources
 XL1 VDD VG OUTN OUTN sky130_fd_pr__nfet_01v8_lvt W={w_load} L={l_load} AD='{w_load}*0.29' AS='{w_load}*0.29' PD='2*({w_load}+0.29)' PS='2*({w_load}+0.29)'

@@ -1,4 +1,4 @@
-* Third OTA: junction-free pair into DTMOS pfet mirrors, push-pull output
+* Third OTA with DTMOS pfet mirrors
 .subckt {cell} INP INN OUT VDD VSS NB
 * Pair, bodies on the common source
 XM1 D1 INP S S sky130_fd_pr__nfet_01v8_lvt W={w_pair} L={l_pair} AD='{w_pair}*0.29' AS='{w_pair}*0.29' PD='2*({w_pair}+0.29)' PS='2*({w_pair}+0.29)'

@@ -25,7 +25,8 @@ foreach corner $argv {
         puts stderr "no corner $corner in signoff/lowpass.limits.toml"
         exit 1
     }
-    set rows [susize::size::checks $fits $design [list $corner] $conditions [dict get $targets swing]]
+    set rows [susize::size::checks $fits $design [list $corner] $conditions [dict get $targets swing] \
+        [dict get $targets buffer_supply]]
     foreach setting $susize::model::settings {
         set prediction [susize::model::predict $fits $design $corner $setting]
         puts [format "%s %s: k %.4g, fc %.3g Hz, noise %.3g uVrms, VDD %.3g nA" $corner $setting \

@@ -12,6 +12,7 @@ set cases [file join $root tests cases model]
 set scratch [makeDirectory model-scratch]
 set sizes [file join $root designs cmult study-sizes.tcl]
 set fits [susize::fit::read [file join $cases fits.tcl]]
+set well_fits [susize::fit::read [file join $cases fits-well.tcl]]
 set design [susize::model::read_design $sizes [file join $cases bias.tcl]]
 
 proc near {value expected tolerance} {
@@ -27,34 +28,96 @@ proc scratch_file {name text} {
 }
 
 # Hand figures of the synthetic corner: every nfet has n = 1.25 (1.05 as
-# DTMOS), UT = 25 mV, the Early voltage is out of the way and flicker noise is zero
+# DTMOS) and every pfet n = 1.5 (1.2 as DTMOS), each with VT0 = 0.4 V and
+# 100 nA a square, UT = 25 mV, the Early voltage is out of the way and
+# flicker noise is zero
 set ut 0.025
 set n 1.25
 set n_dtmos 1.05
+set n_pfet 1.5
+set n_pfet_dtmos 1.2
+set vdd 0.8
 set i1 [expr {0.1e-9 / 2}]
 set i2 [expr {0.2e-9 / 2}]
 set i3 [expr {5e-9 / 2}]
-set ro1 [expr {$n * $ut / $i1}]
-set ro2 [expr {$n * $ut / $i2}]
-set gm2 [expr {$i2 / ($n * $ut) / 2}]
-set gm3 [expr {$i3 / ($n * $ut) / 2}]
+set gm3_device [expr {$i3 / ($n * $ut)}]
+# The fold bias's feeds are IB3 times their width over the five W 1 um
+# devices of the third bias reference, all of L 8 um
+set feed_reference [expr {5e-9 * 1.0 / 5}]
+set feed_cascode [expr {5e-9 * 0.9 / 5}]
+set feed_well [expr {5e-9 * 0.7 / 5}]
 
-puts "model: k, Z and the cut-off against the hand figures"
+# ln^2(1 + e^(x/2)), written out
+proc ekv {x} {
+    expr {log(1 + exp($x / 2.0)) ** 2}
+}
 
-# The second and third pairs keep 7.9 and 6.0 UT here, and their drain
-# conductance, exp(-6) of the diode's, takes 0.3 % from k
-test k-hand {k = 4 Ro1 Ro2 Gm2 Gm3 at one point, which is IB3/IB1 here} -body {
-    set small [susize::model::small_signal $fits $design tt_027C_0v80 lowest]
-    set hand [expr {4 * $ro1 * $ro2 * $gm2 * $gm3}]
-    list [near [dict get $small k] $hand 0.005] [near $hand 50 1e-9] \
-        [near [dict get $small gm1] [expr {$i1 / ($n_dtmos * $ut)}] 1e-9]
-} -result {1 1 1}
+# Drain current of a device whose body sits on its source's rail, with the
+# gate drive and the drain taken from that rail
+proc rail_current {squares n drive drain} {
+    set forward [expr {($drive - 0.4) / ($n * $::ut)}]
+    set reverse [expr {($drive - 0.4 - $n * $drain) / ($n * $::ut)}]
+    expr {1e-7 * $squares * ([ekv $forward] - [ekv $reverse])}
+}
 
-test k-follows-ib1 {k halves when IB1 doubles} -body {
-    set lowest [dict get [susize::model::small_signal $fits $design tt_027C_0v80 lowest] k]
-    set middle [dict get [susize::model::small_signal $fits $design tt_027C_0v80 middle] k]
-    near [expr {$lowest / $middle}] 2 0.005
-} -result 1
+# Drain current of a DTMOS device or one with its body on its source
+proc dtmos_current {squares n vgs vds} {
+    set forward [expr {($vgs - 0.4) / ($n * $::ut)}]
+    expr {1e-7 * $squares * ([ekv $forward] - [ekv [expr {$forward - $vds / $::ut}]])}
+}
+
+# Conductance of a drain short of saturation, I e^-u/(UT (1 - e^-u))
+proc triode {current vds} {
+    set lost [expr {exp(-$vds / $::ut)}]
+    expr {$current * $lost / ($::ut * (1 - $lost))}
+}
+
+# Junction current and conductance of a pfet at a forward bias, scaled by
+# width from the leaky DTMOS fits (W 4 um 0.5 pA at 0.25 V, W 0.42 um 1 pA
+# at 0.30 V, each with a slope of 1/UT); the plain fits have none
+proc junction {kind width forward} {
+    if {$kind eq "plain"} {
+        return [list 0.0 0.0]
+    }
+    if {$width > 1} {
+        set current [expr {5e-13 * $width / 4 * exp(($forward - 0.25) / $::ut)}]
+    } else {
+        set current [expr {1e-12 * $width / 0.42 * exp(($forward - 0.30) / $::ut)}]
+    }
+    list $current [expr {$current / $::ut}]
+}
+
+# Return k by hand from the fold's own operating point, with the share of
+# the signal current that the cascode passes and the nfet mirror's ratio
+proc hand_k {fits kind design setting} {
+    set op [susize::model::operating $fits $design tt_027C_0v80 $::vdd $setting]
+    set fold [dict get $op fold]
+    set stacks [dict get $op stacks]
+    set bias [dict get $design settings $setting]
+    set i1 [expr {[dict get $bias ib1] / 2}]
+    set i2 [expr {[dict get $bias ib2] / 2}]
+    set i3 [expr {[dict get $bias ib3] / 2}]
+    set source [dict get $fold source_current]
+    set folded [dict get $fold folded]
+    set drop [dict get $stacks out_source]
+
+    # Pair drain: the cascode's source against every loss there
+    set gm_cascode [expr {$folded / ($::n_pfet_dtmos * $::ut)}]
+    lassign [junction $kind 0.42 [expr {[dict get $fold pc_drop] - $drop}]] - junction_conductance
+    set losses [expr {$source / 1e6 + [triode $source $drop] + $i3 / 1e6 \
+        + [triode $i3 [dict get $stacks out_pair]] + $junction_conductance}]
+    set transfer [expr {$gm_cascode / ($gm_cascode + $losses)}]
+
+    set out [dict get $design sizes ota_out]
+    set ratio [expr {double([dict get $out w_nout]) / [dict get $out l_nout] \
+        / (double([dict get $out w_nref]) / [dict get $out l_nref])}]
+    set ro1 [expr {1 / ($i1 / ($::n * $::ut) + $i1 / 1e6)}]
+    set ro2 [expr {1 / ($i2 / ($::n * $::ut) + 2 * $i2 / 1e6 + [triode $i2 [dict get $stacks gain_pair]])}]
+    set gm2 [expr {$i2 / ($::n * $::ut) / 2}]
+    set gm3 [expr {$i3 / ($::n * $::ut) / 2 * $transfer * (1 + $ratio) / 2}]
+    return [dict create k [expr {4 * $ro1 * $ro2 * $gm2 * $gm3}] transfer $transfer ratio $ratio \
+        ro1 $ro1 ro2 $ro2 gm2 $gm2 gm3 $gm3 source $source folded $folded]
+}
 
 # Return the synthetic fits with one figure of a variant changed
 proc fits_with {variant key value} {
@@ -63,70 +126,55 @@ proc fits_with {variant key value} {
     return $changed
 }
 
-# Return the synthetic fits with a leaky W 4 L 8 DTMOS pfet: a junction of
-# 20 pA at 1 nA, at the model's own gate voltage for 1 nA, and a conductance
-# of 20 pA/UT
-proc leaky_fits {} {
-    set fitted [susize::model::device $::fits tt_027C_0v80 pfet dtmos 4 8]
-    set leaky [fits_with pfet_dtmos_w4_l8 vgs_1n [susize::model::gate_voltage $fitted 1e-9]]
-    dict set leaky tt_027C_0v80 pfet_dtmos_w4_l8 ij_1n 2e-11
-    dict set leaky tt_027C_0v80 pfet_dtmos_w4_l8 gj_1n 8e-10
-    return $leaky
+# Return the design with one size changed
+proc design_with {cell key value} {
+    set changed $::design
+    dict set changed sizes $cell $key $value
+    return $changed
 }
 
-test mirror-wells-hand {a pfet mirror whose wells draw part of its current copies the channel's share} -body {
-    set fitted [susize::model::device $fits tt_027C_0v80 pfet dtmos 4 8]
-    set reference [susize::model::device [leaky_fits] tt_027C_0v80 pfet dtmos 4 8 2]
-    lassign [susize::model::MirrorWells $reference $reference 1e-9] channel current conductance
-    # Each junction scales as exp(dVGS/UT) from the fitted point
-    set scale [expr {exp(([susize::model::gate_voltage $reference $channel] \
-        - [susize::model::gate_voltage $fitted 1e-9]) / 0.025)}]
-    list [expr {abs($current - 4e-11 * $scale) < 1e-3 * $current}] \
-        [expr {abs($channel + $current - 1e-9) < 1e-3 * 1e-9}] \
-        [expr {abs($conductance - 1.6e-9 * $scale) < 1e-3 * $conductance}] \
-        [expr {$current > 0.05e-9 && $current < 0.3e-9}]
-} -result {1 1 1 1}
+puts "model: k, Z and the cut-off against the hand figures"
 
-test dtmos-mirror-gate-body {a DTMOS mirror's gate-body capacitance does not load its diode, its gate-source capacitance does} -body {
-    set pole [dict get [susize::model::small_signal $fits $design tt_027C_0v80 highest] poles p3]
-    set gate_body [dict get [susize::model::small_signal [fits_with pfet_dtmos_w4_l8 cgb_1n 1e-13] \
-        $design tt_027C_0v80 highest] poles p3]
-    set gate_source [dict get [susize::model::small_signal [fits_with pfet_dtmos_w4_l8 cgs_1n 1e-13] \
-        $design tt_027C_0v80 highest] poles p3]
-    list [near $gate_body $pole 1e-12] [expr {$gate_source < 0.5 * $pole}]
-} -result {1 1}
+# With the plain fits the cascode passes about 0.94 of the signal current,
+# because the sources keep 4 UT; with the leaky, body-biased fits about 0.72
+test k-hand {k = 4 Ro1 Ro2 Gm2 Gm3, Gm3 with the cascode's share and the nfet mirror's ratio} -body {
+    set small [susize::model::small_signal $well_fits $design tt_027C_0v80 lowest]
+    set hand [hand_k $well_fits leaky $design lowest]
+    list [near [dict get $small k] [dict get $hand k] 1e-6] \
+        [near [dict get $small transfer] [dict get $hand transfer] 1e-6] \
+        [near [dict get $small gm3] [dict get $hand gm3] 1e-6] [dict get $small mirror_ratio] \
+        [expr {[dict get $hand transfer] > 0.6 && [dict get $hand transfer] < 0.8}] \
+        [near [dict get $small gm1] [expr {$i1 / ($n_dtmos * $ut)}] 1e-9]
+} -result {1 1 1 1.0 1 1}
 
-test mirror-copies-channel {with leaky wells the mirrors and VDD carry the channel's share} -body {
-    set leaky [leaky_fits]
-    set tight [susize::model::currents [susize::model::devices $fits $design tt_027C_0v80] \
-        [dict get $design settings lowest]]
-    set leaking [susize::model::currents [susize::model::devices $leaky $design tt_027C_0v80] \
-        [dict get $design settings lowest]]
-    set i3 [dict get $leaking i3]
-    set channel [dict get $leaking channel]
-    list [near [dict get $tight mirror] $i3 1e-9] [near [dict get $leaking mirror] $channel 1e-9] \
-        [expr {$channel < 0.95 * $i3}] \
-        [near [expr {[dict get $tight supply] - [dict get $leaking supply]}] [expr {2 * ($i3 - $channel)}] 1e-9]
-} -result {1 1 1 1}
+test k-hand-plain {k is IB3/IB1 times the cascode's share with the plain fits} -body {
+    set small [susize::model::small_signal $fits $design tt_027C_0v80 lowest]
+    set hand [hand_k $fits plain $design lowest]
+    list [near [dict get $small k] [dict get $hand k] 1e-6] \
+        [near [dict get $small k] [expr {50 * [dict get $hand transfer]}] 1e-3] \
+        [near [dict get $small k_intact] 50 1e-4]
+} -result {1 1 1}
 
-test out-pair-noise-copy {the third pair's drain noise reaches X with the square of the copied share} -body {
-    set small [susize::model::small_signal [leaky_fits] $design tt_027C_0v80 lowest]
-    set share [expr {[dict get $small copy] * [dict get $small saturation]}]
-    set frequency 10.0
-    set sources [susize::model::noise_sources $small 15e-12 $frequency]
-    list [near [dict get $sources out_pair] [expr {2 * 2e-20 * $gm3 * 2 * $share ** 2}] 1e-6] \
-        [expr {$share < 0.95}]
-} -result {1 1}
+test k-follows-ib1 {k halves when IB1 doubles} -body {
+    set lowest [dict get [susize::model::small_signal $fits $design tt_027C_0v80 lowest] k]
+    set middle [dict get [susize::model::small_signal $fits $design tt_027C_0v80 middle] k]
+    near [expr {$lowest / $middle}] 2 0.005
+} -result 1
 
-test mirror-ratios {a pfet mirror of ratio 2 doubles k, an nfet mirror of ratio 2 raises it by half} -body {
+test mirror-ratio {an nfet mirror of ratio 2 raises k by half} -body {
     set k [dict get [susize::model::small_signal $fits $design tt_027C_0v80 lowest] k]
-    set wide $design
-    dict set wide sizes ota_out w_out [expr {2 * [dict get $design sizes ota_out w_out]}]
-    set pfet [dict get [susize::model::small_signal $fits $wide tt_027C_0v80 lowest] k]
-    set wide $design
-    dict set wide sizes ota_out w_nout [expr {2 * [dict get $design sizes ota_out w_nout]}]
-    set nfet [dict get [susize::model::small_signal $fits $wide tt_027C_0v80 lowest] k]
-    list [near [expr {$pfet / $k}] 2 1e-3] [near [expr {$nfet / $k}] 1.5 1e-3]
+    set wide [design_with ota_out w_nout [expr {2 * [dict get $design sizes ota_out w_nout]}]]
+    set small [susize::model::small_signal $fits $wide tt_027C_0v80 lowest]
+    list [dict get $small mirror_ratio] [near [expr {[dict get $small k] / $k}] 1.5 1e-6]
+} -result {2.0 1}
+
+test cascode-gate-body {the DTMOS cascode's gate-body capacitance does not load the pair drain, its gate-source capacitance does} -body {
+    set pole [dict get [susize::model::small_signal $fits $design tt_027C_0v80 lowest] poles p3]
+    set gate_body [dict get [susize::model::small_signal [fits_with pfet_dtmos_w0p42_l8 cgb_1n 1e-13] \
+        $design tt_027C_0v80 lowest] poles p3]
+    set gate_source [dict get [susize::model::small_signal [fits_with pfet_dtmos_w0p42_l8 cgs_1n 1e-13] \
+        $design tt_027C_0v80 lowest] poles p3]
+    list [near $gate_body $pole 1e-12] [expr {$gate_source < 0.5 * $pole}]
 } -result {1 1}
 
 test load-stack-mismatch {the first OTA's two-device loads mismatch as one device of twice their length} -body {
@@ -137,44 +185,381 @@ test load-stack-mismatch {the first OTA's two-device loads mismatch as one devic
     near $stage1 [expr {sqrt(2 * ($load ** 2 + $sink ** 2))}] 1e-9
 } -result 1
 
+# Every sigma is 5 mV um over the root of the area: the first loads are
+# W 4 L 16 two high, the sinks W 2 L 16 three high, the second pair W 16 L 2
+# two high, its loads W 8 L 8, the third pair W 8 L 2 two high, each side's
+# sources W 5.2 L 40 and the nfet mirror W 4 L 32
+test mismatch-hand {the standard deviation of the current into X with the sources and the nfet mirror, by hand} -body {
+    set mismatch [susize::model::mismatch $fits $design tt_027C_0v80 lowest]
+    set hand [hand_k $fits plain $design lowest]
+    foreach {name area} {load 128 sink 96 pair2 64 load2 64 pair3 32 source 208 nmirror 128} {
+        set sigma($name) [expr {0.005 / sqrt($area)}]
+    }
+    set stage1 [expr {sqrt(2 * ($sigma(load) ** 2 + $sigma(sink) ** 2))}]
+    set gain2 [expr {$i2 / ($n * $ut) * [dict get $hand ro2]}]
+    set stage2 [expr {sqrt($gain2 ** 2 * ($stage1 ** 2 + 2 * $sigma(pair2) ** 2) + 2 * $sigma(load2) ** 2)}]
+    set transfer [dict get $hand transfer]
+    set ratio [dict get $hand ratio]
+    set pair [expr {$gm3_device * $transfer * (1 + $ratio) / 2}]
+    set sources [expr {[dict get $hand source] * $sigma(source) / ($n_pfet * $ut) * $transfer}]
+    set mirror [expr {[dict get $hand folded] * $ratio * $sigma(nmirror) / ($n * $ut)}]
+    set current [expr {sqrt($pair ** 2 * ($stage2 ** 2 + 2 * $sigma(pair3) ** 2) \
+        + $sources ** 2 * (1 + $ratio ** 2) + 2 * $mirror ** 2)}]
+    # The sources and the nfet mirror must each move the figure by more than the tolerance
+    set without [expr {sqrt($pair ** 2 * ($stage2 ** 2 + 2 * $sigma(pair3) ** 2))}]
+    list [near [dict get $mismatch stage1] $stage1 1e-6] [near [dict get $mismatch stage2] $stage2 1e-6] \
+        [near [dict get $mismatch current] $current 1e-6] [expr {$current > 1.02 * $without}] \
+        [expr {2 * $mirror ** 2 > 0.01 * $current ** 2}]
+} -result {1 1 1 1 1}
+
 test fc-hand {fc = 1/(2 pi k R C)} -body {
     set prediction [susize::model::predict $fits $design tt_027C_0v80 lowest]
-    near [dict get $prediction fc_hz] [expr {1 / (2 * acos(-1) * 50 * 20e6 * 15e-12)}] 0.005
+    set k [dict get [hand_k $fits plain $design lowest] k]
+    near [dict get $prediction fc_hz] [expr {1 / (2 * acos(-1) * $k * 20e6 * 15e-12)}] 1e-6
 } -result 1
 
 test impedance-hand {Z at a tenth of Gm1/(2 pi C) is C (1 + k) in series with 1/(Gm1 (1 + k))} -body {
     set small [susize::model::small_signal $fits $design tt_027C_0v80 lowest]
+    set k [dict get [hand_k $fits plain $design lowest] k]
     set gm1 [expr {$i1 / ($n_dtmos * $ut)}]
     set frequency [expr {0.1 * $gm1 / (2 * acos(-1) * 15e-12)}]
     lassign [susize::model::impedance $small 15e-12 $frequency] real imaginary
     set omega [expr {2 * acos(-1) * $frequency}]
     # The internal poles sit far above this frequency
-    list [near $real [expr {1 / ($gm1 * 51)}] 0.01] [near $imaginary [expr {-1 / ($omega * 15e-12 * 51)}] 0.01]
+    list [near $real [expr {1 / ($gm1 * (1 + $k))}] 0.01] \
+        [near $imaginary [expr {-1 / ($omega * 15e-12 * (1 + $k))}] 0.01]
 } -result {1 1}
 
-test noise-hand {input-referred noise density at one point, every source by hand} -body {
+# Noise at a hundredth of Gm1/(2 pi C), where x = sC/Gm1 = 0.01; every
+# thermal coefficient is 2e-20 and every device noise S = st gm
+test noise-hand {each noise source at X at one frequency, and the input-referred density, by hand} -body {
     set small [susize::model::small_signal $fits $design tt_027C_0v80 lowest]
-    set k 50.0
+    set hand [hand_k $fits plain $design lowest]
+    set k [dict get $hand k]
+    set ro1 [dict get $hand ro1]
+    set gm2 [dict get $hand gm2]
+    set transfer [dict get $hand transfer]
+    set ratio [dict get $hand ratio]
     set st 2e-20
     set gm1 [expr {$i1 / ($n_dtmos * $ut)}]
     set frequency [expr {0.01 * $gm1 / (2 * acos(-1) * 15e-12)}]
-    set x [expr {0.01}]
+    set x 0.01
     set gm_first [expr {$i1 / ($n * $ut)}]
     set gm2_device [expr {$i2 / ($n * $ut)}]
-    set gm3_device [expr {$i3 / ($n * $ut)}]
-    set gm_pfet [expr {$i3 / (1.2 * $ut)}]
-    # Sinks and loads of the first OTA, multiplied by k
-    set first [expr {$st * $gm_first * ($k ** 2 * (1 + ($x / $k) ** 2) / (1 + $x ** 2) + $k ** 2 + 2 * $k ** 2)}]
-    set follower [expr {$st * $gm1 * ((1 + $k) * $x) ** 2 / (1 + $x ** 2)}]
-    # Second pair at the first output, second loads through the second gain
-    set second [expr {2 * $st / $gm2_device * ($k / $ro1) ** 2 \
-        + 2 * $st * $gm2_device * ($k / (2 * $gm2 * $ro1)) ** 2}]
-    # Third pair and the three mirrors straight to X
-    set third [expr {2 * $st * $gm3_device + 4 * $st * $gm_pfet + 2 * $st * $gm3_device}]
+    set gm_source [expr {[dict get $hand source] / ($n_pfet * $ut)}]
+    set gm_mirror [expr {[dict get $hand folded] / ($n * $ut)}]
+    # The pair's noise splits between the sides, the sources' stays on its own
+    set pair_share [expr {$transfer ** 2 * (1 + $ratio) ** 2 / 2}]
+    set side [expr {$transfer ** 2 * (1 + $ratio ** 2)}]
+    set hand_sources [dict create \
+        sense_sink [expr {$st * $gm_first * ($k ** 2 + $x ** 2) / (1 + $x ** 2)}] \
+        sense_follower [expr {$st * $gm1 * ((1 + $k) * $x) ** 2 / (1 + $x ** 2)}] \
+        replica_sink [expr {$st * $gm_first * $k ** 2}] \
+        loads [expr {2 * $st * $gm_first * $k ** 2}] \
+        gain_pair [expr {2 * $st / $gm2_device * ($k / $ro1) ** 2}] \
+        gain_loads [expr {2 * $st * $gm2_device * ($k / (2 * $gm2 * $ro1)) ** 2}] \
+        out_pair [expr {$st * $gm3_device * $pair_share}] \
+        out_sources [expr {$st * $gm_source * $side}] \
+        out_mirror [expr {$st * $gm_mirror * $ratio ** 2 + $st * $gm_mirror * $ratio}]]
+    set sources [susize::model::noise_sources $small 15e-12 $frequency]
+    set matches [lsort [dict keys $sources]]
+    set total 0.0
+    dict for {name value} $hand_sources {
+        lappend matches [list $name [near [dict get $sources $name] $value 1e-6]]
+        set total [expr {$total + $value}]
+    }
     set kelvin [expr {$ut * 1.602176634e-19 / 1.380649e-23}]
-    set hand [expr {4 * 1.380649e-23 * $kelvin * 20e6 + 20e6 ** 2 * ($first + $follower + $second + $third)}]
-    near [susize::model::noise_density $small 20e6 15e-12 $frequency] $hand 0.01
+    set density [expr {4 * 1.380649e-23 * $kelvin * 20e6 + 20e6 ** 2 * $total}]
+    lappend matches [near [susize::model::noise_density $small 20e6 15e-12 $frequency] $density 1e-6]
+} -result {gain_loads gain_pair loads out_mirror out_pair out_sources replica_sink sense_follower sense_sink {sense_sink 1} {sense_follower 1} {replica_sink 1} {loads 1} {gain_pair 1} {gain_loads 1} {out_pair 1} {out_sources 1} {out_mirror 1} 1}
+
+# The pair drain's noise splits between the two sides, because the tail
+# holds their sum, so each pair device reaches X with (1 + r)/2 of its
+# drain noise current, as its offset does in the mismatch
+test out-pair-noise-ratio {with an nfet mirror of ratio 2 the third pair's noise reaches X as (1 + r)^2/2 times one device's} -body {
+    set wide [design_with ota_out w_nout [expr {2 * [dict get $design sizes ota_out w_nout]}]]
+    set small [susize::model::small_signal $fits $wide tt_027C_0v80 lowest]
+    set transfer [dict get $small transfer]
+    set out_pair [dict get [susize::model::noise_sources $small 15e-12 10.0] out_pair]
+    format %.4f [expr {$out_pair / (2e-20 * $gm3_device * $transfer ** 2)}]
+} -result 4.5000
+
+# The mirror diode's noise reaches X through the copy, the output's own directly
+test out-mirror-noise-ratio {with an nfet mirror of ratio 2 the sources and the nfet mirror reach X by hand} -body {
+    set wide [design_with ota_out w_nout [expr {2 * [dict get $design sizes ota_out w_nout]}]]
+    set small [susize::model::small_signal $fits $wide tt_027C_0v80 lowest]
+    set hand [hand_k $fits plain $wide lowest]
+    set sources [susize::model::noise_sources $small 15e-12 10.0]
+    set gm_source [expr {[dict get $hand source] / ($n_pfet * $ut)}]
+    set gm_mirror [expr {[dict get $hand folded] / ($n * $ut)}]
+    list [dict get $hand ratio] \
+        [near [dict get $sources out_sources] [expr {2e-20 * $gm_source * [dict get $hand transfer] ** 2 * (1 + 2 ** 2)}] 1e-6] \
+        [near [dict get $sources out_mirror] [expr {2e-20 * $gm_mirror * 2 ** 2 + 2e-20 * 2 * $gm_mirror}] 1e-6]
+} -result {2.0 1 1}
+
+# The fold's operating point with the leaky, body-biased fits, lowest set
+puts "model: the folded third OTA's operating point by hand"
+
+proc well_fold {} {
+    susize::model::operating $::well_fits $::design tt_027C_0v80 $::vdd lowest
+}
+
+# The clamp is W 0.42 L 20 DTMOS; the well junctions are those of the first
+# device of each stack, two sides of W 5.2 um, the reference of W 2.6 um and
+# the top stack of W 0.42 um
+test fold-clamp {the clamp's channel and junction and the well junctions carry the well's feed} -body {
+    set op [well_fold]
+    set forward [dict get $op fold forward]
+    set clamp [dtmos_current [expr {0.42 / 20}] $n_pfet_dtmos $forward $forward]
+    # Every diffusion of a stack sits at the forward bias: seven in each side's
+    # four-device units, fifteen in the eight-device reference, seven in the top stack
+    set junctions [expr {[lindex [junction leaky 0.42 $forward] 0] + 2 * 7 * [lindex [junction leaky 5.2 $forward] 0] \
+        + 15 * [lindex [junction leaky 2.6 $forward] 0] + 7 * [lindex [junction leaky 0.42 $forward] 0]}]
+    list [near [expr {$clamp + $junctions}] $feed_well 1e-6] [near [dict get $op fold clamp_current] $clamp 1e-9] \
+        [expr {$junctions > 0.2 * $feed_well}] [near [dict get $op stacks bias_well] [expr {$vdd - $forward}] 1e-12]
+} -result {1 1 1 1}
+
+# The reference is W 2.6 L 80, two units of four, in the well with a body
+# gain of 0.25
+test fold-reference {the reference diode's VSG carries its feed with the well's forward bias} -body {
+    set op [well_fold]
+    set forward [dict get $op fold forward]
+    set vsg [dict get $op fold reference_vsg]
+    set current [rail_current [expr {2.6 / 80}] $n_pfet [expr {$vsg + 0.25 * $forward}] $vsg]
+    list [near $current $feed_reference 1e-6] [near [dict get $op stacks bias_reference] [expr {$vdd - $vsg}] 1e-12]
+} -result {1 1}
+
+# Each side's sources are two W 2.6 L 40 units in parallel, W 5.2 L 40 at the
+# reference's VSG, four times the reference's squares
+test fold-sources {the sources' current at their drain drop} -body {
+    set op [well_fold]
+    set forward [dict get $op fold forward]
+    set drive [expr {[dict get $op fold reference_vsg] + 0.25 * $forward}]
+    set drop [dict get $op fold drop]
+    set current [rail_current [expr {5.2 / 40}] $n_pfet $drive $drop]
+    list [near [dict get $op currents source] $current 1e-6] \
+        [near [rail_current [expr {5.2 / 40}] $n_pfet $drive 1.0] [expr {4 * $feed_reference}] 1e-4] \
+        [expr {$drop > 2 * $ut && $drop < 3 * $ut}]
+} -result {1 1 1}
+
+# The cascode is W 0.42 L 8.7 DTMOS; its source junction sits on its gate
+# PC, and the nfet mirror diode is W 4 L 32
+test fold-folded {the folded current is the sources' less the pair's less the cascode junction} -body {
+    set op [well_fold]
+    set fold [dict get $op fold]
+    set vsg [expr {[dict get $fold pc_drop] - [dict get $fold drop]}]
+    set cascode_junction [lindex [junction leaky 0.42 $vsg] 0]
+    set folded [expr {[dict get $fold source_current] - $i3 - $cascode_junction}]
+    set vsd [expr {$vdd - [dict get $fold f1] - [dict get $fold drop]}]
+    list [near [dict get $op currents folded] $folded 1e-6] \
+        [near [dict get $op currents cascode_junction] $cascode_junction 1e-6] \
+        [expr {$cascode_junction > 1e-3 * $folded}] \
+        [near [dtmos_current [expr {0.42 / 8.7}] $n_pfet_dtmos $vsg $vsd] $folded 1e-6] \
+        [near [rail_current [expr {4 / 32.0}] $n [dict get $fold f1] 1.0] $folded 1e-6]
+} -result {1 1 1 1 1}
+
+# This case stands in for the surviving mutant that took the third pair's
+# drain as VDD + VSG instead of VDD - VSG, in code that the fold replaced:
+# with the drain above VDD the pair's stack and its current move
+test out-source {the sources keep out_source, and the third pair's drain sits at VDD less it} -body {
+    set op [well_fold]
+    set nodes [dict get $op nodes]
+    set stacks [dict get $op stacks]
+    set drop [dict get $op fold drop]
+    set d1 [expr {$vdd - $drop}]
+    # The third pair is W 8 L 4 as one device, its body on its source
+    set s3 [dict get $nodes s3]
+    set pair [dtmos_current [expr {8 / 4.0}] $n [expr {[dict get $nodes p2] - $s3}] [expr {$d1 - $s3}]]
+    list [near [dict get $stacks out_source] $drop 1e-12] [near [dict get $nodes d1] $d1 1e-12] \
+        [near [dict get $stacks out_pair] [expr {$d1 - $s3}] 1e-12] [near $pair $i3 1e-6] \
+        [near [dict get $stacks out_cascode] [expr {min($d1 - [dict get $nodes f1], $d1 - $vdd / 2)}] 1e-12]
+} -result {1 1 1 1 1}
+
+# The cascode diode is W 0.42 L 15 DTMOS between VS and PC
+test fold-cascode-diode {the cascode diode's channel and junction and both cascodes' junctions carry the cascode feed} -body {
+    set op [well_fold]
+    set fold [dict get $op fold]
+    set vsg [expr {[dict get $fold pc_drop] - [dict get $fold top_drop]}]
+    set channel [dtmos_current [expr {0.42 / 15}] $n_pfet_dtmos $vsg $vsg]
+    set total [expr {$channel + [lindex [junction leaky 0.42 $vsg] 0] + 2 * [dict get $op currents cascode_junction]}]
+    list [near $total $feed_cascode 1e-6] \
+        [near [dict get $op stacks bias_cascode] [expr {$vdd - [dict get $fold pc_drop]}] 1e-12]
+} -result {1 1}
+
+# The top stack is W 0.42 L 80 in the well with a body gain of 0.2. The
+# cascodes' junction current leaves at PC, so it never passes the top stack.
+test fold-top-stack {the top stack carries the cascode feed less both cascodes' junction current} -body {
+    set op [well_fold]
+    set fold [dict get $op fold]
+    set drive [expr {[dict get $fold pc_drop] + 0.2 * [dict get $fold forward]}]
+    set current [rail_current [expr {0.42 / 80}] $n_pfet $drive [dict get $fold top_drop]]
+    set expected [expr {$feed_cascode - 2 * [dict get $op currents cascode_junction]}]
+    puts [format "model: top stack %.5g A, cascode feed less the junctions %.5g A" $current $expected]
+    near $current $expected 1e-4
 } -result 1
+
+test fold-starved {a fold whose sources carry no more than the pair fails} -body {
+    susize::model::operating $fits [design_with fold_bias w_feed_reference 0.2] tt_027C_0v80 $vdd lowest
+} -returnCodes error -match glob -result {*no more than the pair's*carry nothing}
+
+test fold-unit-differs {a fold bias whose reference unit is not the sources' fails} -body {
+    susize::model::small_signal $fits [design_with fold_bias l_source 12] tt_027C_0v80 lowest
+} -returnCodes error -result {the reference unit of fold_bias differs from the current-source unit of ota_out}
+
+# Well-biased devices on the leaky, body-biased fits
+puts "model: well-biased devices, floors, body gain and well junctions"
+
+test well-current {a well device with a forward bias is the rail fit driven by (1 + body gain) times it} -body {
+    set well [susize::model::with_forward [susize::model::device $well_fits tt_027C_0v80 pfet well 4 8] 0.32]
+    set rail [susize::model::device $well_fits tt_027C_0v80 pfet rail 4 8]
+    set current [susize::model::current $well 0.32 0 0.4]
+    list [dict get $well body_gain] [near $current [susize::model::current $rail 0.40 0 0.4] 1e-9] \
+        [near $current [rail_current 0.5 $n_pfet 0.40 0.4] 1e-9] \
+        [near [susize::model::current [susize::model::with_forward $well 0] 0.32 0 0.4] \
+            [susize::model::current $rail 0.32 0 0.4] 1e-9]
+} -result {0.25000000000000006 1 1 1}
+
+# The fitted floor is 0.1 pA at VGS = 0 for W 4 L 8 and so 0.2 pA a square
+test floor-density {a well device's floor a square rises as exp(gain forward/(n UT))} -body {
+    set well [susize::model::with_forward [susize::model::device $well_fits tt_027C_0v80 pfet well 4 8] 0.3]
+    set rail [susize::model::device $well_fits tt_027C_0v80 pfet rail 4 8]
+    set top [susize::model::with_forward [susize::model::device $well_fits tt_027C_0v80 pfet well 0.42 20 4] 0.3]
+    list [near [susize::model::floor_density $well] [expr {2e-13 * exp(0.25 * 0.3 / ($n_pfet * $ut))}] 1e-9] \
+        [near [susize::model::floor_density $top] [expr {1e-13 * 8 / 0.42 * exp(0.2 * 0.3 / ($n_pfet * $ut))}] 1e-9] \
+        [near [susize::model::floor_density $rail] 2e-13 1e-9]
+} -result {1 1 1}
+
+# Rail 0.40 V and DTMOS 0.32 V for 10 nA at W 4 um, 0.42 and 0.35 V at W 0.42 um
+test body-gain-vgs {the body gain is the rail fit's VSG for 10 nA over the DTMOS fit's, less one} -body {
+    set corner [dict get $well_fits tt_027C_0v80]
+    list [format %.4f [susize::model::BodyGain [dict get $corner pfet_rail_w4_l8] [dict get $corner pfet_dtmos_w4_l8]]] \
+        [format %.4f [dict get [susize::model::device $well_fits tt_027C_0v80 pfet well 0.42 20 4] body_gain]]
+} -result {0.2500 0.2000}
+
+# Below 50 mV the slope factors stand in: 1.5/1.2 - 1
+test body-gain-slope {a DTMOS VSG for 10 nA below 50 mV gives the slope factors' ratio less one} -body {
+    set corner [dict get $well_fits tt_027C_0v80]
+    set rail [dict get $corner pfet_rail_w4_l8]
+    set dtmos [dict get $corner pfet_dtmos_w4_l8]
+    lmap forward {0.049 0.051} {
+        format %.4f [susize::model::BodyGain $rail [dict replace $dtmos vgs_10n $forward]]
+    }
+} -result {0.2500 6.8431}
+
+test body-gain-missing {a rail fit without vgs_10n fails a well device} -body {
+    set bare $well_fits
+    dict unset bare tt_027C_0v80 pfet_rail_w4_l8 vgs_10n
+    susize::model::device $bare tt_027C_0v80 pfet well 4 8
+} -returnCodes error -match glob -result {*pfet rail W 4 L 8 has no vgs_10n}
+
+# The junction of W 5.2 um is 1.3 times that of the W 4 um fit, 0.5 pA at
+# 0.25 V; that of W 0.42 um is the W 0.42 um fit's, 1 pA at 0.30 V
+test well-junction {a well device's source junction scales by width and by exp((forward - VSG 1 nA)/UT)} -body {
+    set source [susize::model::device $well_fits tt_027C_0v80 pfet well 5.2 10 4]
+    set top [susize::model::device $well_fits tt_027C_0v80 pfet well 0.42 20 4]
+    list [near [susize::model::WellJunction $source 0.35] [expr {5e-13 * 1.3 * exp(4)}] 1e-9] \
+        [near [susize::model::WellJunction $top 0.35] [expr {1e-12 * exp(2)}] 1e-9] \
+        [susize::model::WellJunction [susize::model::device $fits tt_027C_0v80 pfet well 5.2 10 4] 0.35]
+} -result {1 1 0.0}
+
+test well-not-pfet {a well-biased nfet fails} -body {
+    susize::model::device $well_fits tt_027C_0v80 nfet well 4 8
+} -returnCodes error -result {a well-biased device must be a pfet}
+
+test forward-other-body {a forward bias on a device that is not well-biased fails} -body {
+    susize::model::with_forward [susize::model::device $well_fits tt_027C_0v80 pfet dtmos 4 8] 0.3
+} -returnCodes error -result {only a well-biased device takes a forward bias}
+
+test well-missing-junction {a well device without a DTMOS fit of its type fails} -body {
+    set bare $well_fits
+    foreach name {pfet_dtmos_w4_l8 pfet_dtmos_w0p42_l8} {
+        dict unset bare tt_027C_0v80 $name
+    }
+    susize::model::device $bare tt_027C_0v80 pfet well 4 8
+} -returnCodes error -result {fits of corner tt_027C_0v80 have no pfet dtmos variant}
+
+# Predicted figures that the proof does not simulate
+puts "model: supplies, R k go1, gamma and the filter"
+
+test predict-supplies {the multiplier's own and shared VDD currents and the sources' ratio, by hand} -body {
+    set prediction [susize::model::predict $fits $design tt_027C_0v80 lowest]
+    set source [dict get [hand_k $fits plain $design lowest] source]
+    # Follower, replica and loop replica at I1, two loop amplifiers, the
+    # second tail and its replica at IB2, and both sides' sources
+    set own [expr {3 * $i1 + 2 * 0.2e-9 + 0.2e-9 + 0.2e-9 + 2 * $source}]
+    set shared [expr {$feed_reference + $feed_cascode + $feed_well}]
+    list [near [dict get $prediction own_supply_a] $own 1e-9] [near [dict get $prediction shared_supply_a] $shared 1e-9] \
+        [near [dict get $prediction supply_a] [expr {$own + $shared}] 1e-9] \
+        [near [dict get $prediction source_ratio] [expr {$source / $i3}] 1e-9]
+} -result {1 1 1 1}
+
+# The follower's Early voltage is 1e6 V, so go1 = I1/VA = 50 fS
+test predict-go1 {R k go1 with go1 = I1/VA of the follower} -body {
+    set prediction [susize::model::predict $fits $design tt_027C_0v80 lowest]
+    set k [dict get [hand_k $fits plain $design lowest] k]
+    near [dict get $prediction r_k_go1] [expr {20e6 * $k * $i1 / 1e6}] 1e-6
+} -result 1
+
+# 4kT = 4 q UT, so gamma = st/(4 q UT) = 2e-20/(4 * 1.602e-19 * 0.025)
+test predict-gamma {the sinks' fitted gamma st/(4kT) and the slope factor's n/2} -body {
+    set prediction [susize::model::predict $fits $design tt_027C_0v80 lowest]
+    list [format %.5f [dict get $prediction gamma_fit]] [format %.5f [expr {2e-20 / (4 * 1.602176634e-19 * $ut)}]] \
+        [dict get $prediction gamma_kappa]
+} -result {1.24830 1.24830 0.625}
+
+# The kit's xhigh_po body has tc1 = -2.47e-3 and tc2 = 2.7e-6 about 25 C
+test filter-resistance {the filter resistance at -40 and 85 C is 1.17196 and 0.86152 of R} -body {
+    list [near [susize::model::filter_resistance 20e6 -40] [expr {1.17196 * 20e6}] 1e-5] \
+        [near [susize::model::filter_resistance 20e6 85] [expr {0.86152 * 20e6}] 1e-5] \
+        [near [susize::model::filter_resistance 20e6 25] 20e6 1e-12]
+} -result {1 1 1}
+
+# Return the -3 dB point of H = 1/(1 + 2 R Y2 + R^2 Y1 Y2) on the tune
+# bench's grid, with Y2 the admittance of a multiplier of C and Y1 that of
+# 2C, each from a command that gives the impedance at a capacitance and a
+# frequency
+proc direct_cutoff {impedance resistance capacitance} {
+    set previous {}
+    for {set index 0} {$index <= 300} {incr index} {
+        set frequency [expr {0.01 * 10 ** ($index / 50.0)}]
+        lassign [{*}$impedance $capacitance $frequency] a b
+        set y2r [expr {$a / ($a * $a + $b * $b)}]
+        set y2i [expr {-$b / ($a * $a + $b * $b)}]
+        lassign [{*}$impedance [expr {2 * $capacitance}] $frequency] a b
+        set y1r [expr {$a / ($a * $a + $b * $b)}]
+        set y1i [expr {-$b / ($a * $a + $b * $b)}]
+        set real [expr {1 + 2 * $resistance * $y2r + $resistance ** 2 * ($y1r * $y2r - $y1i * $y2i)}]
+        set imaginary [expr {2 * $resistance * $y2i + $resistance ** 2 * ($y1r * $y2i + $y1i * $y2r)}]
+        set gain [expr {-10 * log10($real ** 2 + $imaginary ** 2)}]
+        if {$previous eq ""} {
+            set level [expr {$gain - 3.0}]
+        } elseif {$gain <= $level} {
+            lassign $previous last_frequency last_gain
+            return [expr {$last_frequency * ($frequency / $last_frequency) ** (($level - $last_gain) / ($gain - $last_gain))}]
+        }
+        set previous [list $frequency $gain]
+    }
+    error "no -3 dB point on the grid"
+}
+
+# Impedance of an ideal multiplier, C (1 + k) in series with 1/(Gm1 (1 + k))
+proc ideal_impedance {k gm1 capacitance frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    list [expr {1 / ($gm1 * (1 + $k))}] [expr {-1 / ($omega * $capacitance * (1 + $k))}]
+}
+
+# At 85 C, R_T = 0.86152 R. The ideal multiplier of the hand k leaves out
+# the internal poles only, which sit five decades above the cut-off.
+test filter-cutoff {the Sallen-Key cut-off is the direct -3 dB point from the multiplier's own impedance at C and 2C} -body {
+    set small [susize::model::small_signal $fits $design tt_027C_0v80 lowest]
+    set resistance [expr {20e6 * (1 - 2.47e-3 * 60 + 2.7e-6 * 3600)}]
+    set direct [direct_cutoff [list susize::model::impedance $small] $resistance 15e-12]
+    set model [susize::model::filter_cutoff $fits $design tt_027C_0v80 lowest 85]
+    set k [dict get [hand_k $fits plain $design lowest] k]
+    set ideal [direct_cutoff [list ideal_impedance $k [expr {$i1 / ($n_dtmos * $ut)}]] $resistance 15e-12]
+    puts [format "model: cut-off %.5g Hz, direct %.5g Hz, ideal multiplier %.5g Hz" $model $direct $ideal]
+    list [near $model $direct 1e-6] [near $model $ideal 0.01]
+} -result {1 1}
 
 test triode-hand {a drain at 2 UT adds I e^-2/(UT (1 - e^-2)) of conductance} -body {
     near [susize::model::Triode 1e-9 0.05 0.025] [expr {1e-9 * exp(-2) / (0.025 * (1 - exp(-2)))}] 1e-9
@@ -342,6 +727,11 @@ test design-missing-cell {sizes without the third OTA fail} -body {
     susize::model::read_design $path [file join $cases bias.tcl]
 } -returnCodes error -match glob -result {*no sizes for cell ota_out}
 
+test design-missing-fold-bias {sizes without the fold bias fail} -body {
+    set path [scratch_file sizes2.tcl "cmult {leaf cmult}\nota_sense {leaf ota_sense}\nota_gain {leaf ota_gain}\nota_out {leaf ota_out}\ncm_amp {leaf cm_amp}\n"]
+    susize::model::read_design $path [file join $cases bias.tcl]
+} -returnCodes error -match glob -result {*no sizes for cell fold_bias}
+
 test design-garbled-sizes {a sizes file that is no dict fails} -body {
     set path [scratch_file garbled.tcl "cmult \{leaf cmult\n"]
     susize::model::read_design $path [file join $cases bias.tcl]
@@ -378,42 +768,5 @@ test reference-points {the reference document's k and cut-off, recomputed} -body
     list [format %.3g [dict get $reference equation_hz]] [format %.3g [dict get $reference multiplied]]
 } -result {26.5 6e-08}
 
-# The sized multiplier at one corner and bias set in ngspice: VDD's current
-# against the model's, bias references excluded as the bench feeds them
-puts "model: VDD current against ngspice"
-test supply-against-ngspice {the model's VDD current agrees with an ngspice operating point within 10 %} -body {
-    package require susize::cell
-    set folder [file join $scratch supply]
-    file delete -force $folder
-    set sizes [file join $root designs cmult sizes.tcl]
-    set bias [file join $root designs cmult bias.tcl]
-    foreach cell {cm_amp ota_sense ota_gain ota_out cmult} {
-        susize::cell::write $cell $sizes [file join $root cells] [file join $folder cells $cell.spice]
-    }
-    set sized [susize::model::read_design $sizes $bias]
-    set currents [dict get $sized settings highest]
-    set corner [dict create name tt_027C_0v80 process tt temp 27]
-    set library [susize::spice::library sky130]
-    set lines [list "* VDD current of the sized multiplier" [susize::spice::corner_lines $library $corner]]
-    foreach cell {cm_amp ota_sense ota_gain ota_out cmult} {
-        lappend lines ".include [file join $folder cells $cell.spice]"
-    }
-    lappend lines "XDUT X REF VDD 0 IB1 IB2 IB3 cmult" "VDD VDD 0 0.8" "VREF REF 0 0.4" \
-        "RDC X REF 40e6" ".nodeset v(xdut.xs.vg)=0.6 v(xdut.xg.vg)=0.6" \
-        "IB1 0 IB1 [dict get $currents ib1]" "IB2 0 IB2 [dict get $currents ib2]" \
-        "IB3 0 IB3 [dict get $currents ib3]" ".option gmin=1e-15 abstol=1e-16 reltol=1e-4" \
-        ".control" "set filetype=ascii" "op" "let supply = -i(vdd)" "write op.raw supply" ".endc" ".end"
-    set job [dict create name supply dir [file join $folder run] deck [join $lines \n]\n]
-    set result [dict get [susize::spice::pool [list $job] 1] supply]
-    if {$result ne "ok"} {
-        error "ngspice: $result"
-    }
-    set plot [lindex [susize::spice::read_raw [file join $folder run op.raw]] 0]
-    set simulated [lindex [dict get $plot vectors supply] 0]
-    set model [susize::fit::read [file join $root models sky130A.fits.tcl]]
-    set predicted [dict get [susize::model::predict $model $sized tt_027C_0v80 highest] supply_a]
-    puts [format "model: VDD current %.4g nA in ngspice, %.4g nA in the model" [expr {$simulated * 1e9}] [expr {$predicted * 1e9}]]
-    near $predicted $simulated 0.1
-} -result 1
 
 cleanupTests

@@ -52,6 +52,61 @@ proc damage {path from to} {
     close $handle
 }
 
+# Return the text of a file
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Return the schematic netlist of the multiplier, its cells in one text
+proc schematic_netlist {} {
+    set text ""
+    foreach cell {cm_amp ota_sense ota_gain ota_out cmult} {
+        append text [slurp [file join $::root build cells $cell.spice]] \n
+    }
+    return $text
+}
+
+# Return the lines of a subcircuit, continuation lines joined
+proc subcircuit_lines {text name} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string trim $rest]"
+        } else {
+            lappend lines [string trim $line]
+        }
+    }
+    set first [lsearch -regexp -nocase $lines "^\\.subckt\\s+$name\\s"]
+    if {$first < 0} {
+        error "no subcircuit $name"
+    }
+    set last [lsearch -start $first -regexp -nocase $lines {^\.ends}]
+    return [lrange $lines $first $last]
+}
+
+# Return the area in um^2 of the MIM devices from X to Y of a subcircuit,
+# times their m, and its other element lines
+proc base_area {text name} {
+    set area 0.0
+    set others {}
+    foreach line [lrange [subcircuit_lines $text $name] 1 end-1] {
+        if {[regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s(.*)$} $line -> a b values]
+                && [lsort [string toupper [list $a $b]]] eq {X Y}} {
+            set m 1
+            regexp -nocase {\mm=(\S+)} $values -> m
+            regexp -nocase {\mw=(\S+)} $values -> w
+            regexp -nocase {\ml=(\S+)} $values -> l
+            set area [expr {$area + $w * $l * $m}]
+        } elseif {$line ne "" && ![string match {\**} $line]} {
+            lappend others $line
+        }
+    }
+    return [list $area $others]
+}
+
 # The hand-written run: k read as 99 against 90 predicted, 1e-12 ln 6 V^2 of
 # noise against a quarter of it, a swing of 1 V then 30 mV, X 1.1 mV low
 set prediction [dict create k 90 gm1 1e-9 fc_hz 3 noise_v2 [expr {1e-12 * log(6) / 4}] \
@@ -234,6 +289,106 @@ test inner-missing {a netlist without the net fails} -body {
     susize::proof::inner_net ".subckt cmult X REF VDD VSS IB1 IB2 IB3\n.ends\n" xs/vg
 } -returnCodes error -result {the netlist has no net xs/vg}
 
+test inner-own-level {a net of the multiplier's own level keeps its name, and a missing one fails} -body {
+    set text ".subckt cmult X REF VDD VSS IB1 IB2 IB3\nXS REF Y P1 N1 VDD VSS IB1 IB2 ota_sense\n.ends\n"
+    list [susize::proof::inner_net $text p1] [susize::proof::inner_net $text n1 xdut_c1] \
+        [catch {susize::proof::inner_net $text p2} message] $message
+} -result {xdut.p1 xdut_c1.n1 1 {the netlist has no net p2}}
+
+# C1's multiplier, derived from the netlist that signoff hands over
+test c1-schematic {the schematic's base capacitor line gets twice its m, in a subcircuit cmult_c1} -body {
+    set text [schematic_netlist]
+    set derived [susize::proof::doubled_multiplier $text cmult_c1]
+    lassign [base_area $text cmult] area others
+    lassign [base_area $derived cmult_c1] doubled kept
+    puts "base capacitor of the schematic: $area um^2, doubled $doubled um^2"
+    list [expr {$doubled == 2 * $area && $area > 0}] [expr {$kept eq $others}] \
+        [lrange [lindex [subcircuit_lines $derived cmult_c1] 0] 0 8] [lindex [subcircuit_lines $derived cmult_c1] end] \
+        [regexp -nocase -line {^\s*\.subckt\s+cmult\s} $derived]
+} -result {1 1 {.subckt cmult_c1 X REF VDD VSS IB1 IB2 IB3} .ends 0}
+
+test c1-extracted {every MIM device from X to Y of a flat netlist is doubled, 500 to 1000 um^2, and the one to VSS is kept} -body {
+    set text [slurp [file join $cases extracted.spice]]
+    set derived [susize::proof::doubled_multiplier $text cmult_c1]
+    lassign [base_area $text cmult] area others
+    lassign [base_area $derived cmult_c1] doubled kept
+    list $area $doubled [expr {$kept eq $others}] [lsearch -inline $kept X3*] [lindex [subcircuit_lines $derived cmult_c1] end]
+} -result {500.0 1000.0 1 {X3 X VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5} {.ends cmult_c1}}
+
+test c1-no-base {a multiplier without a MIM device from X to Y fails} -body {
+    susize::proof::doubled_multiplier ".subckt cmult X REF VDD VSS IB1 IB2 IB3\nX3 X VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends cmult\n" cmult_c1
+} -returnCodes error -result {the subcircuit cmult has no base capacitor, a sky130_fd_pr__cap_mim_m3_1 from X to Y}
+
+test c1-no-cell {a netlist without the subcircuit cmult fails} -body {
+    susize::proof::doubled_multiplier ".subckt ota_gain INP INN OUTP OUTN REF VDD VSS NB NBC\n.ends\n" cmult_c1
+} -returnCodes error -result {the netlist has no subcircuit cmult}
+
+test c1-garbled-m {a base capacitor whose m is not a whole count fails} -body {
+    susize::proof::doubled_multiplier ".subckt cmult X REF VDD VSS IB1 IB2 IB3\nXC X Y sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=7x5\n.ends cmult\n" cmult_c1
+} -returnCodes error -result {cannot double m=7x5 of XC, which must be a whole count}
+
+test c1-ngspice {ngspice gives the doubled base capacitor twice the admittance at 1 kHz} -body {
+    set stub ".subckt cmult X REF VDD VSS IB1 IB2 IB3\nXC X Y sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=3\nVY Y VSS 0\n.ends cmult\n"
+    set deck [join [list "* Doubled base capacitor" ".lib [susize::spice::library sky130] tt" $stub \
+        [susize::proof::doubled_multiplier $stub cmult_c1] \
+        "XA A 0 0 0 0 0 0 cmult" "XB B 0 0 0 0 0 0 cmult_c1" \
+        "IA 0 A dc 0 ac 1" "IB 0 B dc 0 ac 1" "RA A 0 1e12" "RB B 0 1e12" \
+        ".control" "ac lin 1 1k 1k" "let ratio = imag(1/v(b))/imag(1/v(a))" "print ratio" ".endc" ".end"] \n]
+    set folder [file join $scratch doubled]
+    set result [dict get [susize::spice::pool [list [dict create name doubled dir $folder deck $deck]] 1] doubled]
+    if {$result ne "ok"} {
+        error "doubled: $result"
+    }
+    if {![regexp -line {^ratio\s*=\s*(\S+)} [slurp [file join $folder run.log]] -> ratio]} {
+        error "the doubled deck printed no ratio"
+    }
+    near $ratio 2 1e-6
+} -result 1
+
+# Filter cut-off of the hand-written sweep: ideal capacitors of 1.365 nF and
+# 2.73 nF across 20 Mohm, read with 22 Mohm in the filter, so H is the
+# Butterworth 1/(1 + (f/f0)^4) with f0 = 1/(2 pi sqrt 2 (22 Mohm) (1.365 nF))
+set butterworth [expr {(10 ** 0.3 - 1) ** 0.25 / (2 * acos(-1) * sqrt(2) * 22e6 * 1.365e-9)}]
+
+test filter-hand {the hand-written sweep gives the Butterworth cut-off, 3.743 Hz, within 0.1 %} -body {
+    set cutoff [susize::proof::filter_cutoff [file join $cases good] lowest 20e6 22e6]
+    list [near $cutoff $butterworth 1e-3] [format %.3f $butterworth]
+} -result {1 3.743}
+
+test filter-resistance {the filter's resistance, not the bench's, sets the cut-off} -body {
+    near [susize::proof::filter_cutoff [file join $cases good] lowest 20e6 20e6] $butterworth 1e-3
+} -result 0
+
+test filter-missing {a run without its sweep fails} -body {
+    set folder [case_run nosweep]
+    file delete [file join $folder filter-lowest.raw]
+    susize::proof::filter_cutoff $folder lowest 20e6 22e6
+} -returnCodes error -match glob -result {*filter-lowest.raw: no such raw file}
+
+test filter-garbled {a garbled impedance fails} -body {
+    set folder [case_run garbled-sweep]
+    damage [file join $folder filter-lowest.raw] 1.999976461981137e+07 1.99997646198x137e+07
+    susize::proof::filter_cutoff $folder lowest 20e6 22e6
+} -returnCodes error -match glob -result {*filter-lowest.raw:*: not a value of point 0*}
+
+test filter-no-vector {a sweep without C1's imaginary part fails} -body {
+    set folder [case_run novector]
+    damage [file join $folder filter-lowest.raw] v(z1_imag) v(z1_phase)
+    susize::proof::filter_cutoff $folder lowest 20e6 22e6
+} -returnCodes error -result {plot unknown has no vector z1_imag}
+
+test filter-short {a sweep that ends below 10 kHz fails} -body {
+    set folder [case_run short-sweep]
+    damage [file join $folder filter-lowest.raw] " 300\t1.000000000000000e+04" " 300\t9.900000000000000e+03"
+    susize::proof::filter_cutoff $folder lowest 20e6 22e6
+} -returnCodes error -match glob -result {*filter-lowest.raw runs from 1.0*e-02 to 9.9*e+03 Hz, not over 0.01 to 1e4 Hz}
+
+test filter-error {an ngspice error in the log fails the sweep's reading} -body {
+    set folder [case_run sweep-error]
+    damage [file join $folder run.log] "No. of Data Rows" "Error: no such vector v(x_c1)\nNo. of Data Rows"
+    susize::proof::filter_cutoff $folder lowest 20e6 22e6
+} -returnCodes error -match glob -result {*ngspice error: Error: no such vector v(x_c1)}
+
 # The bench command exits non-zero when ngspice fails, though ngspice exits 0
 test bench-ngspice-error {a header that ngspice cannot read makes the bench fail} -body {
     set folder [file join $scratch bench]
@@ -248,7 +403,7 @@ test bench-ngspice-error {a header that ngspice cannot read makes the bench fail
     }
     close $handle
     set saved [array get ::env SIGNOFF_*]
-    array set ::env [list SIGNOFF_CORNER tt_027C_0v80 SIGNOFF_DIR $folder \
+    array set ::env [list SIGNOFF_CORNER tt_027C_0v80 SIGNOFF_DIR $folder SIGNOFF_TEMP 27 \
         SIGNOFF_HEADER [file join $cases broken.spice] SIGNOFF_NETLIST $netlist SIGNOFF_SETTING 1]
     cd $root
     set status [catch {exec tclsh [file join $root benches proof run.tcl] --fits [file join $root build models sky130A.fits.tcl] \

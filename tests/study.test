@@ -123,7 +123,7 @@ test areas-missing {a missing cell fails} -body {
 # Study files
 test config-project {the project's study file reads} -body {
     dict keys [dict get [susize::study::read_config [file join $root designs cmult study.tcl]] candidates]
-} -result {cmult cmult_plan}
+} -result {cmult cmult_mirror cmult_plan}
 
 test config-missing-key {a candidate without its stacks fails} -body {
     set text [string map {"stacks \{\n            above" "heaps \{\n            above"} \

@@ -4,15 +4,14 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root susize lib]
 package require susize::operating
 package require susize::spec
-package require susize::study
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/operating/run.tcl ?--sizes FILE? ?--bias FILE? ?--cells DIR? ?--workers N?"
+    puts stderr "usage: tclsh benches/operating/run.tcl ?--sizes FILE? ?--bias FILE? ?--cells DIR? ?--out DIR? ?--workers N?"
     exit 2
 }
 
 # Parse the options over their defaults
-set options {sizes designs/cmult/sizes.tcl bias designs/cmult/bias.tcl cells build/cells workers {}}
+set options {sizes designs/cmult/sizes.tcl bias designs/cmult/bias.tcl cells build/cells out build/operating workers {}}
 if {$argc % 2} {
     usage
 }
@@ -21,7 +20,7 @@ foreach {flag value} $argv {
     if {![string match --* $flag] || ![dict exists $options $key]} {
         usage
     }
-    if {$key in {sizes bias cells}} {
+    if {$key in {sizes bias cells out}} {
         set value [file normalize $value]
     }
     dict set options $key $value
@@ -43,8 +42,8 @@ proc figure {value} {
     return $text
 }
 
-# Print rows as columns, the first two and the last left-aligned
-proc columns {rows} {
+# Print rows as columns, those at the indices left left-aligned
+proc columns {rows left} {
     set widths {}
     foreach row $rows {
         set index 0
@@ -58,12 +57,12 @@ proc columns {rows} {
             incr index
         }
     }
-    set last [expr {[llength $widths] - 1}]
+    set left [lmap index $left {expr {$index eq "end" ? [llength $widths] - 1 : $index}}]
     foreach row $rows {
         set line {}
         set index 0
         foreach cell $row width $widths {
-            set align [expr {$index < 2 || $index == $last ? "-" : ""}]
+            set align [expr {$index in $left ? "-" : ""}]
             lappend line [format "%${align}${width}s" $cell]
             incr index
         }
@@ -83,21 +82,19 @@ proc main {options} {
         }
     }
 
-    # Read the corners, bias sets, probes and cells
+    # Read the corners, bias sets, points, probes and cells
     set spec [susize::spec::read signoff/lowpass.limits.toml]
     set corners [susize::spec::corners $spec]
     set library [susize::spice::library [dict get $spec kit]]
     set bias [susize::operating::read_bias [dict get $options bias]]
-    set study [susize::study::read_config designs/cmult/study.tcl]
-    if {![dict exists $study candidates cmult]} {
-        error "designs/cmult/study.tcl: no candidate cmult"
-    }
-    set probes [susize::operating::probes [dict get $study candidates cmult]]
+    set swing [susize::operating::read_swing designs/cmult/targets.tcl]
+    set points [susize::operating::points [dict get $bias settings] $swing]
+    set probes [susize::operating::read_probes designs/cmult/probes.tcl]
     set stacks [dict keys [dict get $probes stacks]]
     set folder [dict get $options cells]
     set cells [susize::operating::cells $folder cmult]
-    set run_folder [file join build operating]
-    file delete -force $run_folder
+    set run_folder [dict get $options out]
+    file delete -force [file join $run_folder run] [file join $run_folder check]
     susize::operating::check_cells $folder $cells [dict get $options sizes] cells [file join $run_folder check]
 
     # Queue one session a corner
@@ -110,31 +107,34 @@ proc main {options} {
         set name [dict get $corner name]
         lappend names $name
         set header [susize::operating::header $corner $library $folder $cells \
-            [dict get $bias resistance] [dict get $bias settings] [dict get $probes nodeset]]
+            [dict get $bias resistance] $points [dict get $probes nodeset]]
         lappend jobs [dict create name $name dir [file join $run_folder run $name] \
-            deck [susize::operating::deck $template $header cmult $probes [dict get $bias settings]]]
+            deck [susize::operating::deck $template $header cmult $probes $points]]
     }
     set results [susize::spice::pool $jobs $workers progress]
 
     # Read and judge every corner
-    set collected [susize::operating::collect [file join $run_folder run] $names $stacks]
+    set collected [susize::operating::collect [file join $run_folder run] $names $stacks $points]
     set failures [dict get $collected failures]
     foreach name $names {
         if {[dict get $results $name] ne "ok" && [dict exists $collected runs $name]} {
             lappend failures "$name: [dict get $results $name]"
         }
     }
-    set verdict [susize::operating::verdict [dict get $collected runs] $corners $stacks]
+    set verdict [susize::operating::verdict [dict get $collected runs] $corners $stacks $points]
     lappend failures {*}[dict get $verdict failures]
+    set rows [dict get $verdict rows]
 
-    # Print the table
-    set rows [list [concat {Corner Setting {UT mV} {P1 mV} {N1 mV} {P1-N1 UT} {N2 mV} {P2 mV} {N2-P2 UT} {X-REF mV}} \
-        $stacks {Least Where}]]
-    foreach row [dict get $verdict rows] {
+    # Print the table of points
+    set table [list [concat {Corner Setting {REF mV} {UT mV} {P1 mV} {N1 mV} {P1-N1 UT} {N2 mV} {P2 mV} {N2-P2 UT}\
+        {X-REF mV} {VDD nA}} $stacks {Least Where}]]
+    foreach row $rows {
         set ut [dict get $row ut]
         set figures [dict get $row figures]
-        set cells_of_row [list [dict get $row corner] [dict get $row setting] [figure [expr {$ut * 1e3}]]]
-        foreach {name scale} [list p1 1e3 n1 1e3 stage1 [expr {1 / $ut}] n2 1e3 p2 1e3 stage2 [expr {1 / $ut}] x_ref 1e3] {
+        set cells_of_row [list [dict get $row corner] [dict get $row setting] \
+            [figure [expr {[dict get $row shift] * 1e3}]] [figure [expr {$ut * 1e3}]]]
+        foreach {name scale} [list p1 1e3 n1 1e3 stage1 [expr {1 / $ut}] n2 1e3 p2 1e3 stage2 [expr {1 / $ut}] \
+                x_ref 1e3 supply 1e9] {
             lappend cells_of_row [figure [expr {[dict get $figures $name] * $scale}]]
         }
         foreach stack $stacks {
@@ -142,28 +142,41 @@ proc main {options} {
         }
         lassign [dict get $row least] where margin
         lappend cells_of_row [figure $margin] $where
-        lappend rows $cells_of_row
+        lappend table $cells_of_row
     }
     puts ""
     puts "Sizes [dict get $options sizes], bias [dict get $options bias], cells $folder"
-    puts "Stage differences, stacks and the least stack in UT of the corner. Judged: P1-N1 and N2-P2\
-within ±2 UT, [join [set susize::operating::judged] {, }] at 4 UT or more."
+    puts "Stage differences, stacks and the least stack of the point in UT, X less REF in mV and the VDD\
+current in nA. Judged: P1-N1 and N2-P2 within ±2 UT, every stack at 4 UT or more."
     puts ""
-    columns $rows
+    columns $table {0 1 end}
     puts ""
+
+    # Print each stack's least point
+    if {[llength $rows] > 0} {
+        set table [list {Stack Corner Setting {REF mV} {Least UT}}]
+        dict for {stack least} [susize::operating::least_stacks $rows $stacks] {
+            lassign $least margin corner setting shift
+            lappend table [list $stack $corner $setting [figure [expr {$shift * 1e3}]] [figure $margin]]
+        }
+        puts "Least point of each stack"
+        puts ""
+        columns $table {0 1 2}
+        puts ""
+    }
 
     # Report the failures and the verdict
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set points [llength [dict get $verdict rows]]
+    set count [llength $rows]
     if {[llength $failures] > 0} {
         foreach failure $failures {
             puts "operating: $failure"
         }
-        puts "operating: FAIL, [llength $failures] failures in $points operating points of\
+        puts "operating: FAIL, [llength $failures] failures in $count operating points of\
 [llength $names] corners, [format %.0f $seconds] s with $workers workers"
         return 1
     }
-    puts "operating: PASS, $points operating points of [llength $names] corners,\
+    puts "operating: PASS, $count operating points of [llength $names] corners,\
 [format %.0f $seconds] s with $workers workers"
     return 0
 }

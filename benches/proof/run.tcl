@@ -1,15 +1,18 @@
 # Multiplier proof bench
-set usage "usage: tclsh benches/proof/run.tcl ?--fits FILE? ?--sizes FILE? ?--bias FILE? (from the project root)"
+set usage "usage: tclsh benches/proof/run.tcl ?--fits FILE? ?--sizes FILE? ?--bias FILE? ?--limits FILE? (from the project root)"
 
 lappend auto_path [file join [pwd] susize lib]
+package require susize::filter
 package require susize::fit
 package require susize::model
 package require susize::proof
+package require susize::spec
 package require susize::spice
 
 set settings {lowest middle highest}
-# Inner nets of the common-mode loops, which have a second DC solution with the loads off
-set nodesets {xs/vg 0.6 xg/vg 0.6}
+# Inner nets of the common-mode loops, which have a second DC solution, and
+# the outputs of the first two OTAs, with the model's node that guides each
+set loop_nets {xs/vg gate1 xg/vg gate2 p1 p1 n1 p1 n2 p2 p2 p2}
 
 proc fail {message} {
     puts stderr "proof: $message"
@@ -26,12 +29,16 @@ proc handed {name} {
 
 # Write the deck: one ngspice session for every bias set, each set through
 # alterparam and reset
-proc deck {header netlist predictions bias steps} {
-    global nodesets
+proc deck {header netlist predictions bias steps nodesets} {
     set first [lindex [dict keys $predictions] 0]
     set resistance [dict get $predictions $first resistance]
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
     set lines [list "* Multiplier proof at $::env(SIGNOFF_CORNER)" \
         ".include $header" ".include $netlist" \
+        "* C1's multiplier, the same cell with twice the base capacitance" \
+        [string trimright [susize::proof::doubled_multiplier $text cmult_c1] \n] \
         ".option gmin=1e-15 abstol=1e-16 reltol=1e-4" \
         ".param ib1=1e-9 ib2=1e-9 ib3=1e-9 rfilter=[format %.15g $resistance]\
 step_current=[format %.15g [expr {1e-3 / $resistance}]] step_start=1 step_rise=1m" \
@@ -46,12 +53,17 @@ step_current=[format %.15g [expr {1e-3 / $resistance}]] step_start=1 step_rise=1
         "IB3 0 IB3 'ib3'" \
         "* 1 A into X for the impedance, and a step of 1 mV across R" \
         "IAC 0 X dc 0 ac 1" \
-        "ISTEP 0 X pulse(0 'step_current' 'step_start' 'step_rise' 'step_rise' 1e9 2e9)"]
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
+        "ISTEP 0 X pulse(0 'step_current' 'step_start' 'step_rise' 'step_rise' 1e9 2e9)" \
+        "* C1's multiplier beside it, on its own bias sources, DC path and 1 A at X_C1" \
+        "XDUT_C1 X_C1 REF VDD 0 IB1_C1 IB2_C1 IB3_C1 cmult_c1" \
+        "RF_C1 IN X_C1 'rfilter'" \
+        "IB1_C1 0 IB1_C1 'ib1'" \
+        "IB2_C1 0 IB2_C1 'ib2'" \
+        "IB3_C1 0 IB3_C1 'ib3'" \
+        "IAC_C1 0 X_C1 dc 0 ac 1"]
     foreach {path value} $nodesets {
         lappend lines ".nodeset v([susize::proof::inner_net $text $path])=$value"
+        lappend lines ".nodeset v([susize::proof::inner_net $text $path xdut_c1])=$value"
     }
     lappend lines "" ".control" "set filetype=ascii"
 
@@ -97,6 +109,24 @@ step_current=[format %.15g [expr {1e-3 / $resistance}]] step_start=1 step_rise=1
         # Step X through R for twelve time constants of the simulated k
         lappend lines "tran \$tran_step_value \$tran_stop_value 0 \$tran_step_value" \
             "write tran-$setting.raw v(x)"
+
+        # Sweep both impedances over the band, keeping only real vectors
+        lassign $susize::proof::band from to
+        lappend lines "ac dec 50 [format %.15g $from] [format %.15g $to]" \
+            "let f_real = real(frequency)" \
+            "let z1_real = real(v(x_c1))" \
+            "let z1_imag = imag(v(x_c1))" \
+            "let z2_real = real(v(x))" \
+            "let z2_imag = imag(v(x))" \
+            "set sweep_plot = \$curplot" \
+            "setplot new" \
+            "let frequency = {\$sweep_plot}.f_real" \
+            "let z1_real = {\$sweep_plot}.z1_real" \
+            "let z1_imag = {\$sweep_plot}.z1_imag" \
+            "let z2_real = {\$sweep_plot}.z2_real" \
+            "let z2_imag = {\$sweep_plot}.z2_imag" \
+            "setscale frequency" \
+            "write filter-$setting.raw frequency z1_real z1_imag z2_real z2_imag"
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
@@ -104,7 +134,8 @@ step_current=[format %.15g [expr {1e-3 / $resistance}]] step_start=1 step_rise=1
 
 proc run {argv} {
     global settings
-    set options {fits models/sky130A.fits.tcl sizes designs/cmult/sizes.tcl bias designs/cmult/bias.tcl}
+    set options {fits models/sky130A.fits.tcl sizes designs/cmult/sizes.tcl bias designs/cmult/bias.tcl
+        limits signoff/lowpass.limits.toml}
     if {[llength $argv] % 2} {
         fail $::usage
     }
@@ -119,6 +150,7 @@ proc run {argv} {
     set folder [handed DIR]
     set header [handed HEADER]
     set netlist [handed NETLIST]
+    set temperature [handed TEMP]
     set started [clock milliseconds]
 
     # Take one bias set when a row names it (1 lowest, 2 middle, 3 highest)
@@ -135,6 +167,13 @@ proc run {argv} {
     set fits [susize::fit::read [dict get $options fits]]
     set design [susize::model::read_design [dict get $options sizes] [dict get $options bias]]
     set bias [dict get $design settings]
+    # Guide the loops to the model's operating point of the first bias set,
+    # because a fixed guess led ngspice to the second solution at some corners
+    set op [susize::model::operating $fits $design $corner [susize::model::supply $corner] [lindex $chosen 0]]
+    set nodesets {}
+    foreach {path node} $::loop_nets {
+        lappend nodesets $path [format %.4f [dict get $op nodes $node]]
+    }
     set predictions {}
     set steps {}
     foreach setting $chosen {
@@ -145,9 +184,19 @@ proc run {argv} {
         dict set steps $setting [dict create start [expr {$tau / 10}] rise [expr {$tau / 100}]]
     }
 
+    # Take the filter resistance at this corner's temperature, because ngspice
+    # applies no temperature coefficient to the xhigh_po body
+    set spec [susize::spec::read [dict get $options limits]]
+    if {![dict exists $spec kit]} {
+        fail "[dict get $options limits]: no kit"
+    }
+    set coefficients [susize::filter::resistor_coefficients [dict get $spec kit]]
+    set resistance [dict get [lindex [dict values $predictions] 0] resistance]
+    set filter_resistance [susize::filter::resistance_at $resistance $temperature $coefficients]
+
     # Simulate in a folder of its own under signoff's
     set run [file join $folder ngspice]
-    set job [dict create name proof dir $run deck [deck $header $netlist $predictions $bias $steps]]
+    set job [dict create name proof dir $run deck [deck $header $netlist $predictions $bias $steps $nodesets]]
     set result [dict get [susize::spice::pool [list $job] 1] proof]
     if {$result ne "ok"} {
         fail "ngspice at $corner: $result (see [file join $run run.log])"
@@ -164,6 +213,9 @@ noise [format %.4g [expr {sqrt([dict get $figures noise_v2]) * 1e6}]] uVrms agai
         foreach name {k_ratio noise_error_db settle_ratio x_shift_mv} {
             puts "$name = [format %.6g [dict get $figures $name]]"
         }
+        set cutoff [susize::proof::filter_cutoff $run $setting [dict get $prediction resistance] $filter_resistance]
+        puts "proof $corner $setting: filter cut-off with R [format %.4g [expr {$filter_resistance / 1e6}]] Mohm at $temperature C"
+        puts "fc_filter_hz = [format %.6g $cutoff]"
     }
     set count [expr {[llength $chosen] == 1 ? "1 bias set" : "[llength $chosen] bias sets"}]
     puts "proof $corner: $count in [format %.1f [expr {([clock milliseconds] - $started) / 1e3}]] s"

@@ -4,10 +4,11 @@ cmult {
     sense ota_sense
     gain ota_gain
     out ota_out
+    bias fold_bias
     c_w 10
     c_l 10
     c_units 75
-    w_bias1 1.52
+    w_bias1 2.38
     l_bias1 20
     w_bias2 1
     l_bias2 8
@@ -17,11 +18,11 @@ cmult {
 ota_sense {
     leaf ota_sense
     amp cm_amp
-    w_follower 2
+    w_follower 8
     l_follower 0.5
-    w_sink 1.52
+    w_sink 2.38
     l_sink 20
-    w_load 5.00
+    w_load 20.00
     l_load 20.00
     w_replica 0.42
     l_replica 20
@@ -29,8 +30,8 @@ ota_sense {
 ota_gain {
     leaf ota_gain
     amp cm_amp
-    w_pair 49.94
-    l_pair 12.52
+    w_pair 15.73
+    l_pair 15.73
     w_tail 1
     l_tail 8
     w_load 20.00
@@ -42,18 +43,33 @@ ota_gain {
 }
 ota_out {
     leaf ota_out
-    w_pair 25.00
-    l_pair 12.52
+    w_pair 22.24
+    l_pair 5.58
     w_tail 1
     l_tail 8
-    w_ref 5.00
-    l_ref 20.00
-    w_out 5.00
-    l_out 20.00
-    w_nref 31.21
+    w_source 5.20
+    l_source 20.00
+    w_cascode 0.42
+    l_cascode 8.7
+    w_nref 24.67
     l_nref 20.00
-    w_nout 31.21
+    w_nout 24.67
     l_nout 20.00
+}
+fold_bias {
+    leaf fold_bias
+    w_source 5.20
+    l_source 20.00
+    w_feed_reference 1.02
+    l_feed 8
+    w_top 0.42
+    l_top 20
+    w_cascode_diode 0.42
+    l_cascode_diode 15
+    w_feed_cascode 0.9
+    w_clamp 0.42
+    l_clamp 20
+    w_feed_well 0.7
 }
 cm_amp {
     leaf cm_amp

@@ -1,5 +1,5 @@
 # Hand sizes of the multiplier study, in um
-# The chosen candidate: follower sense, nfet-only scaled path, common-mode loops
+# The first two OTAs of the follower-sense candidates: nfet-only scaled path, common-mode loops
 cm_amp {
     leaf cm_amp
     w_pair 8
@@ -27,7 +27,7 @@ ota_gain {
     leaf ota_gain
     amp cm_amp
     w_pair 16
-    l_pair 4
+    l_pair 2
     w_tail 1
     l_tail 8
     w_load 8
@@ -37,8 +37,58 @@ ota_gain {
     w_replica_sink 1
     l_replica_sink 8
 }
+
+# The chosen circuit: the folded third OTA and its bias
 ota_out {
     leaf ota_out
+    w_pair 8
+    l_pair 2
+    w_tail 1
+    l_tail 8
+    w_source 2.6
+    l_source 10
+    w_cascode 0.42
+    l_cascode 8.7
+    w_nref 4
+    l_nref 16
+    w_nout 4
+    l_nout 16
+}
+fold_bias {
+    leaf fold_bias
+    w_source 2.6
+    l_source 10
+    w_feed_reference 1
+    l_feed 8
+    w_top 0.42
+    l_top 20
+    w_cascode_diode 0.42
+    l_cascode_diode 15
+    w_feed_cascode 0.9
+    w_clamp 0.42
+    l_clamp 20
+    w_feed_well 0.7
+}
+cmult {
+    leaf cmult
+    sense ota_sense
+    gain ota_gain
+    out ota_out
+    bias fold_bias
+    c_w 10
+    c_l 10
+    c_units 75
+    w_bias1 2
+    l_bias1 16
+    w_bias2 1
+    l_bias2 8
+    w_bias3 1
+    l_bias3 8
+}
+
+# The study's first choice: the third OTA into DTMOS pfet mirrors
+ota_out_mirror {
+    leaf ota_out_mirror
     w_pair 8
     l_pair 4
     w_tail 1
@@ -52,11 +102,11 @@ ota_out {
     w_nout 4
     l_nout 16
 }
-cmult {
-    leaf cmult
+cmult_mirror {
+    leaf cmult_mirror
     sense ota_sense
     gain ota_gain
-    out ota_out
+    out ota_out_mirror
     c_w 10
     c_l 10
     c_units 75

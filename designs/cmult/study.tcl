@@ -16,8 +16,46 @@ swing 0.05
 
 candidates {
     cmult {
-        label "follower sense with common-mode loops"
-        cells {cm_amp ota_sense ota_gain ota_out cmult}
+        label "follower sense with common-mode loops and a folded third OTA"
+        cells {cm_amp ota_sense ota_gain ota_out fold_bias cmult}
+        settings {
+            lowest {ib1 21e-12 ib2 0.2e-9 ib3 5e-9}
+            middle {ib1 0.14e-9 ib2 0.2e-9 ib3 5e-9}
+            highest {ib1 0.92e-9 ib2 0.2e-9 ib3 5e-9}
+        }
+        nodeset {xdut.xs.vg 0.6 xdut.xg.vg 0.6}
+        gm1 {@m.xdut.xs.xf.msky130_fd_pr__nfet_01v8_lvt[gm]+@m.xdut.xs.xf.msky130_fd_pr__nfet_01v8_lvt[gmbs]}
+        stage1 {v(xdut.p1)-v(xdut.n1)}
+        stage2 {v(xdut.n2)-v(xdut.p2)}
+        startup {(v(xdut.p1)+v(xdut.n1))/2}
+        gain_level {(v(xdut.n2)+v(xdut.p2))/2}
+        copy_ratio {@m.xdut.xs.xlf2.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xdut.xs.xlr2.msky130_fd_pr__nfet_01v8_lvt[id]}
+        # The second OTA's pair has its bodies on its common source, so no
+        # junction sits on its gates and the ratio is zero by construction.
+        junction_ratio {0*@m.xdut.xs.xlf2.msky130_fd_pr__nfet_01v8_lvt[gm]}
+        stacks {
+            sense_sink {v(xdut.y)}
+            sense_replica_sink {v(xdut.xs.r)}
+            sense_loop_sink {v(xdut.xs.nc)}
+            sense_follower {v(xdut.p1)-v(xdut.y)}
+            sense_loop_tail {v(xdut.xs.xcm.s)}
+            gain_tail {v(xdut.xg.s)}
+            gain_pair {min(v(xdut.n2),v(xdut.p2))-v(xdut.xg.s)}
+            gain_loop_sink {v(xdut.xg.nc)}
+            gain_loop_tail {v(xdut.xg.xcm.s)}
+            out_tail {v(xdut.xo.s)}
+            out_pair {min(v(xdut.xo.d1),v(xdut.xo.d2))-v(xdut.xo.s)}
+            out_source {v(vdd)-max(v(xdut.xo.d1),v(xdut.xo.d2))}
+            out_cascode {min(v(xdut.xo.d1)-v(xdut.xo.f1),v(xdut.xo.d2)-v(x))}
+            out_sink {v(x)}
+            bias_reference {v(xdut.pb)}
+            bias_cascode {v(xdut.pc)}
+            bias_well {v(xdut.nw)}
+        }
+    }
+    cmult_mirror {
+        label "follower sense with common-mode loops and a mirror third OTA"
+        cells {cm_amp ota_sense ota_gain ota_out_mirror cmult_mirror}
         settings {
             lowest {ib1 21e-12 ib2 0.2e-9 ib3 5e-9}
             middle {ib1 0.14e-9 ib2 0.2e-9 ib3 5e-9}

@@ -3,6 +3,8 @@
 package provide susize::model 0.1
 package require susize::cell
 package require susize::fit
+package require susize::filter
+package require susize::spice
 
 namespace eval susize::model {
     namespace export read_design device current gate_voltage operating small_signal \
@@ -10,9 +12,11 @@ namespace eval susize::model {
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
     variable settings {lowest middle highest}
-    variable cells {cmult ota_sense ota_gain ota_out cm_amp}
+    variable cells {cmult ota_sense ota_gain ota_out fold_bias cm_amp}
     # The loop's frequency grid, points a decade
     variable grid {from 1e-4 to 1e7 per_decade 100}
+    # The filter's frequency grid, that of the tune bench
+    variable filter_grid {from 0.01 to 1e4 per_decade 50}
 }
 
 # Read the sizes and the bias sets of a multiplier
@@ -86,26 +90,8 @@ proc susize::model::Corner {fits corner} {
     return [dict get $fits $corner]
 }
 
-# Device parameters for a size, from the nearest fitted variant. body is rail,
-# source (body on the device's own source, which the rail sweep measures, its
-# source being on the rail) or dtmos. A stack of count devices with one gate
-# and one bulk is one device of count times the length.
-proc susize::model::device {fits corner type body w l {count 1}} {
-    if {$type ni {nfet pfet}} {
-        error "device type $type is not nfet or pfet"
-    }
-    if {$body ni {rail source dtmos}} {
-        error "device body $body is not rail, source or dtmos"
-    }
-    foreach {name value} [list w $w l $l count $count] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "device $name must be a positive number, not \"$value\""
-        }
-    }
-    set fitted [expr {$body eq "dtmos" ? "dtmos" : "rail"}]
-    set length [expr {double($l) * $count}]
-
-    # Take the variant nearest in width and length on a log scale
+# Fitted variant of a type and body nearest a width and length on a log scale
+proc susize::model::Nearest {fits corner type fitted w length} {
     set best {}
     set distance {}
     dict for {name fit} [Corner $fits $corner] {
@@ -122,6 +108,32 @@ proc susize::model::device {fits corner type body w l {count 1}} {
     if {$best eq ""} {
         error "fits of corner $corner have no $type $fitted variant"
     }
+    return $best
+}
+
+# Device parameters for a size, from the nearest fitted variant. body is rail,
+# source (body on the device's own source, which the rail sweep measures, its
+# source being on the rail), dtmos, or well (a pfet whose n-well sits a
+# forward bias below VDD, set with with_forward). A stack of count devices
+# with one gate and one bulk is one device of count times the length.
+proc susize::model::device {fits corner type body w l {count 1}} {
+    if {$type ni {nfet pfet}} {
+        error "device type $type is not nfet or pfet"
+    }
+    if {$body ni {rail source dtmos well}} {
+        error "device body $body is not rail, source, dtmos or well"
+    }
+    if {$body eq "well" && $type ne "pfet"} {
+        error "a well-biased device must be a pfet"
+    }
+    foreach {name value} [list w $w l $l count $count] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "device $name must be a positive number, not \"$value\""
+        }
+    }
+    set fitted [expr {$body eq "dtmos" ? "dtmos" : "rail"}]
+    set length [expr {double($l) * $count}]
+    set best [Nearest $fits $corner $type $fitted $w $length]
     foreach key {ut n vt0 ispec i_vgs0 va_1n va_10n st sf ef w l} {
         if {![dict exists $best $key]} {
             error "fit of $type $fitted W [dict get $best w] L [dict get $best l] at $corner has no $key"
@@ -160,15 +172,68 @@ proc susize::model::device {fits corner type body w l {count 1}} {
             dict set device $key [expr {[dict get $best ${key}_1n] * $w / $fit_w}]
         }
     }
-    if {$body eq "dtmos"} {
+
+    # A DTMOS device and a well-biased one take their junction from the DTMOS
+    # fit, whose gate current is the source junction's at the gate voltage
+    set junction $best
+    if {$body eq "well"} {
+        set junction [Nearest $fits $corner $type dtmos $w $length]
+        dict set device forward 0.0
+        dict set device body_gain [BodyGain $best $junction]
+        dict set device junction_w [dict get $junction w]
+    }
+    if {$body in {dtmos well}} {
         foreach key {ij_1n gj_1n vgs_1n} {
-            if {![dict exists $best $key]} {
+            if {![dict exists $junction $key]} {
                 error "DTMOS fit at $corner has no $key"
             }
-            dict set device $key [dict get $best $key]
+            dict set device $key [dict get $junction $key]
         }
     }
     return $device
+}
+
+# Gate drive that a well's forward bias adds, for each volt of it. At 10 nA
+# the DTMOS device's forward bias equals its VSG, so the rail fit driven by
+# VSG (1 + gain) there gives the DTMOS current. Where that VSG is too small
+# to divide by (the fast hot corners), the ratio of the slope factors stands in.
+proc susize::model::BodyGain {rail dtmos} {
+    foreach fit [list $rail $dtmos] {
+        if {![dict exists $fit vgs_10n]} {
+            error "fit of [dict get $fit type] [dict get $fit body] W [dict get $fit w] L [dict get $fit l] has no vgs_10n"
+        }
+    }
+    set forward [dict get $dtmos vgs_10n]
+    if {$forward < 0.05} {
+        return [expr {[dict get $rail n] / [dict get $dtmos n] - 1.0}]
+    }
+    return [expr {([dict get $rail vgs_10n] - $forward) / $forward}]
+}
+
+# A well-biased device with its n-well forward bias set
+proc susize::model::with_forward {device forward} {
+    if {[dict get $device body] ne "well"} {
+        error "only a well-biased device takes a forward bias"
+    }
+    return [dict replace $device forward $forward]
+}
+
+# Current a square at VGS = 0, with a well's forward bias
+proc susize::model::floor_density {device} {
+    set floor [dict get $device floor]
+    if {[dict get $device body] eq "well"} {
+        set floor [expr {$floor * exp([dict get $device body_gain] * [dict get $device forward] \
+            / ([dict get $device n] * [dict get $device ut]))}]
+    }
+    return $floor
+}
+
+# Forward current of a well-biased device's source junction, from the DTMOS
+# fit's gate current at its 1 nA gate voltage, scaled by width
+proc susize::model::WellJunction {device forward} {
+    set ij [expr {max(0.0, [dict get $device ij_1n])}]
+    set scale [expr {double([dict get $device w]) / [dict get $device junction_w]}]
+    return [expr {$ij * $scale * exp(($forward - [dict get $device vgs_1n]) / [dict get $device ut])}]
 }
 
 # ln^2(1 + exp(x/2)), the EKV interpolation
@@ -183,8 +248,8 @@ proc susize::model::Interpolation {x} {
 }
 
 # Drain current. Voltages are measured from the device's source for body
-# source and dtmos, and from its rail for body rail; a pfet takes them as
-# magnitudes from VDD.
+# source and dtmos, and from its rail for body rail and well; a pfet takes
+# them as magnitudes from VDD.
 proc susize::model::current {device vg vs vd} {
     set n [dict get $device n]
     set ut [dict get $device ut]
@@ -192,6 +257,10 @@ proc susize::model::current {device vg vs vd} {
     if {[dict get $device body] eq "rail"} {
         set forward [expr {($vg - $vt0 - $n * $vs) / ($n * $ut)}]
         set reverse [expr {($vg - $vt0 - $n * $vd) / ($n * $ut)}]
+    } elseif {[dict get $device body] eq "well"} {
+        set drive [expr {$vg - $vt0 + [dict get $device body_gain] * [dict get $device forward]}]
+        set forward [expr {($drive - $n * $vs) / ($n * $ut)}]
+        set reverse [expr {($drive - $n * $vd) / ($n * $ut)}]
     } else {
         set forward [expr {($vg - $vs - $vt0) / ($n * $ut)}]
         set reverse [expr {$forward - ($vd - $vs) / $ut}]
@@ -260,6 +329,7 @@ proc susize::model::devices {fits design corner} {
     set sense [Sizes $design ota_sense]
     set gain [Sizes $design ota_gain]
     set out [Sizes $design ota_out]
+    set bias [Sizes $design fold_bias]
     set amp [Sizes $design cm_amp]
     set top [Sizes $design cmult]
     set d [dict create]
@@ -274,21 +344,34 @@ proc susize::model::devices {fits design corner} {
     dict set d bias3 [device $fits $corner nfet rail [expr {5 * [dict get $top w_bias3]}] [dict get $top l_bias3]]
     dict set d amp_pair [device $fits $corner nfet dtmos [dict get $amp w_pair] [dict get $amp l_pair]]
     dict set d amp_tail [device $fits $corner nfet rail [dict get $amp w_tail] [dict get $amp l_tail]]
-    dict set d pair2 [device $fits $corner nfet source [dict get $gain w_pair] [dict get $gain l_pair]]
+    dict set d pair2 [device $fits $corner nfet source [dict get $gain w_pair] [dict get $gain l_pair] 2]
     dict set d tail2 [device $fits $corner nfet rail [dict get $gain w_tail] [dict get $gain l_tail]]
     dict set d load2 [device $fits $corner nfet source [dict get $gain w_load] [dict get $gain l_load]]
     dict set d replica2 [device $fits $corner nfet source [dict get $gain w_replica] [dict get $gain l_replica]]
     dict set d replica_sink2 [device $fits $corner nfet rail [dict get $gain w_replica_sink] [dict get $gain l_replica_sink]]
-    dict set d pair3 [device $fits $corner nfet source [dict get $out w_pair] [dict get $out l_pair]]
+    dict set d pair3 [device $fits $corner nfet source [dict get $out w_pair] [dict get $out l_pair] 2]
     dict set d tail3 [device $fits $corner nfet rail [expr {5 * [dict get $out w_tail]}] [dict get $out l_tail]]
-    dict set d pmirror_ref [device $fits $corner pfet dtmos [dict get $out w_ref] [dict get $out l_ref] 2]
-    dict set d pmirror_out [device $fits $corner pfet dtmos [dict get $out w_out] [dict get $out l_out] 2]
+
+    # Folded third OTA: each side's source is two units of four in series in
+    # parallel, the reference two units in series
+    if {[dict get $bias w_source] != [dict get $out w_source] || [dict get $bias l_source] != [dict get $out l_source]} {
+        error "the reference unit of fold_bias differs from the current-source unit of ota_out"
+    }
+    dict set d source [device $fits $corner pfet well [expr {2 * [dict get $out w_source]}] [dict get $out l_source] 4]
+    dict set d reference [device $fits $corner pfet well [dict get $bias w_source] [dict get $bias l_source] 8]
+    dict set d cascode [device $fits $corner pfet dtmos [dict get $out w_cascode] [dict get $out l_cascode]]
+    dict set d cascode_diode [device $fits $corner pfet dtmos [dict get $bias w_cascode_diode] [dict get $bias l_cascode_diode]]
+    dict set d top [device $fits $corner pfet well [dict get $bias w_top] [dict get $bias l_top] 4]
+    dict set d clamp [device $fits $corner pfet dtmos [dict get $bias w_clamp] [dict get $bias l_clamp]]
+    foreach name {reference cascode well} {
+        dict set d feed_$name [device $fits $corner nfet rail [dict get $bias w_feed_$name] [dict get $bias l_feed]]
+    }
     dict set d nmirror_ref [device $fits $corner nfet rail [dict get $out w_nref] [dict get $out l_nref] 2]
     dict set d nmirror_out [device $fits $corner nfet rail [dict get $out w_nout] [dict get $out l_nout] 2]
     return $d
 }
 
-# Branch currents of a bias set
+# Branch currents of a bias set, each a mirror copy of its bias reference
 proc susize::model::currents {devices bias} {
     set ib1 [dict get $bias ib1]
     set ib2 [dict get $bias ib2]
@@ -300,19 +383,12 @@ proc susize::model::currents {devices bias} {
     set tail3 [expr {$ib3 * [Ratio [{*}$get tail3] [{*}$get bias3]]}]
     set amp [expr {$ib2 * [Ratio [{*}$get amp_tail] [{*}$get bias2]]}]
     set replica2 [expr {$ib2 * [Ratio [{*}$get replica_sink2] [{*}$get bias2]]}]
-    set i3 [expr {$tail3 / 2.0}]
-
-    # The pfet mirror wells take part of the diode's current, and the output
-    # copies the channel's share
-    lassign [MirrorWells [{*}$get pmirror_ref] [{*}$get pmirror_out] $i3] channel well_current well_conductance
-    set mirror [expr {$channel * [Ratio [{*}$get pmirror_out] [{*}$get pmirror_ref]]}]
-    # VDD carries the follower, replica and loop replica branches, both
-    # loop amplifiers, the second OTA with its replica, and the third OTA's
-    # two mirror references and two outputs
-    set supply [expr {3 * $i1 + 2 * $amp + $tail2 + $replica2 + 2 * $i3 + 2 * $mirror}]
-    return [dict create i1 $i1 i2 [expr {$tail2 / 2.0}] i3 $i3 tail2 $tail2 tail3 $tail3 \
-        amp $amp replica2 $replica2 channel $channel well_current $well_current \
-        well_conductance $well_conductance mirror $mirror supply $supply]
+    set currents [dict create i1 $i1 i2 [expr {$tail2 / 2.0}] i3 [expr {$tail3 / 2.0}] \
+        tail2 $tail2 tail3 $tail3 amp $amp replica2 $replica2]
+    foreach name {reference cascode well} {
+        dict set currents feed_$name [expr {$ib3 * [Ratio [{*}$get feed_$name] [{*}$get bias3]]}]
+    }
+    return $currents
 }
 
 # Common source of a loop amplifier's pair. The higher gate takes the whole
@@ -322,6 +398,124 @@ proc susize::model::AmpSource {pair tail a b} {
         return [expr {($a + $b) / 2.0 - [gate_voltage $pair [expr {$tail / 2.0}]]}]
     }
     return [expr {max($a, $b) - [gate_voltage $pair $tail]}]
+}
+
+proc susize::model::SourceAt {device vg vd vs} {
+    return [expr {-[current $device $vg $vs $vd]}]
+}
+
+# Source voltage of a device that carries a current with its gate and drain
+# held, the device solved at its own drain-source voltage
+proc susize::model::source_voltage {device drain_current gate drain} {
+    return [Bisect [list [namespace current]::SourceAt $device $gate $drain] \
+        [expr {-$drain_current}] [expr {$gate - 1.5}] $drain]
+}
+
+proc susize::model::DiodeCurrent {device vgs} {
+    return [current $device $vgs 0 $vgs]
+}
+
+# Gate-source voltage of a diode-connected device
+proc susize::model::diode_voltage {device drain_current} {
+    return [Bisect [list [namespace current]::DiodeCurrent $device] $drain_current -1.0 2.0]
+}
+
+# Junction current and conductance of a DTMOS device at a gate-source
+# voltage, scaled from the fitted 1 nA point by its width and by exp(VGS/UT)
+proc susize::model::JunctionAt {device vgs} {
+    set ij [expr {max(0.0, [dict get $device ij_1n])}]
+    set gj [expr {max(0.0, [dict get $device gj_1n])}]
+    set exponent [expr {($vgs - [dict get $device vgs_1n]) / [dict get $device ut]}]
+    set scale [expr {double([dict get $device w]) / [dict get $device fit_w] * exp($exponent)}]
+    return [list [expr {$ij * $scale}] [expr {$gj * $scale}]]
+}
+
+# Current from VDD into the well NW at a forward bias: the clamp's own DTMOS
+# channel and junction, and the junctions of the well-biased stacks. The
+# inner nodes of a stack sit within a few UT of VDD, so every diffusion of a
+# stack of count devices, 2 count - 1 in all, is taken at the whole forward
+# bias. A side's source counts its two units, and there are two sides.
+proc susize::model::WellCurrent {devices forward} {
+    set total [expr {[DiodeCurrent [dict get $devices clamp] $forward] \
+        + [lindex [JunctionAt [dict get $devices clamp] $forward] 0]}]
+    foreach {name sides} {source 2 reference 1 top 1} {
+        set device [dict get $devices $name]
+        set diffusions [expr {2 * [dict get $device count] - 1}]
+        set total [expr {$total + $sides * $diffusions * [WellJunction $device $forward]}]
+    }
+    return $total
+}
+
+# Cascode diode's channel and junction current, with the cascodes' junction
+# current that also reaches its node
+proc susize::model::CascodeNode {diode cascode_junction vsg} {
+    return [expr {[DiodeCurrent $diode $vsg] + [lindex [JunctionAt $diode $vsg] 0] + $cascode_junction}]
+}
+
+proc susize::model::TopCurrent {top diode_vsg drop} {
+    return [current $top [expr {$drop + $diode_vsg}] 0 $drop]
+}
+
+# Operating point of the folded third OTA and its bias: the well's forward
+# bias, the gate levels, the sources' and folded currents and the drains,
+# with X held at ref. Voltages of pfets are taken as magnitudes below VDD.
+proc susize::model::Folded {devices currents vdd ref} {
+    set get [list dict get $devices]
+    set i3 [dict get $currents i3]
+
+    # Clamp: the forward bias that carries the well's feed
+    set forward [Bisect [list [namespace current]::WellCurrent $devices] [dict get $currents feed_well] 0.0 1.2]
+    foreach name {reference source top} {
+        dict set devices $name [with_forward [{*}$get $name] $forward]
+    }
+    set get [list dict get $devices]
+    set reference_vsg [diode_voltage [{*}$get reference] [dict get $currents feed_reference]]
+
+    # Cascode bias, sources and cascodes: the folded current sets the
+    # cascode's source, which sets the sources' drain and so their current
+    set cascode [{*}$get cascode]
+    set diode [{*}$get cascode_diode]
+    set nref [{*}$get nmirror_ref]
+    set cascode_junction 0.0
+    set junction_conductance 0.0
+    set drop 0.1
+    set folded 0.0
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set diode_vsg [Bisect [list [namespace current]::CascodeNode $diode [expr {2 * $cascode_junction}]] \
+            [dict get $currents feed_cascode] -1.0 2.0]
+        # The cascodes' junction current leaves at PC, so the top stack
+        # carries the feed less it
+        set top_drop [Bisect [list [namespace current]::TopCurrent [{*}$get top] $diode_vsg] \
+            [expr {[dict get $currents feed_cascode] - 2 * $cascode_junction}] 0.0 [expr {$vdd - $diode_vsg}]]
+        set gate [expr {$top_drop + $diode_vsg}]
+        set source_current [current [{*}$get source] $reference_vsg 0 $drop]
+        set folded [expr {$source_current - $i3 - $cascode_junction}]
+        if {$folded <= 0} {
+            break
+        }
+        set mirror [gate_voltage $nref $folded]
+        set next [source_voltage $cascode $folded $gate [expr {$vdd - $mirror}]]
+        set next [expr {max($next, 0.0)}]
+        lassign [JunctionAt $cascode [expr {$gate - $next}]] cascode_junction junction_conductance
+        if {abs($next - $drop) < 1e-7} {
+            set drop $next
+            break
+        }
+        set drop [expr {($drop + $next) / 2.0}]
+    }
+    if {$pass == 60} {
+        error "the folded third OTA's operating point did not settle in 60 passes"
+    }
+    if {$folded <= 0} {
+        error "the folded third OTA's sources carry [format %.3g $source_current] A, no more than the pair's\
+            [format %.3g $i3] A, so its folded branches carry nothing"
+    }
+    return [dict create forward $forward reference_vsg $reference_vsg pb [expr {$vdd - $reference_vsg}] \
+        pc [expr {$vdd - $gate}] vs [expr {$vdd - $top_drop}] top_drop $top_drop drop $drop \
+        drain [expr {$vdd - $drop}] source_current $source_current folded $folded \
+        cascode_vsg [expr {$gate - $drop}] cascode_junction $cascode_junction \
+        cascode_conductance $junction_conductance f1 $mirror pc_drop $gate \
+        clamp_current [DiodeCurrent [{*}$get clamp] $forward] devices $devices]
 }
 
 # Node voltages and the voltage across every current source, pair and tail,
@@ -339,30 +533,33 @@ proc susize::model::operating {fits design corner vdd setting {shift 0}} {
     # A loop amplifier that cannot balance drives its loads' gates to VDD
     set gate_most $vdd
 
-    # First OTA: follower, sinks, loads and the loop's replica
-    set y [expr {$ref - [gate_voltage [{*}$get follower] $i1]}]
+    # First OTA: loads and the loop's replica, then the follower at its own VDS
     set gate1 [expr {$ref - [lindex [source_stack [{*}$get replica] 3 $i1 0] 1]}]
     set gate1 [expr {min($gate1, $gate_most)}]
     lassign [source_stack [{*}$get replica] 3 $i1 $gate1] - loop1
     lassign [source_stack [{*}$get load] 2 $i1 $gate1] load_top p1
+    # The replica follower's drain sits at the other output, level with P1
+    set y [source_voltage [{*}$get follower] $i1 $ref $p1]
     set amp_source1 [AmpSource [{*}$get amp_pair] [dict get $i amp] $ref $loop1]
 
     # Second OTA
-    set s2 [expr {$p1 - [gate_voltage [{*}$get pair2] $i2]}]
     set gate2 [expr {$ref - [lindex [source_stack [{*}$get replica2] 1 [dict get $i replica2] 0] 1]}]
     set gate2 [expr {min($gate2, $gate_most)}]
     lassign [source_stack [{*}$get replica2] 1 [dict get $i replica2] $gate2] - loop2
     lassign [source_stack [{*}$get load2] 1 $i2 $gate2] - p2
+    set s2 [source_voltage [{*}$get pair2] $i2 $p1 $p2]
     set amp_source2 [AmpSource [{*}$get amp_pair] [dict get $i amp] $ref $loop2]
 
-    # Third OTA, X held at REF
-    set s3 [expr {$p2 - [gate_voltage [{*}$get pair3] $i3]}]
-    set d1 [expr {$vdd - [gate_voltage [{*}$get pmirror_ref] [dict get $i channel]]}]
-    set dn [gate_voltage [{*}$get nmirror_ref] [dict get $i mirror]]
+    # Folded third OTA, X held at REF
+    set folded [Folded $devices $i $vdd $ref]
+    set d1 [dict get $folded drain]
+    set s3 [source_voltage [{*}$get pair3] $i3 $p2 $d1]
     set x $ref
+    set f1 [dict get $folded f1]
 
     set stacks [dict create \
         sense_sink $y \
+        sense_replica_sink $y \
         sense_follower [expr {$p1 - $y}] \
         sense_load [expr {$vdd - $load_top}] \
         sense_loop_sink $loop1 \
@@ -374,20 +571,39 @@ proc susize::model::operating {fits design corner vdd setting {shift 0}} {
         gain_loop_tail $amp_source2 \
         out_tail $s3 \
         out_pair [expr {$d1 - $s3}] \
-        out_source [expr {$vdd - $x}] \
+        out_source [dict get $folded drop] \
+        out_cascode [expr {min($d1 - $f1, $d1 - $x)}] \
         out_sink $x \
-        out_mirror [expr {$vdd - $dn}]]
+        bias_reference [dict get $folded pb] \
+        bias_cascode [dict get $folded pc] \
+        bias_well [expr {$vdd - [dict get $folded forward]}]]
     set nodes [dict create ref $ref y $y p1 $p1 gate1 $gate1 p2 $p2 gate2 $gate2 \
-        s2 $s2 s3 $s3 d1 $d1 dn $dn x $x]
-    return [dict create ut $ut currents $i nodes $nodes stacks $stacks devices $devices]
+        s2 $s2 s3 $s3 d1 $d1 f1 $f1 x $x pb [dict get $folded pb] pc [dict get $folded pc] \
+        vs [dict get $folded vs] nw [expr {$vdd - [dict get $folded forward]}]]
+    dict set i source [dict get $folded source_current]
+    dict set i folded [dict get $folded folded]
+    dict set i cascode_junction [dict get $folded cascode_junction]
+    # VDD carries the follower, replica and loop replica branches, both
+    # loop amplifiers, the second OTA with its replica, the two sides'
+    # sources and the three feeds of the fold's bias
+    set shared [expr {[dict get $i feed_reference] + [dict get $i feed_cascode] + [dict get $i feed_well]}]
+    set own [expr {3 * $i1 + 2 * [dict get $i amp] + [dict get $i tail2] + [dict get $i replica2] \
+        + 2 * [dict get $folded source_current]}]
+    dict set i shared $shared
+    dict set i own $own
+    dict set i supply [expr {$own + $shared}]
+    return [dict create ut $ut currents $i nodes $nodes stacks $stacks \
+        devices [dict get $folded devices] fold $folded]
 }
 
 # Transconductances, output resistances, capacitances and poles
 proc susize::model::small_signal {fits design corner setting} {
-    set devices [devices $fits $design $corner]
+    set op [operating $fits $design $corner [supply $corner] $setting]
+    set devices [dict get $op devices]
     set get [list dict get $devices]
-    set i [currents $devices [dict get $design settings $setting]]
-    set ut [dict get [{*}$get follower] ut]
+    set i [dict get $op currents]
+    set fold [dict get $op fold]
+    set ut [dict get $op ut]
     set i1 [dict get $i i1]
     set i2 [dict get $i i2]
     set i3 [dict get $i i3]
@@ -408,64 +624,63 @@ proc susize::model::small_signal {fits design corner setting} {
     set gm2_device [expr {$i2 / ([dict get $pair2 n] * $ut)}]
     # A pair whose drain keeps only a few UT adds its drain conductance
     # I exp(-VDS/UT) / (UT (1 - exp(-VDS/UT))) to the node it drives
-    set op [operating $fits $design $corner [supply $corner] $setting]
     set triode2 [Triode $i2 [dict get $op stacks gain_pair] $ut]
     set triode3 [Triode $i3 [dict get $op stacks out_pair] $ut]
     set g2 [expr {$i2 / ([dict get $load2 n] * $ut) + $i2 / [Early $load2 $i2] \
         + $i2 / [Early $pair2 $i2] + $triode2 + [Junction $pair3 $i3]}]
     set gm3_device [expr {$i3 / ([dict get $pair3 n] * $ut)}]
 
-    # The pfet mirrors' wells sit on their gates, so both source junctions of
-    # a mirror feed its diode node, and the output copies only the channel's
-    # share of a signal current
-    set pref [{*}$get pmirror_ref]
-    set pout [{*}$get pmirror_out]
-    set channel [dict get $i channel]
-    set well_conductance [dict get $i well_conductance]
-    set channel_conductance [expr {$channel / ([dict get $pref n] * $ut)}]
-    set diode [expr {$channel_conductance + $well_conductance}]
-    set copy [expr {$channel_conductance / $diode}]
+    # Each pair drain of the folded OTA: the cascode's source takes the
+    # signal current against the sources' and the pair's drain conductance
+    # and the cascode's well junction, which sits on its gate
+    set source [{*}$get source]
+    set cascode [{*}$get cascode]
+    set source_current [dict get $i source]
+    set folded [dict get $i folded]
+    set gm_cascode [expr {$folded / ([dict get $cascode n] * $ut)}]
+    set losses [expr {$source_current / [Early $source $source_current] \
+        + [Triode $source_current [dict get $op stacks out_source] $ut] \
+        + $i3 / [Early $pair3 $i3] + $triode3 + [dict get $fold cascode_conductance]}]
+    set gd [expr {$gm_cascode + $losses}]
+    set transfer [expr {$gm_cascode / $gd}]
 
-    # The third pair's own drain conductance takes its share at the diode too
-    set saturation [expr {$diode / ($diode + $triode3)}]
-
-    # One half reaches X through a pfet mirror, the other through a pfet and the nfet mirror
+    # One side reaches X through its cascode, the other through the nfet mirror
     set nref [{*}$get nmirror_ref]
     set nout [{*}$get nmirror_out]
-    set ratios [expr {[Ratio $pout $pref] * (1 + [Ratio $nout $nref]) / 2.0}]
+    set mirror_ratio [Ratio $nout $nref]
+    set ratios [expr {(1 + $mirror_ratio) / 2.0}]
 
     # Each OTA's Gm is one output's current over the differential input
     set ro1 [expr {1.0 / $g1}]
     set ro2 [expr {1.0 / $g2}]
     set gm2 [expr {$gm2_device / 2.0}]
-    set gm3 [expr {$gm3_device / 2.0 * $copy * $saturation * $ratios}]
+    set gm3 [expr {$gm3_device / 2.0 * $transfer * $ratios}]
     set k [expr {4 * $ro1 * $ro2 * $gm2 * $gm3}]
 
-    # The same without the wells' share and without the pairs' drain
-    # conductance short of saturation, the multiplier as it is meant to work
-    set intact [expr {$k / ($copy * $saturation) * (1.0 + $triode2 / ($g2 - $triode2))}]
+    # The same without the losses at the pair drains and without the second
+    # pair's drain conductance short of saturation, the multiplier as it is
+    # meant to work
+    set intact [expr {$k / $transfer * (1.0 + $triode2 / ($g2 - $triode2))}]
 
     # Node capacitances, the next gate's Miller part counted twice
     set c1 [expr {[Capacitance $load {cgs cgb}] + [Capacitance $pair2 {cgs cgb}] \
         + 2 * [Capacitance $pair2 cgd] + [Capacitance $follower {cgd cbd}]}]
     set c2 [expr {[Capacitance $load2 {cgs cgb}] + [Capacitance $pair3 {cgs cgb}] \
         + 2 * [Capacitance $pair3 cgd] + [Capacitance $pair2 {cgd cbd}]}]
-    # A DTMOS mirror's gate, drain and well are one node at its diode, so
-    # only its source side and the output's drain side load that node
-    set c3 [expr {[Capacitance $pref {cgs cbs}] + [Capacitance $pout {cgs cbs cgd cbd}] \
-        + [Capacitance $pair3 {cgd cbd}]}]
+    # The DTMOS cascode's gate and well are one node held at PC
+    set c3 [expr {[Capacitance $pair3 {cgd cbd}] + [Capacitance $source {cgd cbd}] \
+        + [Capacitance $cascode {cgs cbs}]}]
     set c4 [expr {[Capacitance $nref {cgs cgb cbd}] + [Capacitance $nout {cgs cgb cgd}] \
-        + [Capacitance $pout {cgd cbd}]}]
-    set g3 $diode
-    set g4 [expr {[dict get $i mirror] / ([dict get $nref n] * $ut)}]
+        + [Capacitance $cascode {cgd cbd}]}]
+    set g4 [expr {$folded / ([dict get $nref n] * $ut)}]
     set poles [dict create p1 [expr {$g1 / $c1}] p2 [expr {$g2 / $c2}] \
-        p3 [expr {$g3 / $c3}] p4 [expr {$g4 / $c4}]]
+        p3 [expr {$gd / $c3}] p4 [expr {$g4 / $c4}]]
 
     return [dict create ut $ut currents $i gm1 $gm1 ro1 $ro1 ro2 $ro2 gm2 $gm2 gm3 $gm3 \
         gm2_device $gm2_device gm3_device $gm3_device k $k k_intact $intact \
-        copy $copy saturation $saturation \
-        well_current [dict get $i well_current] well_ratio [expr {$well_conductance / $channel_conductance}] \
-        capacitances [dict create c1 $c1 c2 $c2 c3 $c3 c4 $c4] poles $poles devices $devices]
+        transfer $transfer mirror_ratio $mirror_ratio gm_cascode $gm_cascode \
+        capacitances [dict create c1 $c1 c2 $c2 c3 $c3 c4 $c4] poles $poles devices $devices \
+        fold $fold stacks [dict get $op stacks]]
 }
 
 # Standard deviations from mismatch: each stage's differential output and
@@ -474,14 +689,14 @@ proc susize::model::mismatch {fits design corner setting} {
     set small [small_signal $fits $design $corner $setting]
     set d [dict get $small devices]
     set ut [dict get $small ut]
-    foreach name {load_stack sink pair2 load2 pair3 pmirror_ref nmirror_ref} {
+    foreach name {load_stack sink pair2 load2 pair3 source nmirror_ref nmirror_out} {
         if {![dict exists $d $name sigma_vt]} {
             error "the fits have no avt for the [dict get $d $name type] of $name at $corner"
         }
         set sigma($name) [dict get $d $name sigma_vt]
         set slope($name) [expr {[dict get $d $name n] * $ut}]
     }
-    set i3 [dict get $small currents i3]
+    set i [dict get $small currents]
 
     # The sinks' current error crosses the loads' conductance I/(n UT)
     set stage1 [expr {sqrt(2 * ($sigma(load_stack) ** 2 \
@@ -490,10 +705,17 @@ proc susize::model::mismatch {fits design corner setting} {
     set stage2 [expr {sqrt($gain2 ** 2 * ($stage1 ** 2 + 2 * $sigma(pair2) ** 2) \
         + 2 * $sigma(load2) ** 2)}]
 
-    # Both pfet mirrors and the nfet mirror copy the third OTA's halves to X
-    set current [expr {sqrt([dict get $small gm3_device] ** 2 * ($stage2 ** 2 + 2 * $sigma(pair3) ** 2) \
-        + $i3 ** 2 * (4 * ($sigma(pmirror_ref) / $slope(pmirror_ref)) ** 2 \
-        + 2 * ($sigma(nmirror_ref) / $slope(nmirror_ref)) ** 2))}]
+    # The pair's offset reaches X as its signal does; each side's sources
+    # reach X through the cascode, the first side's through the nfet mirror
+    # too, and the nfet mirror's own error carries the folded current
+    set transfer [dict get $small transfer]
+    set ratio [dict get $small mirror_ratio]
+    set pair [expr {[dict get $small gm3_device] * $transfer * (1 + $ratio) / 2.0}]
+    set sources [expr {[dict get $i source] * $sigma(source) / $slope(source) * $transfer}]
+    set mirror [expr {[dict get $i folded] * $ratio * hypot($sigma(nmirror_ref) / $slope(nmirror_ref), \
+        $sigma(nmirror_out) / $slope(nmirror_out))}]
+    set current [expr {sqrt($pair ** 2 * ($stage2 ** 2 + 2 * $sigma(pair3) ** 2) \
+        + $sources ** 2 * (1 + $ratio ** 2) + $mirror ** 2)}]
     return [dict create stage1 $stage1 stage2 $stage2 current $current \
         next1 [expr {$slope(pair2)}] next2 [expr {$slope(pair3)}]]
 }
@@ -536,24 +758,6 @@ proc susize::model::JunctionFigures {device drain_current} {
     set exponent [expr {($vgs - [dict get $device vgs_1n]) / [dict get $device ut]}]
     set scale [expr {double([dict get $device w]) / [dict get $device fit_w] * exp($exponent)}]
     return [list [expr {$ij * $scale}] [expr {$gj * $scale}]]
-}
-
-# Channel current of a DTMOS mirror diode whose two source junctions share
-# the diode node with it, and the junctions' current and conductance there
-proc susize::model::MirrorWells {reference output drain_current} {
-    set channel $drain_current
-    for {set pass 0} {$pass < 30} {incr pass} {
-        lassign [JunctionFigures $reference $channel] reference_current reference_conductance
-        # The output's junction sees the same gate voltage
-        set scale [expr {double([dict get $output w]) / [dict get $reference w]}]
-        set current [expr {$reference_current * (1 + $scale)}]
-        set next [expr {$drain_current - $current}]
-        if {$next < 0.05 * $drain_current} {
-            set next [expr {0.05 * $drain_current}]
-        }
-        set channel [expr {($channel + $next) / 2.0}]
-    }
-    return [list $channel $current [expr {$reference_conductance * (1 + $scale)}]]
 }
 
 # Sum of capacitances of a device; a missing one fails
@@ -610,6 +814,43 @@ proc susize::model::loop {resistance capacitance gm1 small frequency} {
     set sc [expr {$omega * $capacitance}]
     lassign [Multiply $k_real $k_imaginary 0.0 [expr {$resistance * $sc}]] real imaginary
     return [Divide $real $imaginary 1.0 [expr {$sc / $gm1}]]
+}
+
+# Filter resistance at a temperature, from the kit's coefficients of the
+# resistor body, which ngspice does not apply
+proc susize::model::filter_resistance {resistance temp} {
+    variable tempco
+    if {![info exists tempco]} {
+        set tempco [susize::filter::resistor_coefficients sky130]
+    }
+    return [susize::filter::resistance_at $resistance $temp $tempco]
+}
+
+# Admittance of the multiplier at X
+proc susize::model::admittance {small capacitance frequency} {
+    return [Divide 1.0 0.0 {*}[impedance $small $capacitance $frequency]]
+}
+
+# Cut-off of the unity-gain Sallen-Key built from this multiplier as C2 and
+# the same cell with twice the base capacitance as C1, at the filter
+# resistance of the corner's temperature
+proc susize::model::filter_cutoff {fits design corner setting temp} {
+    variable filter_grid
+    set small [small_signal $fits $design $corner $setting]
+    set capacitance [dict get $design capacitance]
+    set resistance [filter_resistance [dict get $design resistance] $temp]
+    set frequencies {}
+    set c2 {}
+    set c1 {}
+    set count [expr {int(round(log10([dict get $filter_grid to] / [dict get $filter_grid from]) \
+        * [dict get $filter_grid per_decade]))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set frequency [expr {[dict get $filter_grid from] * pow(10.0, $index / double([dict get $filter_grid per_decade]))}]
+        lappend frequencies $frequency
+        lappend c2 [admittance $small $capacitance $frequency]
+        lappend c1 [admittance $small [expr {2 * $capacitance}] $frequency]
+    }
+    return [susize::filter::cutoff_hz $resistance $frequencies $c1 $c2]
 }
 
 # Peak of the loop gain, its last unity crossing and the phase margin there
@@ -718,22 +959,25 @@ proc susize::model::noise_sources {small capacitance frequency} {
     set pair2 [GateNoise [{*}$get pair2] $i2 $frequency [expr {2 * $gm2}]]
     set load2_gm [expr {$i2 / ([dict get [{*}$get load2] n] * $ut)}]
     set load2 [DrainNoise [{*}$get load2] $i2 $frequency $load2_gm]
-    # The pair's drain noise reaches X as its signal current does
+    # Each side's pair and sources reach X through the cascode, the first
+    # side through the nfet mirror as well, which adds its own noise
+    set transfer [dict get $small transfer]
+    set ratio [dict get $small mirror_ratio]
+    set side [expr {$transfer ** 2 * (1 + $ratio ** 2)}]
+    # The tail holds the pair's sum, so each device's noise splits half to
+    # each side and reaches X with (1 + r)^2/2
     set pair3 [expr {[DrainNoise [{*}$get pair3] $i3 $frequency [dict get $small gm3_device]] \
-        * (2 * $gm3 / [dict get $small gm3_device]) ** 2}]
-    # The pfet mirror output copies the channel's share of its reference's noise
-    set mirror [dict get $i mirror]
-    set channel [dict get $i channel]
-    set pref [{*}$get pmirror_ref]
-    set pout [{*}$get pmirror_out]
-    set pmirror [expr {[DrainNoise $pref $channel $frequency [expr {$channel / ([dict get $pref n] * $ut)}]] \
-        * ([dict get $small copy] * [Ratio $pout $pref]) ** 2 \
-        + [DrainNoise $pout $mirror $frequency [expr {$mirror / ([dict get $pout n] * $ut)}]]}]
-    set nmirror 0.0
-    foreach name {nmirror_ref nmirror_out} {
-        set device [{*}$get $name]
-        set nmirror [expr {$nmirror + [DrainNoise $device $mirror $frequency [expr {$mirror / ([dict get $device n] * $ut)}]]}]
-    }
+        * $transfer ** 2 * (1 + $ratio) ** 2 / 2.0}]
+    set source [{*}$get source]
+    set source_current [dict get $i source]
+    set source_noise [expr {[DrainNoise $source $source_current $frequency \
+        [expr {$source_current / ([dict get $source n] * $ut)}]] * $side}]
+    set folded [dict get $i folded]
+    set nref [{*}$get nmirror_ref]
+    set nout [{*}$get nmirror_out]
+    set nmirror [expr {[DrainNoise $nref $folded $frequency [expr {$folded / ([dict get $nref n] * $ut)}]] \
+        * $ratio ** 2 + [DrainNoise $nout [expr {$folded * $ratio}] $frequency \
+        [expr {$folded * $ratio / ([dict get $nout n] * $ut)}]]}]
 
     # The sensing sink's current reaches the follower's drain below Gm1/C and
     # C above it, the follower's own noise only above it; the replica branch
@@ -745,8 +989,9 @@ proc susize::model::noise_sources {small capacitance frequency} {
         loads [expr {2 * $load * $k ** 2}] \
         gain_pair [expr {2 * $pair2 * ($k / $ro1) ** 2}] \
         gain_loads [expr {2 * $load2 * ($k / (2 * $gm2 * $ro1)) ** 2}] \
-        out_pair [expr {2 * $pair3}] \
-        out_mirrors [expr {2 * $pmirror + $nmirror}]]
+        out_pair $pair3 \
+        out_sources $source_noise \
+        out_mirror $nmirror]
     return $sources
 }
 
@@ -826,6 +1071,9 @@ proc susize::model::predict {fits design corner setting} {
         r_k_go1 [expr {$resistance * $k * $go1}] \
         junction_a $junction \
         supply_a [dict get $small currents supply] \
+        own_supply_a [dict get $small currents own] shared_supply_a [dict get $small currents shared] \
+        source_ratio [expr {[dict get $small currents source] / [dict get $small currents i3]}] \
+        transfer [dict get $small transfer] \
         gamma_fit $gamma_fit gamma_kappa $gamma_kappa \
         poles_hz [dict map {name pole} [dict get $small poles] {expr {$pole / (2 * acos(-1))}}]]
 }

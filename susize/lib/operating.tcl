@@ -7,14 +7,19 @@ package require susize::spice
 package require susize::study
 
 namespace eval susize::operating {
-    namespace export read_bias probes cells check_cells header deck read_run collect judge verdict
+    namespace export read_bias read_swing read_probes probes points cells check_cells header deck \
+        read_run collect judge verdict least_stacks
     variable settings {lowest middle highest}
     variable currents {ib1 ib2 ib3}
+    # REF moves by these multiples of the swing at each setting
+    variable shifts {lowest {-1 0 1} middle {0} highest {-1 0 1}}
     # Each stage's differential output must sit within stage_ut of the next
-    # pair, which keeps stack_ut across its tail and pair
+    # pair, and every current source, pair and tail keeps stack_ut
     variable limits {stage_ut 2 stack_ut 4}
     variable stages {stage1 stage2}
-    variable judged {gain_tail gain_pair out_tail out_pair}
+    # REF is an ideal source, so a point whose REF strays further than this
+    # from its shift did not take its alterparam
+    variable ref_tolerance 1e-4
 }
 
 # Read a bias file: the filter resistance and the three bias sets
@@ -48,24 +53,88 @@ proc susize::operating::read_bias {path} {
     return [dict create resistance $resistance settings $sets]
 }
 
-# Return the nodes and stacks that the bench reads from a study candidate
-proc susize::operating::probes {candidate} {
-    variable judged
-    set probes [dict create nodeset [dict get $candidate nodeset] stacks [dict get $candidate stacks]]
+# Read the swing of REF from a targets file
+proc susize::operating::read_swing {path} {
+    set body [susize::cell::read_dict $path "targets file" "keys and values"]
+    if {![dict exists $body swing]} {
+        error "$path: no swing entry"
+    }
+    set swing [dict get $body swing]
+    if {![string is double -strict $swing] || $swing <= 0} {
+        error "$path: swing $swing is not a positive number"
+    }
+    return $swing
+}
+
+# Read a probes file: the node guesses, the two stages and the stacks
+proc susize::operating::read_probes {path} {
+    set body [susize::cell::read_dict $path "probes file" "keys and values"]
+    foreach key {nodeset stage1 stage2 stacks} {
+        if {![dict exists $body $key]} {
+            error "$path: no $key entry"
+        }
+    }
+    if {[catch {probes $body} probes]} {
+        error "$path: $probes"
+    }
+    return $probes
+}
+
+# Return the nodes and stacks that the bench reads from a dict of probes
+proc susize::operating::probes {body} {
+    set nodeset [dict get $body nodeset]
+    if {[catch {dict size $nodeset}]} {
+        error "nodeset is not a dict of node and voltage"
+    }
+    dict for {node value} $nodeset {
+        if {![string is double -strict $value]} {
+            error "the guess of $node is not a number: $value"
+        }
+    }
+    set stacks [dict get $body stacks]
+    if {[catch {dict size $stacks} count] || $count == 0} {
+        error "stacks is not a dict of name and expression"
+    }
+    dict for {name expression} $stacks {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            error "stack name $name is not lower-case letters, digits and underscores"
+        }
+        if {[string trim $expression] eq ""} {
+            error "stack $name has no expression"
+        }
+    }
+    set probes [dict create nodeset $nodeset stacks $stacks]
     foreach {stage first second} {stage1 p1 n1 stage2 n2 p2} {
-        set expression [string map {" " ""} [dict get $candidate $stage]]
+        set expression [string map {" " ""} [dict get $body $stage]]
         if {![regexp {^v\(([A-Za-z0-9_.]+)\)-v\(([A-Za-z0-9_.]+)\)$} $expression -> plus minus]} {
-            error "$stage must be the difference of two node voltages, v(A)-v(B), not [dict get $candidate $stage]"
+            error "$stage must be the difference of two node voltages, v(A)-v(B), not [dict get $body $stage]"
         }
         dict set probes $first $plus
         dict set probes $second $minus
     }
-    foreach name $judged {
-        if {![dict exists $probes stacks $name]} {
-            error "the candidate has no stack $name"
+    return $probes
+}
+
+# Return the operating points of a corner, each a dict of name, setting,
+# shift of REF and the three bias currents. A shifted point is named after
+# its setting and the side of REF's level it lies on.
+proc susize::operating::points {bias swing} {
+    variable settings
+    variable shifts
+    set points {}
+    foreach setting $settings {
+        foreach multiple [dict get $shifts $setting] {
+            set name $setting
+            if {$multiple < 0} {
+                append name _below
+            } elseif {$multiple > 0} {
+                append name _above
+            }
+            set point [dict create name $name setting $setting shift [expr {$multiple * $swing}]]
+            lappend points [dict merge [dict get $bias $setting] $point]
         }
     }
-    return $probes
+    return $points
 }
 
 # Return the cells of a netlist hierarchy in folder, each after the cells it
@@ -135,13 +204,13 @@ proc susize::operating::check_cells {folder cells sizes templates scratch} {
 }
 
 # Write the header of one corner's run: models, temperature, parameters,
-# cells and the node guesses
-proc susize::operating::header {corner library folder cells resistance bias nodeset} {
+# cells and the node guesses. The parameters start at the first point.
+proc susize::operating::header {corner library folder cells resistance points nodeset} {
     set lines [list [susize::spice::corner_lines $library $corner] \
         ".option gmin=1e-15 abstol=1e-16 reltol=1e-4"]
-    set lowest [dict get $bias lowest]
+    set first [lindex $points 0]
     lappend lines ".param vdd=[dict get $corner vdd] resistance=$resistance\
-ib1=[dict get $lowest ib1] ib2=[dict get $lowest ib2] ib3=[dict get $lowest ib3]"
+ib1=[dict get $first ib1] ib2=[dict get $first ib2] ib3=[dict get $first ib3] shift=[dict get $first shift]"
     foreach cell $cells {
         set path [file normalize [file join $folder $cell.spice]]
         if {![file readable $path]} {
@@ -156,8 +225,7 @@ ib1=[dict get $lowest ib1] ib2=[dict get $lowest ib2] ib3=[dict get $lowest ib3]
 }
 
 # Fill the deck template for one corner
-proc susize::operating::deck {template header top probes bias} {
-    variable settings
+proc susize::operating::deck {template header top probes points} {
     variable currents
     set keys [dict create header $header top $top]
     foreach node {p1 n1 n2 p2} {
@@ -168,30 +236,33 @@ proc susize::operating::deck {template header top probes bias} {
         lappend lines "  let stack_$name = $expression" "  print stack_$name"
     }
     dict set keys stack_lines [join $lines \n]
-    dict set keys settings $settings
-    foreach current $currents {
-        dict set keys ${current}_values [lmap setting $settings {dict get $bias $setting $current}]
+    dict set keys points [lmap point $points {dict get $point name}]
+
+    # Wrap each value, because compose reads "0.0 -0.05" as one difference
+    foreach key [concat $currents shift] {
+        dict set keys ${key}_values [join [lmap point $points {string cat ( [dict get $point $key] )}]]
     }
     return [susize::cell::fill $template $keys]
 }
 
-# Figures that every setting of a run prints
+# Figures that every point of a run prints
 proc susize::operating::figures {stacks} {
-    return [concat {p1 n1 stage1 n2 p2 stage2 x_ref} [lmap name $stacks {string cat stack_ $name}]]
+    return [concat {p1 n1 stage1 n2 p2 stage2 x_ref ref_shift supply} [lmap name $stacks {string cat stack_ $name}]]
 }
 
-# Read one corner's log into a dict of setting to figures. Each setting's
-# figures follow its line "setting = INDEX", and the messages of its
-# solution are in op-SETTING beside the log.
-proc susize::operating::read_run {path stacks} {
-    variable settings
+# Read one corner's log into a dict of point name to figures. Each point's
+# figures follow its line "point = INDEX", and the messages of its solution
+# are in op-POINT beside the log.
+proc susize::operating::read_run {path stacks points} {
+    variable ref_tolerance
+    set names [lmap point $points {dict get $point name}]
     set folder [file dirname $path]
-    foreach setting $settings {
-        set messages [file join $folder op-$setting]
+    foreach name $names {
+        set messages [file join $folder op-$name]
         if {[file exists $messages]} {
             set status [susize::spice::check_log $messages]
             if {$status ne "ok"} {
-                error "$setting: $status"
+                error "$name: $status"
             }
         }
     }
@@ -199,69 +270,85 @@ proc susize::operating::read_run {path stacks} {
     if {$status ne "ok"} {
         error $status
     }
-    foreach setting $settings {
-        if {![file readable [file join $folder op-$setting]]} {
-            error "$setting: no operating-point messages at [file join $folder op-$setting]"
+    foreach name $names {
+        if {![file readable [file join $folder op-$name]]} {
+            error "$name: no operating-point messages at [file join $folder op-$name]"
         }
     }
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
 
-    # Sort the printed figures into settings
-    set runs {}
-    set setting {}
+    # Refuse an index past the end of a vector, which ngspice only warns of
+    # and then reads as the last element
     set number 0
     foreach line $lines {
         incr number
-        if {![regexp {^([a-z][a-z0-9_]*) = (.*)$} $line -> name value]} {
+        if {[regexp {Warning: (upper|lower) limit} $line]} {
+            error "line $number: ngspice indexed past a vector: [string trim $line]"
+        }
+    }
+
+    # Sort the printed figures into points
+    set runs {}
+    set current {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^([a-z][a-z0-9_]*) = (.*)$} $line -> figure value]} {
             continue
         }
         set value [string trim $value]
-        if {$name eq "setting"} {
+        if {$figure eq "point"} {
             set index [dict size $runs]
-            if {![string is double -strict $value] || $value != $index || $index >= [llength $settings]} {
-                error "line $number: setting $value out of order, expected $index"
+            if {![string is double -strict $value] || $value != $index || $index >= [llength $names]} {
+                error "line $number: point $value out of order, expected $index"
             }
-            set setting [lindex $settings $index]
-            dict set runs $setting {}
+            set current [lindex $names $index]
+            dict set runs $current {}
             continue
         }
-        if {$setting eq ""} {
-            error "line $number: $name printed before any setting"
+        if {$current eq ""} {
+            error "line $number: $figure printed before any point"
         }
         if {![string is double -strict $value]} {
-            error "$setting: line $number: $name is not a number: $value"
+            error "$current: line $number: $figure is not a number: $value"
         }
-        if {[dict exists $runs $setting $name]} {
-            error "$setting: line $number: $name printed twice"
+        if {[dict exists $runs $current $figure]} {
+            error "$current: line $number: $figure printed twice"
         }
-        dict set runs $setting $name $value
+        dict set runs $current $figure $value
     }
 
-    # Every setting must hold every figure
-    foreach setting $settings {
-        if {![dict exists $runs $setting]} {
-            error "$setting: the run printed no figures"
+    # Every point must hold every figure, with REF at its shift
+    foreach point $points {
+        set name [dict get $point name]
+        if {![dict exists $runs $name]} {
+            error "$name: the run printed no figures"
         }
-        foreach name [figures $stacks] {
-            if {![dict exists $runs $setting $name]} {
-                error "$setting: the run printed no $name"
+        foreach figure [figures $stacks] {
+            if {![dict exists $runs $name $figure]} {
+                error "$name: the run printed no $figure"
             }
+        }
+        set shift [dict get $runs $name ref_shift]
+        if {abs($shift - [dict get $point shift]) > $ref_tolerance} {
+            error "$name: REF sits [format %.1f [expr {$shift * 1e3}]] mV from its level,\
+not [format %.1f [expr {[dict get $point shift] * 1e3}]] mV"
         }
     }
     return $runs
 }
 
 # Read the run of every corner from folder/CORNER/run.log; return a dict of
-# runs (corner to setting to figures) and failures (one message each)
-proc susize::operating::collect {folder corners stacks} {
-    variable settings
+# runs (corner to point to figures) and failures (one message each)
+proc susize::operating::collect {folder corners stacks points} {
+    set names [lmap point $points {dict get $point name}]
     set runs {}
     set failures {}
     foreach corner $corners {
-        if {[catch {read_run [file join $folder $corner run.log] $stacks} result]} {
-            set separator [expr {[lindex [split $result :] 0] in $settings ? " " : ": "}]
+        if {[catch {read_run [file join $folder $corner run.log] $stacks $points} result]} {
+            set separator [expr {[lindex [split $result :] 0] in $names ? " " : ": "}]
             lappend failures "$corner$separator$result"
         } else {
             dict set runs $corner $result
@@ -270,14 +357,16 @@ proc susize::operating::collect {folder corners stacks} {
     return [dict create runs $runs failures $failures]
 }
 
-# Judge one corner and setting at thermal voltage ut. Returns a dict of
-# least (the stack with the least margin and that margin in UT) and failures.
+# Judge one point at thermal voltage ut. Returns a dict of least (the stack
+# with the least margin and that margin in UT) and failures.
 proc susize::operating::judge {figures stacks ut} {
     variable limits
     variable stages
-    variable judged
     if {![string is double -strict $ut] || $ut <= 0} {
         error "thermal voltage $ut is not a positive number"
+    }
+    if {[llength $stacks] == 0} {
+        error "no stacks to judge"
     }
     foreach name [concat $stages [lmap stack $stacks {string cat stack_ $stack}]] {
         if {![dict exists $figures $name]} {
@@ -299,13 +388,9 @@ proc susize::operating::judge {figures stacks ut} {
     set stack_limit [dict get $limits stack_ut]
     set voltages {}
     foreach name $stacks {
-        dict set voltages $name [dict get $figures stack_$name]
-    }
-    foreach name $judged {
-        if {![dict exists $voltages $name]} {
-            error "no stack $name to judge"
-        }
-        set margin [expr {[dict get $voltages $name] / $ut}]
+        set voltage [dict get $figures stack_$name]
+        dict set voltages $name $voltage
+        set margin [expr {$voltage / $ut}]
         if {$margin < $stack_limit} {
             lappend failures "$name is [format %.3f $margin] UT, below $stack_limit UT"
         }
@@ -313,10 +398,9 @@ proc susize::operating::judge {figures stacks ut} {
     return [dict create least [susize::study::least_margin $voltages $ut] failures $failures]
 }
 
-# Judge every corner and setting of the runs; return a dict of rows (one
-# dict of corner, setting, ut, figures and least each) and failures
-proc susize::operating::verdict {runs corners stacks} {
-    variable settings
+# Judge every corner and point of the runs; return a dict of rows (one dict
+# of corner, point, setting, shift, ut, figures and least each) and failures
+proc susize::operating::verdict {runs corners stacks points} {
     set rows {}
     set failures {}
     foreach corner $corners {
@@ -325,15 +409,39 @@ proc susize::operating::verdict {runs corners stacks} {
             continue
         }
         set ut [susize::fit::thermal_voltage [dict get $corner temp]]
-        foreach setting $settings {
-            set figures [dict get $runs $name $setting]
+        foreach point $points {
+            set point_name [dict get $point name]
+            set figures [dict get $runs $name $point_name]
             set judgement [judge $figures $stacks $ut]
             foreach failure [dict get $judgement failures] {
-                lappend failures "$name $setting: $failure"
+                lappend failures "$name $point_name: $failure"
             }
-            lappend rows [dict create corner $name setting $setting ut $ut figures $figures \
-                least [dict get $judgement least]]
+            lappend rows [dict create corner $name point $point_name setting [dict get $point setting] \
+                shift [dict get $point shift] ut $ut figures $figures least [dict get $judgement least]]
         }
     }
     return [dict create rows $rows failures $failures]
+}
+
+# Return, for each stack, the row where it keeps the least margin, as a dict
+# of stack to margin in UT, corner, setting and shift. The first of equal
+# margins is kept.
+proc susize::operating::least_stacks {rows stacks} {
+    if {[llength $rows] == 0} {
+        error "no operating points to compare"
+    }
+    set least {}
+    foreach stack $stacks {
+        foreach row $rows {
+            if {![dict exists $row figures stack_$stack]} {
+                error "[dict get $row corner] [dict get $row point]: no stack $stack"
+            }
+            set margin [expr {[dict get $row figures stack_$stack] / [dict get $row ut]}]
+            if {![dict exists $least $stack] || $margin < [lindex [dict get $least $stack] 0]} {
+                dict set least $stack [list $margin [dict get $row corner] [dict get $row setting] \
+                    [dict get $row shift]]
+            }
+        }
+    }
+    return $least
 }

@@ -8,3 +8,4 @@ package ifneeded susize::operating 0.1 [list source [file join $dir operating.tc
 package ifneeded susize::model 0.1 [list source [file join $dir model.tcl]]
 package ifneeded susize::proof 0.1 [list source [file join $dir proof.tcl]]
 package ifneeded susize::size 0.1 [list source [file join $dir size.tcl]]
+package ifneeded susize::filter 0.1 [list source [file join $dir filter.tcl]]

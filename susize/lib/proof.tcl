@@ -2,11 +2,16 @@
 
 package provide susize::proof 0.1
 package require susize::spice
+package require susize::filter
 
 namespace eval susize::proof {
-    namespace export inner_net reading_limit k_from_admittance settle_ratio noise_power error_db x_shift_mv figures
+    namespace export inner_net reading_limit k_from_admittance settle_ratio noise_power error_db x_shift_mv figures \
+        doubled_multiplier filter_cutoff
     # Relative slack on a frequency or time bound, for the digits a raw file keeps
     variable slack 1e-9
+    # Band of the admittance sweep, the tune bench's
+    variable band {0.01 1e4}
+    variable base_model sky130_fd_pr__cap_mim_m3_1
 }
 
 # Fail unless every value is a finite number above zero
@@ -46,18 +51,134 @@ proc susize::proof::Scale {plot name} {
     return $values
 }
 
-# Name an inner net of the multiplier instance xdut for ngspice, from the
-# text of the netlist that signoff hands over: hierarchical in a schematic,
-# flattened with an underscore in an extracted netlist
-proc susize::proof::inner_net {netlist path} {
+# Name an inner net of a multiplier instance (xdut unless named) for ngspice,
+# from the text of the netlist that signoff hands over: hierarchical in a
+# schematic, flattened with an underscore in an extracted netlist
+proc susize::proof::inner_net {netlist path {top xdut}} {
+    # A net of the multiplier's own level keeps its name in both netlists
+    if {[string first / $path] < 0} {
+        if {[regexp -nocase "\\m${path}\\M" $netlist]} {
+            return $top.$path
+        }
+        error "the netlist has no net $path"
+    }
     lassign [split $path /] instance net
     if {[regexp -nocase -line {^\s*\.subckt\s+ota_sense\s} $netlist]} {
-        return xdut.$instance.$net
+        return $top.$instance.$net
     }
     if {[regexp -nocase "\\m${instance}_${net}\\M" $netlist]} {
-        return xdut.${instance}_$net
+        return $top.${instance}_$net
     }
     error "the netlist has no net $path"
+}
+
+# Split a card, a list of lines, into words, keeping a quoted or braced
+# value whole
+proc susize::proof::Words {card} {
+    set lines {}
+    foreach line $card {
+        regsub {^\s*\+} $line {} line
+        lappend lines $line
+    }
+    regsub -all {\s*=\s*} [join $lines " "] = card
+    return [regexp -all -inline {[^\s=]+=(?:'[^']*'|\{[^\}]*\}|\S+)|\S+} $card]
+}
+
+# Return the subcircuit cmult of a netlist's text, renamed and with its base
+# capacitor doubled: every MIM device between the port X and the inner net
+# Y, one line in a schematic and many in an extracted netlist. Each device
+# gets twice its m, which the kit's MIM subcircuit takes.
+proc susize::proof::doubled_multiplier {netlist name} {
+    variable base_model
+
+    # Group the lines into cards, a card's continuation lines with it
+    set cards {}
+    foreach line [split $netlist \n] {
+        set line [string trimright $line \r]
+        if {[regexp {^\s*\+} $line] && [llength $cards] > 0} {
+            lset cards end end+1 $line
+        } else {
+            lappend cards [list $line]
+        }
+    }
+
+    # Find the subcircuit and check that the new name is free
+    set first {}
+    set last {}
+    set index 0
+    foreach card $cards {
+        set words [Words $card]
+        set kind [string tolower [lindex $words 0]]
+        if {$kind eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            error "the netlist holds a subcircuit $name already"
+        }
+        if {$kind eq ".subckt" && [string equal -nocase [lindex $words 1] cmult]} {
+            if {$first ne ""} {
+                error "the netlist holds two subcircuits cmult"
+            }
+            set first $index
+        } elseif {$first ne "" && $last eq "" && $kind eq ".ends"} {
+            set last $index
+        }
+        incr index
+    }
+    if {$first eq ""} {
+        error "the netlist has no subcircuit cmult"
+    }
+    if {$last eq ""} {
+        error "the subcircuit cmult has no .ends"
+    }
+
+    # Rename it, keeping its ports and defaults
+    set head [Words [lindex $cards $first]]
+    set ports {}
+    foreach word [lrange $head 2 end] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend ports [string toupper $word]
+    }
+    if {"X" ni $ports} {
+        error "the subcircuit cmult has no port X"
+    }
+    set lines [list [join [lreplace $head 1 1 $name] " "]]
+
+    # Double every MIM device between X and Y
+    set doubled 0
+    foreach card [lrange $cards $first+1 $last-1] {
+        set words [Words $card]
+        set positional [lsearch -all -inline -not $words *=*]
+        set model [lindex $positional end]
+        set nodes [lsort [string toupper [lrange $positional 1 end-1]]]
+        if {![string match -nocase x* [lindex $words 0]] || ![string equal -nocase $model $base_model]
+                || $nodes ne {X Y}} {
+            lappend lines {*}$card
+            continue
+        }
+        set index [lsearch -nocase -glob $words m=*]
+        if {$index < 0} {
+            lappend words m=2
+        } else {
+            set value [string range [lindex $words $index] 2 end]
+            if {![regexp {^[0-9]+$} $value] || $value < 1} {
+                error "cannot double m=$value of [lindex $words 0], which must be a whole count"
+            }
+            lset words $index m=[expr {2 * $value}]
+        }
+        lappend lines [join $words " "]
+        incr doubled
+    }
+    if {$doubled == 0} {
+        error "the subcircuit cmult has no base capacitor, a $base_model from X to Y"
+    }
+
+    # Close it under the new name
+    set ends [Words [lindex $cards $last]]
+    if {[llength $ends] > 1} {
+        set ends [lreplace $ends 1 1 $name]
+    }
+    lappend lines [join $ends " "]
+    return [join $lines \n]\n
 }
 
 # Highest frequency at which the admittance may be read: a tenth of Gm1/(2 pi C)
@@ -261,4 +382,43 @@ proc susize::proof::figures {folder setting prediction step} {
         settle_ratio [settle_ratio $plots(tran) x $step $tau] \
         x_shift_mv [x_shift_mv $plots(shift)] \
         noise_v2 $noise tau $tau]
+}
+
+# Return the cut-off of the Sallen-Key of the two multipliers from the sweep
+# of a bias set, which holds the impedances at X of C1's (z1) and of C2's
+# (z2) with the bench's DC-path resistance across each. That resistance is
+# taken off both admittances, and the filter's resistance sets the response.
+proc susize::proof::filter_cutoff {folder setting resistance filter_resistance} {
+    variable band
+    variable slack
+    set status [susize::spice::check_log [file join $folder run.log]]
+    if {$status ne "ok"} {
+        error "[file join $folder run.log]: $status"
+    }
+    Positive resistance $resistance
+    set path [file join $folder filter-$setting.raw]
+    set plot [lindex [susize::spice::read_raw $path] 0]
+    set frequencies [Scale $plot frequency]
+    lassign $band from to
+    if {[lindex $frequencies 0] > $from * (1 + $slack) || [lindex $frequencies end] < $to * (1 - $slack)} {
+        error "$path runs from [lindex $frequencies 0] to [lindex $frequencies end] Hz, not over $from to $to Hz"
+    }
+
+    # Take 1/Z less 1/R at each frequency
+    foreach side {1 2} {
+        set reals [Vector $plot z${side}_real]
+        set imaginaries [Vector $plot z${side}_imag]
+        if {[llength $reals] != [llength $frequencies] || [llength $imaginaries] != [llength $frequencies]} {
+            error "$path: the impedance vectors of z$side are not as long as the frequency"
+        }
+        set admittances($side) {}
+        foreach f $frequencies re $reals im $imaginaries {
+            set magnitude [expr {double($re) * $re + double($im) * $im}]
+            if {$magnitude == 0} {
+                error "$path: the impedance z$side is zero at $f Hz"
+            }
+            lappend admittances($side) [list [expr {$re / $magnitude - 1.0 / $resistance}] [expr {-$im / $magnitude}]]
+        }
+    }
+    return [susize::filter::cutoff_hz $filter_resistance $frequencies $admittances(1) $admittances(2)]
 }

@@ -18,11 +18,15 @@ namespace eval susize::size {
         mirror_error {max 0.05}
         r_k_go1 {max 0.05}
         margin_deg {min 45}
-        supply_na {max 15}
+        source_ratio {min 1.5}
+        floor_ratio {min 10}
+        filter_supply_na {max 50}
+        fc_filter_lowest_hz {max 2}
+        fc_filter_highest_hz {min 40}
     }
     # Stacks whose pair sits on REF, which the headroom check reads at REF less the swing
     variable headroom {sense_sink sense_loop_tail gain_loop_tail}
-    variable target_keys {start resistance capacitance corner cutoff_hz x1_least ib2 swing shift_target floor_target floor matched}
+    variable target_keys {start chosen resistance capacitance corner cutoff_hz cutoff_margin x1_least ib2 swing shift_target floor_target source_ratio buffer_supply floor matched}
 }
 
 # Read and check the targets file
@@ -34,7 +38,7 @@ proc susize::size::read_targets {path} {
             error "$path: no $key"
         }
     }
-    foreach key {resistance capacitance x1_least ib2 swing shift_target floor_target} {
+    foreach key {resistance capacitance x1_least ib2 swing shift_target floor_target source_ratio buffer_supply cutoff_margin} {
         set value [dict get $targets $key]
         if {![string is double -strict $value] || $value <= 0} {
             error "$path: $key must be a positive number, not \"$value\""
@@ -54,6 +58,14 @@ proc susize::size::read_targets {path} {
             error "$path: $key is a fraction of its limit, not [dict get $targets $key]"
         }
     }
+    if {[catch {dict size [dict get $targets chosen]}]} {
+        error "$path: chosen is not a dict of cell to sizes"
+    }
+    dict for {cell sizes} [dict get $targets chosen] {
+        if {[catch {dict size $sizes}]} {
+            error "$path: chosen sizes of $cell are not a dict"
+        }
+    }
     foreach entry [dict get $targets floor] {
         if {[llength $entry] != 3} {
             error "$path: floor entry \"$entry\" is not a cell, a width key and a length key"
@@ -67,12 +79,16 @@ proc susize::size::read_targets {path} {
     return $targets
 }
 
-# Bias sets for a design: IB3 for the least x1 over the corners, IB1 for each
-# cut-off at the target corner, IB2 fixed
-proc susize::size::bias_sets {fits targets sizes corners} {
+# Bias sets for a design: IB3 for the least x1 over the corners, with R at
+# each corner's temperature; IB1 of the lowest set for the filter's cut-off
+# at its highest corner and of the highest set at its lowest corner, each
+# with the margin, and of the middle set at the target corner; IB2 fixed.
+# conditions holds each corner's vdd and temp.
+proc susize::size::bias_sets {fits targets sizes conditions} {
     set resistance [dict get $targets resistance]
     set capacitance [dict get $targets capacitance]
     set corner [dict get $targets corner]
+    set corners [dict keys $conditions]
     if {$corner ni $corners} {
         error "target corner $corner is not a corner of the specification"
     }
@@ -83,39 +99,75 @@ proc susize::size::bias_sets {fits targets sizes corners} {
         dict set settings $setting [dict create ib1 1e-10 ib2 $ib2 ib3 $ib3]
     }
 
-    # x1 = Gm1 k R grows with IB3 alone, so one step sets it
+    # x1 = Gm1 k R grows with IB3 alone, so one step sets it. The shares that
+    # the losses at the folded pair's drains and a second pair short of
+    # saturation take from k are faults that the stack checks report, so IB3
+    # is not raised to make up for them.
     set design [Design $sizes $resistance $capacitance $settings]
     set least {}
-    # The shares that the pfet mirror wells and a third pair short of
-    # saturation take from k are faults that the junction and stack checks
-    # report, so IB3 is not raised to make up for them
     foreach name $corners {
         set small [susize::model::small_signal $fits $design $name middle]
-        set x1 [expr {[dict get $small gm1] * [dict get $small k_intact] * $resistance}]
+        set filter [susize::model::filter_resistance $resistance [dict get $conditions $name temp]]
+        set x1 [expr {[dict get $small gm1] * [dict get $small k_intact] * $filter}]
         if {$least eq "" || $x1 < $least} {
             set least $x1
         }
     }
     set ib3 [Round [expr {$ib3 * [dict get $targets x1_least] / $least}] 1e-10]
 
-    # k follows IB3/IB1 with a factor c near 1 that moves a little with IB1
+    # The cut-off falls nearly as 1/IB1, so each pass scales IB1 by the miss
+    # of the corner that binds, found again over every corner at the end
+    set margin [dict get $targets cutoff_margin]
+    set goals [dict create lowest [expr {[dict get $targets cutoff_hz lowest] / (1 + $margin)}] \
+        middle [dict get $targets cutoff_hz middle] \
+        highest [expr {[dict get $targets cutoff_hz highest] * (1 + $margin)}]]
     foreach setting $susize::model::settings {
-        set k [expr {1.0 / (2 * acos(-1) * [dict get $targets cutoff_hz $setting] * $resistance * $capacitance)}]
+        set goal [dict get $goals $setting]
+        set k [expr {1.0 / (2 * acos(-1) * $goal * $resistance * $capacitance)}]
         set ib1 [expr {$ib3 / $k}]
-        for {set pass 0} {$pass < 4} {incr pass} {
+        set binding [expr {$setting eq "middle" ? [list $corner] : $corners}]
+        for {set round 0} {$round < 3} {incr round} {
+            for {set pass 0} {$pass < 6} {incr pass} {
+                dict set settings $setting [dict create ib1 $ib1 ib2 $ib2 ib3 $ib3]
+                set design [Design $sizes $resistance $capacitance $settings]
+                lassign [BindingCutoff $fits $design $conditions $binding $setting] fc binder
+                set ib1 [expr {$ib1 * $goal / $fc}]
+                set binding [list $binder]
+                if {abs($fc / $goal - 1) < 1e-3} {
+                    break
+                }
+            }
             dict set settings $setting [dict create ib1 $ib1 ib2 $ib2 ib3 $ib3]
             set design [Design $sizes $resistance $capacitance $settings]
-            set small [susize::model::small_signal $fits $design $corner $setting]
-            set ib1 [expr {$ib1 * [dict get $small k] / $k}]
+            set binding [expr {$setting eq "middle" ? [list $corner] : $corners}]
+            lassign [BindingCutoff $fits $design $conditions $binding $setting] fc binder
+            if {abs($fc / $goal - 1) < 2e-3} {
+                break
+            }
+            set binding [list $binder]
         }
         dict set settings $setting [dict create ib1 [format %.3g $ib1] ib2 $ib2 ib3 $ib3]
     }
     return $settings
 }
 
-# Round up to a step, leaving a value within a thousandth of a step on it
+# The filter's cut-off that binds a set over corners: the highest for the
+# lowest set, the lowest otherwise. Returns the cut-off and its corner.
+proc susize::size::BindingCutoff {fits design conditions corners setting} {
+    set worst {}
+    foreach name $corners {
+        set fc [susize::model::filter_cutoff $fits $design $name $setting [dict get $conditions $name temp]]
+        if {$worst eq "" || ($setting eq "lowest" ? $fc > [lindex $worst 0] : $fc < [lindex $worst 0])} {
+            set worst [list $fc $name]
+        }
+    }
+    return $worst
+}
+
+# Round up to a step, leaving a value within a thousandth of a step above a
+# whole step on that step
 proc susize::size::Round {value step} {
-    set count [expr {ceil($value / $step * (1 - 1e-3))}]
+    set count [expr {ceil($value / $step - 1e-3)}]
     return [format %.4g [expr {$count * $step}]]
 }
 
@@ -206,11 +258,36 @@ proc susize::size::scale_matched {fits targets sizes settings corners} {
             dict set sizes $cell $width_key $wider
             dict set sizes $cell $length_key $longer
         }
+        set sizes [Tie $sizes]
         if {!$grown} {
             break
         }
     }
     return [list $sizes $factors]
+}
+
+# Give the fold bias's reference the unit of the folded sources, because a
+# reference of another width or length would not copy at its ratio
+proc susize::size::Tie {sizes} {
+    foreach key {w_source l_source} {
+        dict set sizes fold_bias $key [dict get $sizes ota_out $key]
+    }
+    return $sizes
+}
+
+# Width of the reference's feed that gives the sources their ratio to the
+# third pair's branch current at the target corner
+proc susize::size::source_feed {fits targets sizes settings} {
+    set corner [dict get $targets corner]
+    set goal [dict get $targets source_ratio]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set design [Design $sizes [dict get $targets resistance] [dict get $targets capacitance] $settings]
+        set op [susize::model::operating $fits $design $corner [susize::model::supply $corner] middle]
+        set ratio [expr {[dict get $op currents source] / [dict get $op currents i3]}]
+        set width [dict get $sizes fold_bias w_feed_reference]
+        dict set sizes fold_bias w_feed_reference [format %.2f [expr {ceil($width * $goal / $ratio * 100 - 1e-6) / 100.0}]]
+    }
+    return $sizes
 }
 
 # Size the floor-bound mirror: the longest devices, and the widest that keep
@@ -251,12 +328,13 @@ proc susize::size::size_floor {fits targets sizes settings corners} {
 
 # Every check of the plan's table at every corner and bias set. A row is
 # check, figure, corner, setting, REF shift and where.
-proc susize::size::checks {fits design corners conditions swing} {
+proc susize::size::checks {fits design corners conditions swing buffer} {
     variable headroom
     set rows {}
     foreach corner $corners {
         set vdd [dict get $conditions $corner vdd]
-        set hot [expr {[dict get $conditions $corner temp] >= 85}]
+        set temp [dict get $conditions $corner temp]
+        set hot [expr {$temp >= 85}]
         foreach setting $susize::model::settings {
             # Stacks and headroom with REF moved by the swing
             foreach shift [list [expr {-$swing}] 0 $swing] {
@@ -278,26 +356,43 @@ proc susize::size::checks {fits design corners conditions swing} {
                 $corner $setting 0 "first OTA output at the second pair"]
             lappend rows [list stage_nut [expr {3 * [dict get $mismatch stage2] / [dict get $mismatch next2]}] \
                 $corner $setting 0 "second OTA output at the third pair"]
-            lappend rows [list r_k_go1 [dict get $predicted r_k_go1] $corner $setting 0 "first OTA follower"]
-            lappend rows [list supply_na [expr {[dict get $predicted supply_a] * 1e9}] $corner $setting 0 \
-                "VDD current, bias references excluded"]
-            set margin [dict get $predicted margin_deg]
+            set filter [susize::model::filter_resistance [dict get $design resistance] $temp]
+            set scale [expr {$filter / [dict get $design resistance]}]
+            lappend rows [list r_k_go1 [expr {[dict get $predicted r_k_go1] * $scale}] $corner $setting 0 \
+                "first OTA follower, R at the corner's temperature"]
+            lappend rows [list source_ratio [dict get $predicted source_ratio] $corner $setting 0 \
+                "folded sources over the third pair's branch"]
+            # Two multipliers share one fold bias, beside the output buffer
+            set whole [expr {2 * [dict get $predicted own_supply_a] + [dict get $predicted shared_supply_a] + $buffer}]
+            lappend rows [list filter_supply_na [expr {$whole * 1e9}] $corner $setting 0 \
+                "VDD current of two multipliers, their shared fold bias and the buffer"]
+            set small [susize::model::small_signal $fits $design $corner $setting]
+            set loop [susize::model::loop_margin $filter [dict get $design capacitance] $small]
+            set margin [dict get $loop margin_deg]
             if {$margin eq ""} {
                 # A loop that never reaches 1 has no crossing to lose margin at
                 set margin 180.0
             }
-            lappend rows [list margin_deg $margin $corner $setting 0 "loop at the upper unity crossing"]
+            lappend rows [list margin_deg $margin $corner $setting 0 "loop at the upper unity crossing, R at the corner's temperature"]
+            if {$setting in {lowest highest}} {
+                set fc [susize::model::filter_cutoff $fits $design $corner $setting $temp]
+                lappend rows [list fc_filter_${setting}_hz $fc $corner $setting 0 \
+                    "-3 dB point of the Sallen-Key from both multipliers"]
+            }
 
             # Floors and junctions where the leakage is largest
             if {$hot} {
-                foreach {name figure} [Junctions $fits $design $corner $setting] {
+                foreach {name figure} [Junctions $small] {
                     lappend rows [list junction_ratio $figure $corner $setting 0 $name]
+                }
+                foreach {name figure} [Floors $small] {
+                    lappend rows [list floor_ratio $figure $corner $setting 0 $name]
                 }
             }
             if {$setting eq "lowest"} {
                 lappend rows [list mirror_error [MirrorError $fits $design $corner $setting] \
                     $corner $setting 0 "first bias reference diode"]
-                foreach {name figure} [ThirdMirrors $fits $design $corner $setting] {
+                foreach {name figure} [ThirdMirrors $small] {
                     lappend rows [list mirror_error $figure $corner $setting 0 $name]
                 }
             }
@@ -306,18 +401,44 @@ proc susize::size::checks {fits design corners conditions swing} {
     return $rows
 }
 
-# Junction conductance of the second and third pairs' gates over the load
-# conductance their gates sit on, and of the third OTA's pfet mirror wells
-# over their diode's channel conductance
-proc susize::size::Junctions {fits design corner setting} {
-    set small [susize::model::small_signal $fits $design $corner $setting]
+# Junction currents of the folded OTA over the channel currents they sit
+# beside: the DTMOS cascodes' source junctions over the folded current they
+# take from, the cascode diode's over its feed, and the forward junctions of
+# the well NW over the channel current of the devices in it. The second and
+# third pairs' bodies sit on their sources, so their gates carry none.
+proc susize::size::Junctions {small} {
     set d [dict get $small devices]
     set i [dict get $small currents]
-    set pair2 [susize::model::Junction [dict get $d pair2] [dict get $i i2]]
-    set pair3 [susize::model::Junction [dict get $d pair3] [dict get $i i3]]
-    return [list "second pair gates on the first loads" [expr {$pair2 * [dict get $small ro1]}] \
-        "third pair gates on the second loads" [expr {$pair3 * [dict get $small ro2]}] \
-        "third OTA pfet mirror wells on their diode" [dict get $small well_ratio]]
+    set fold [dict get $small fold]
+    set diode [dict get $d cascode_diode]
+    set diode_vsg [expr {[dict get $fold pc_drop] - [dict get $fold top_drop]}]
+    lassign [susize::model::JunctionAt $diode $diode_vsg] diode_junction -
+    set well 0.0
+    foreach {name sides} {source 2 reference 1 top 1} {
+        set device [dict get $d $name]
+        set diffusions [expr {2 * [dict get $device count] - 1}]
+        set well [expr {$well + $sides * $diffusions * [susize::model::WellJunction $device [dict get $fold forward]]}]
+    }
+    set channel [expr {2 * [dict get $i source] + [dict get $i feed_reference] + [dict get $i feed_cascode]}]
+    return [list "third OTA cascode junctions on the folded current" [expr {[dict get $i cascode_junction] / [dict get $i folded]}] \
+        "cascode diode junction on its feed" [expr {$diode_junction / [dict get $i feed_cascode]}] \
+        "well NW junctions on its devices' channel current" [expr {$well / $channel}]]
+}
+
+# Current density of every pfet of the folded OTA over its density at VGS = 0
+proc susize::size::Floors {small} {
+    set d [dict get $small devices]
+    set i [dict get $small currents]
+    set fold [dict get $small fold]
+    set rows {}
+    foreach {name current} [list source [dict get $i source] reference [dict get $i feed_reference] \
+        cascode [dict get $i folded] cascode_diode [dict get $i feed_cascode] top [dict get $i feed_cascode] \
+        clamp [dict get $fold clamp_current]] {
+        set device [dict get $d $name]
+        set density [expr {$current / [dict get $device squares]}]
+        lappend rows "third OTA pfet $name" [expr {$density / [susize::model::floor_density $device]}]
+    }
+    return $rows
 }
 
 # Ratio error of the first bias mirror. Its diode keeps VDS = VGS, so its
@@ -330,16 +451,12 @@ proc susize::size::MirrorError {fits design corner setting} {
     return [mirror_error $vgs [dict get $diode ut]]
 }
 
-# Mirror errors of the third OTA's pfet and nfet mirror diodes
-proc susize::size::ThirdMirrors {fits design corner setting} {
-    set small [susize::model::small_signal $fits $design $corner $setting]
-    set d [dict get $small devices]
+# Mirror errors of the third OTA's pfet reference diode and nfet mirror diode
+proc susize::size::ThirdMirrors {small} {
     set ut [dict get $small ut]
-    set i [dict get $small currents]
-    set pfet [susize::model::gate_voltage [dict get $d pmirror_ref] [dict get $i channel] 0.4]
-    set nfet [susize::model::gate_voltage [dict get $d nmirror_ref] [dict get $i mirror] 0.4]
-    return [list "third OTA pfet mirror diode" [mirror_error $pfet $ut] \
-        "third OTA nfet mirror diode" [mirror_error $nfet $ut]]
+    set fold [dict get $small fold]
+    return [list "third OTA pfet reference diode" [mirror_error [dict get $fold reference_vsg] $ut] \
+        "third OTA nfet mirror diode" [mirror_error [dict get $fold f1] $ut]]
 }
 
 proc susize::size::mirror_error {vgs ut} {
@@ -470,16 +587,29 @@ proc susize::size::run {targets_path fits_path limits_path out pending_path} {
         }
         dict set sizes $cell [dict get $all $cell]
     }
+    dict for {cell chosen} [dict get $targets chosen] {
+        if {![dict exists $sizes $cell]} {
+            error "$targets_path: chosen sizes for $cell, which the multiplier does not have"
+        }
+        dict for {key value} $chosen {
+            if {![dict exists $sizes $cell $key]} {
+                error "$targets_path: chosen size $cell $key is not a size of the cell"
+            }
+            dict set sizes $cell $key $value
+        }
+    }
+    set sizes [Tie $sizes]
 
-    # Bias, then the matched widths, then the bias again for the new sizes
-    puts "size: bias sets for [llength $corners] corners"
     # Sizes move IB3 and IB1 a little, so bias and size twice
+    puts "size: bias sets for [llength $corners] corners"
     set start_sizes $sizes
-    set settings [bias_sets $fits $targets $sizes $corners]
+    set settings [bias_sets $fits $targets $sizes $conditions]
     for {set round 0} {$round < 2} {incr round} {
         set sizes [size_floor $fits $targets $sizes $settings $corners]
         lassign [scale_matched $fits $targets $sizes $settings $corners] sizes -
-        set settings [bias_sets $fits $targets $sizes $corners]
+        set sizes [source_feed $fits $targets $sizes $settings]
+        puts "size: round [expr {$round + 1}], bias sets again"
+        set settings [bias_sets $fits $targets $sizes $conditions]
     }
     foreach entry [dict get $targets matched] {
         lassign $entry cell width_key length_key
@@ -490,14 +620,14 @@ proc susize::size::run {targets_path fits_path limits_path out pending_path} {
     set design [Design $sizes [dict get $targets resistance] [dict get $targets capacitance] $settings]
 
     puts "size: checks at every corner and bias set"
-    set rows [checks $fits $design $corners $conditions [dict get $targets swing]]
+    set rows [checks $fits $design $corners $conditions [dict get $targets swing] [dict get $targets buffer_supply]]
     set worst [worst $rows]
     lassign [verdict $worst $pending] statuses failed stale
-    puts [format "%-15s %10s %8s  %-14s %-14s %-8s %7s  %s" check worst limit status corner setting ref_mv where]
+    puts [format "%-20s %10s %8s  %-14s %-14s %-8s %7s  %s" check worst limit status corner setting ref_mv where]
     dict for {check row} $worst {
         lassign $row - figure corner setting shift where
         lassign [dict get $limits $check] sense limit
-        puts [format "%-15s %10.4g %8s  %-14s %-14s %-8s %7.0f  %s" $check $figure "$sense $limit" \
+        puts [format "%-20s %10.4g %8s  %-14s %-14s %-8s %7.0f  %s" $check $figure "$sense $limit" \
             [dict get $statuses $check] $corner $setting [expr {$shift * 1e3}] $where]
     }
 

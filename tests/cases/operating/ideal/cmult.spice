@@ -17,6 +17,8 @@ VGS GS VSS 0.2
 VOS OS VSS 0.1
 VOD OD VSS 0.3
 VY Y VSS 0.05
+* 80 Mohm from VDD, the only load on the supply
+RDD VDD VSS 80e6
 * A node for the guess, held at VSS
 RVG VG VSS 1e9
 .ends

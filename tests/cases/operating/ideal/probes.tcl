@@ -1,4 +1,4 @@
-# Probes of the ideal multiplier, in the form of a study candidate
+# Probes of the ideal multiplier
 nodeset {xdut.vg 0.6}
 stage1 {v(xdut.p1)-v(xdut.n1)}
 stage2 {v(xdut.n2) - v(xdut.p2)}

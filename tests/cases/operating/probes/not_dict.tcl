@@ -1,0 +1,5 @@
+# Probes file whose stacks are cut short
+nodeset {xdut.xs.vg 0.6}
+stage1 {v(xdut.p1)-v(xdut.n1)}
+stage2 {v(xdut.n2)-v(xdut.p2)}
+stacks {sense_sink {v(xdut.y)} gain_tail}

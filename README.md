@@ -2,7 +2,7 @@
 
 susize sizes weak-inversion analog blocks on the SkyWater SKY130 kit and proves the sizes on the blocks it sizes. It characterises the kit's low-threshold transistors in ngspice, fits a compact weak-inversion model at every corner of the specification, and sizes a block from the equations of its topology. The sizes drive both the SPICE schematics and the Magic Tcl procedures that draw the layout, so one set of numbers reaches the extracted netlist that is signed off.
 
-The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, the device sweeps and fits at every corner, the multiplier's schematic with its study, the multiplier model and sizing, and the proof of that model against ngspice on the schematic. What is not built or not met yet is listed in `signoff/pending`.
+The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, the device sweeps and fits at every corner, the multiplier's schematic with its folded third OTA and its study, the multiplier model and sizing, and the proof of that model against ngspice on the schematic. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Tools
 
@@ -120,40 +120,66 @@ Two properties of the kit's models matter for the noise model. Their thermal noi
 
 ## Capacitor multiplier
 
-The multiplier's schematic is drawn from templates under `cells/`: `ota_sense`, `ota_gain`, `ota_out` and `cm_amp` inside `cmult`, whose pins are X, REF, VDD, VSS and the bias inputs IB1 to IB3. The plan's first circuit is kept beside it as `ota_sense_plan`, `ota_gain_plan`, `ota_out_plan` and `cmult_plan`. Their hand sizes are in `designs/cmult/study-sizes.tcl`, and `susize cell CELL designs/cmult/study-sizes.tcl OUT` writes each one. `docs/cmult-study.md` explains the choice between them, and `make study` runs the decks of `benches/study/` that it rests on, with the corners, bias sets and probes of `designs/cmult/study.tcl`.
+The multiplier's schematic is drawn from templates under `cells/`: `ota_sense`, `ota_gain`, `ota_out`, `fold_bias` and `cm_amp` inside `cmult`, whose pins are X, REF, VDD, VSS and the bias inputs IB1 to IB3. The third OTA (`ota_out`) is folded. Its nfet pair drains into pfet current sources from VDD, whose n-well NW sits a forward bias below VDD, and DTMOS pfet cascodes fold each side down, one into an nfet mirror that sinks from X and the other into X directly. `fold_bias` holds the sources' reference diode, the cascode bias and the clamp that holds NW, each fed by an nfet copy of IB3. The earlier third OTA, which drove DTMOS pfet mirrors from the pair, is kept as `ota_out_mirror` in `cmult_mirror`, and the plan's first circuit as `ota_sense_plan`, `ota_gain_plan`, `ota_out_plan` and `cmult_plan`. Their hand sizes are in `designs/cmult/study-sizes.tcl`, and `susize cell CELL designs/cmult/study-sizes.tcl OUT` writes each one. `docs/cmult-study.md` explains the choice between them, and `make study` runs the decks of `benches/study/` that it rests on, with the corners, bias sets and probes of `designs/cmult/study.tcl`.
+
+The two multipliers of the filter share one `fold_bias` and one set of bias references, so the sizing counts the fold's three feeds once in the filter's VDD current. `cmult` holds its own for the proof.
 
 ### Model and sizing
 
-`susize size cmult` sizes the chosen circuit from the fits at every corner of the limits file and writes `build/designs/cmult/sizes.tcl` and `build/designs/cmult/bias.tcl`, which `make update` copies to `designs/cmult/` and two `[[rebuilt]]` entries compare. It reads its targets from `designs/cmult/targets.tcl`: the start sizes (the study's), the filter resistance R, the base capacitance C, the cut-off 1/(2π·k·R·C) of each bias set at the target corner, the least loop plateau x1 = Gm1·k·R, the fixed IB2, the REF swing and the devices that the rules may change. It then
+`susize size cmult` sizes the chosen circuit from the fits at every corner of the limits file and writes `build/designs/cmult/sizes.tcl` and `build/designs/cmult/bias.tcl`, which `make update` copies to `designs/cmult/` and two `[[rebuilt]]` entries compare. It reads its targets from `designs/cmult/targets.tcl`: the start sizes (the study's), the sizes chosen by the stack searches, the filter resistance R, the base capacitance C, the filter's cut-off targets, the least loop plateau x1 = Gm1·k·R, the fixed IB2, the REF swing, the sources' ratio to the third pair's branch current, the output buffer's share of the VDD current and the devices that the rules may change. It then
 
-1. sets IB3 for the least x1 over the corners and IB1 for each cut-off,
+1. sets IB3 for the least x1 over the corners, with R at each corner's temperature, and IB1 of each bias set from the −3 dB point of the Sallen-Key built from two multipliers (below): the lowest set at 2 Hz less the margin at its highest corner, the highest at 40 Hz plus the margin at its lowest corner, and the middle set at 40 Hz at tt_027C_0v80,
 2. gives the first bias reference and its sinks 20 um and the widest width that keeps the mirror error within half its limit at every corner,
-3. grows the matched devices' area until the 3σ DC shift meets 0.95 of its limit, keeping each density device's current density,
-4. applies every check below at every corner and bias set, with REF at its level and 50 mV either side for the stacks, and prints each check's worst figure with its corner, setting and device.
+3. grows the matched devices' area until the 3σ DC shift meets 0.8 of its limit, keeping each density device's current density, and gives the fold bias's reference the sources' unit,
+4. widens the reference's feed until the sources carry their ratio of the third pair's branch current,
+5. applies every check below at every corner and bias set, with REF at its level and 50 mV either side for the stacks, and prints each check's worst figure with its corner, setting and device.
+
+R at a corner's temperature, R_T, takes the kit's temperature coefficients of the `res_xhigh_po` body (`susize::filter`), because ngspice applies none. The filter's cut-off is the first frequency at which H = 1/(1 + 2·R_T·Y2 + R_T²·Y1·Y2) falls 3 dB below its gain at 0.01 Hz, with Y2 the model's admittance of the multiplier at C and Y1 that of the same multiplier at 2C.
 
 | Check | Limit |
 |---|---|
 | `shift_mv`: 3σ of X less REF with 2R from X to REF, plus k times the first OTA's input junction current | ≤ 25 mV |
 | `headroom_ut`: voltage across the tail of each pair whose input sits on REF, REF 50 mV low | ≥ 4·UT |
-| `stack_ut`: voltage across every current source, pair and tail | ≥ 4·UT |
+| `stack_ut`: voltage across every current source, pair and tail, the fold bias's feeds included | ≥ 4·UT |
 | `stage_nut`: 3σ of each stage's differential output over n·UT of the next pair | ≤ 2 |
-| `junction_ratio`: junction conductance of the next pair's gates, and of the third OTA's pfet mirror wells, over the conductance they sit on, at 85 °C | ≤ 0.1 |
-| `mirror_error`: ratio error of the first bias mirror and the third OTA's mirror diodes, lowest setting | ≤ 0.05 |
-| `r_k_go1`: R·k·go1 with go1 the follower's output conductance | ≤ 0.05 |
-| `margin_deg`: phase margin of the loop R·k(s)·sC/(1 + sC/Gm1) at its last unity crossing | ≥ 45° |
-| `supply_na`: VDD current of the multiplier, bias references excluded, the plan's share of one multiplier | ≤ 15 nA |
+| `junction_ratio`: at 85 °C, the DTMOS cascodes' junction current over the folded current, the cascode diode's over its feed, and the forward junctions of NW over the channel current of its devices | ≤ 0.1 |
+| `mirror_error`: ratio error of the first bias mirror, the sources' reference diode and the nfet mirror diode, lowest setting | ≤ 0.05 |
+| `r_k_go1`: R_T·k·go1 with go1 the follower's output conductance | ≤ 0.05 |
+| `margin_deg`: phase margin of the loop R_T·k(s)·sC/(1 + sC/Gm1) at its last unity crossing | ≥ 45° |
+| `source_ratio`: the folded sources' current over the third pair's branch current | ≥ 1.5 |
+| `floor_ratio`: at 85 °C, the current density of every pfet of the folded OTA and its bias over its density at VGS = 0, with NW's forward bias | ≥ 10 |
+| `filter_supply_na`: VDD current of two multipliers, their shared fold bias and the output buffer, bias references excluded | ≤ 50 nA |
+| `fc_filter_lowest_hz`, `fc_filter_highest_hz`: the filter's cut-off at the lowest and the highest setting | ≤ 2 Hz, ≥ 40 Hz |
 
-A check that misses its limit fails the command unless `signoff/pending` lists it as `size:cmult:CHECK`, and a listed check that is met fails it too, so that its row is removed. `make` passes `--pending signoff/pending`. `docs/cmult-sizing.md` describes the model and gives the figures.
+A check that misses its limit fails the command unless `signoff/pending` lists it as `size:cmult:CHECK`, and a listed check that is met fails it too, so that its row is removed. `make` passes `--pending signoff/pending`. `docs/cmult-sizing.md` describes the model, the three stack searches of `tclsh scripts/stack-search.tcl` and the figures.
 
 `susize predict ?--fits FILE? ?--sizes FILE? ?--bias FILE? ?--corner NAME ...? ?--setting NAME ...?` prints, for each corner and bias set of the committed design, k = 4·Ro1·Ro2·Gm2·Gm3, the cut-off, the input noise of the low-pass of R and the multiplier from 0.5 Hz to that cut-off, the VDD current, x1, the phase margin, R·k·go1 and k·IB1/IB3. It also prints the reference document's own figures, recomputed, for comparison only. `tclsh scripts/cmult-report.tcl CORNER ...` prints the same figures with each check's worst row at the corners you name.
 
 ### Operating point
 
-`tclsh benches/operating/run.tcl ?--sizes FILE? ?--bias FILE? ?--cells DIR? ?--workers N?` solves the sized multiplier at every corner and bias set with 2R from X to REF, in one ngspice session a corner, and prints each stage's outputs, X less REF and every stack in UT. It fails when an operating point does not converge or comes from ngspice's transient fallback, a figure is missing or garbled, or a stage's differential output lies outside ±2·UT of the next pair or that pair keeps less than 4·UT across its tail or pair. `tests/operating.test` runs it.
+`tclsh benches/operating/run.tcl ?--sizes FILE? ?--bias FILE? ?--cells DIR? ?--out DIR? ?--workers N?` solves the sized multiplier with 2R from X to REF at every corner of the limits file, in one ngspice session a corner. Each session solves seven points. REF sits at its level at the middle bias set, and at its level and the swing of `designs/cmult/targets.tcl` below and above it at the lowest and highest sets. The defaults are `designs/cmult/sizes.tcl`, `designs/cmult/bias.tcl`, the cells in `build/cells` and the run folder `build/operating`. Before it runs, the bench checks that every cell netlist is the one that `susize cell` writes from the sizes and the templates under `cells/`.
+
+The probes are read from `designs/cmult/probes.tcl`: the node guesses of the two common-mode loops, the two stages' differential outputs and the voltage across every current source, pair and tail, each an expression of node voltages.
+
+| Stage | Stacks |
+|---|---|
+| First OTA | the sink under Y, the replica sink, the loop's sink and tail, the follower, and the loads (VDD less the higher of P1 and N1) |
+| Second OTA | the tail, the pair, the loads, and the loop's sink and tail |
+| Third OTA | the tail, the pair, the current sources (VDD less the higher of D1 and D2), the cascodes (the lesser of D1 less F1 and D2 less X) and the output sink (X) |
+| Bias of the third OTA | the three nfet feeds (PB, PC and NW above VSS) |
+
+| Check | Limit |
+|---|---|
+| Each stage's differential output, P1 less N1 and N2 less P2 | within ±2·UT |
+| Every stack | ≥ 4·UT |
+
+The bench prints one row a point, with the stage outputs, X less REF in mV, the VDD current in nA, every stack in UT and the point's least stack, and then the least point of each stack. The VDD current is all the current that VDD delivers, the fold's feeds included; the bias references take IB1 to IB3 from the testbench's current sources, so they are excluded, as in the model's VDD current. The bench fails when an operating point does not converge or comes from ngspice's transient fallback, a figure is missing, garbled or printed twice, a point's REF is not at its shift, ngspice indexes past the end of a vector, or a check misses its limit.
 
 ### Proof bench
 
 The proof bench compares the multiplier that `signoff` hands over with the prediction of `susize::model` at the same corner. `signoff` runs `tclsh benches/proof/run.tcl` once for each corner and mismatch sample, with the schematic, and later the extracted netlist, in `$SIGNOFF_NETLIST`. The command predicts each bias set of `designs/cmult/bias.tcl` from `models/sky130A.fits.tcl` and `designs/cmult/sizes.tcl`, writes one ngspice deck that takes the bias sets in turn through `alterparam` and `reset`, and reads the raw files with `susize::proof`. A failed analysis or an unread file makes the command exit non-zero. The deck places R between an input source at REF's level and X, and drives X with 1 A of AC current and with a current step that moves X by 1 mV.
+
+The bench also simulates C1's multiplier beside C2's in the same deck. Its subcircuit `cmult_c1` is derived from the netlist that `signoff` hands over by doubling every MIM device from X to Y (one line in the schematic, many in an extracted netlist), and it has its own bias sources, DC-path resistor and 1 A AC source. An AC sweep from 0.01 Hz to 10 kHz at 50 points a decade gives each multiplier's admittance less the DC-path resistor, and `fc_filter_hz` is the filter's cut-off as defined above, with R_T from the corner's temperature.
 
 | Figure | Analysis | Definition |
 |---|---|---|
@@ -161,8 +187,9 @@ The proof bench compares the multiplier that `signoff` hands over with the predi
 | `noise_error_db` | `.noise` from the input source to X, 0.5 Hz to the predicted cut-off | 20·log10 of the simulated over the predicted rms input noise |
 | `settle_ratio` | transient after the step | peak-to-peak of X in the last of ten time constants R·(1+k)·C, k simulated, over that in the first |
 | `x_shift_mv` | operating point with 2R in place of R | X less REF in mV |
+| `fc_filter_hz` | AC sweep of both multipliers | the −3 dB point of the Sallen-Key built from their admittances |
 
-Each figure is printed once for each bias set, lowest first. A row with `at = {setting = 1}` runs the lowest set alone (2 is the middle set and 3 the highest), as the mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` do. The value must be a number, because `signoff` also writes it into `$SIGNOFF_HEADER` as a `.param`. `signoff sim signoff/lowpass.toml proof --schematic --corner tt_027C_0v80` prints the figures of one corner. The `[[fault]]` `factor_four` drops the 4 from k in a copy of the project, which the proof must catch.
+Each figure is printed once for each bias set, lowest first. A row with `at = {setting = 1}` runs the lowest set alone (2 is the middle set and 3 the highest), as the mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` and the row `fc_filter_lowest` do; `fc_filter_highest` runs the highest set. The value must be a number, because `signoff` also writes it into `$SIGNOFF_HEADER` as a `.param`. `signoff sim signoff/lowpass.toml proof --schematic --corner tt_027C_0v80` prints the figures of one corner. The `[[fault]]` `factor_four` drops the 4 from k in a copy of the project, which the proof must catch.
 
 ## Specification
 
@@ -179,11 +206,12 @@ Each figure is printed once for each bias set, lowest first. A row with `at = {s
 | `fit.test` | the fit of a synthetic sweep of known parameters (written by `tests/cases/fit/synthetic.tcl`), each limit of the fit, and garbled or missing raw files and corners |
 | `sweep.test` | the device list, the deck, the kit and ngspice failures, and a sweep that does not converge |
 | `study.test` | the study's figure reader at and past each limit, and the study decks on ideal networks with a known k, phase margin, R·k·go1 and a damped and a growing step |
+| `filter.test` | the xhigh_po coefficients read from the kit, and copies with the model line missing, a garbled number, a missing key or parameter, a missing file and the kit nokit, which must fail; R at −40 and 85 °C by hand; the response at one point by hand; the cut-off of two ideal multiplied capacitors against an ngspice AC of the same Sallen-Key, with a factor of √2 in ω0, a missing zero and C1 and C2 swapped shown to miss it; and the cut-off just inside and past 3 dB, at the first crossing, and with a short, non-rising or garbled list, which must fail |
 | `devices.test` | the fits of four variants at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 against a second ngspice run (the bias, the EKV current, the current at VGS = 0, gm/ID, the Early voltage, the junction current and its slope, and the noise at 1 Hz and 1 kHz), and a DTMOS sweep with its body left on the rail, which must fail |
-| `model.test` | `susize predict` on synthetic fits against hand figures for k, Z, the cut-off and the noise density, the pfet mirror wells' share, a pair's drain conductance short of saturation and the thermal coefficient by current, the integration of the noise, the phase margin against an ngspice AC of an ideal loop with the same poles, the device lookup, the EKV gate voltage and stack, the `factor_four` patch applied to a copy, and missing corners, bias sets, fits keys, supplies and garbled design files, which must fail |
-| `operating.test` | the operating-point bench's judging at and just past 2·UT and 4·UT, the least stack with unequal values in both orders, the bias file, the cell hierarchy and a stale netlist, and corner logs with a missing corner, a missing figure, a garbled value and a solution from ngspice's transient fallback, which must fail; the deck on an ideal network against hand figures, and the bench on the sized multiplier at all 21 corners |
-| `proof.test` | the proof bench's reading limit and a reading just past it, k from the admittance of an ideal multiplied capacitor, the settling of a damped and a growing pole pair, the noise integral of a 1/f density and of a resistor divider, a hand-written run and copies of it with missing, garbled and failed outputs, and a bench run that ngspice cannot finish |
-| `size.test` | every sizing check just inside and just past its limit, the worst row in both orders, the mirror error and the 3σ shift by hand, the bias sets against their cut-offs, the floor-bound mirror and the area rule, the verdict against the pending list, and garbled targets, fits without a corner of the limits file and a missing pending list, which must fail |
+| `model.test` | `susize predict` on synthetic fits against hand figures for k with the folded OTA's cascode share and the nfet mirror's ratio, Z, the cut-off, every noise source and the mismatch current into X; the fold's operating point by hand (the clamp and the well's junctions, the reference, the sources at their drop, the folded current, the cascode diode and the top stack); the well-biased device's current, floor, body gain and junction; the filter's resistance at −40 and 85 °C and its cut-off against the model's own impedance; R·k·go1 and the reported γ by hand; a pair's drain conductance short of saturation and the thermal coefficient by current, the integration of the noise, the phase margin against an ngspice AC of an ideal loop with the same poles, the device lookup, the EKV gate voltage and stack, the `factor_four` patch applied to a copy, and missing corners, bias sets, fits keys, supplies, a starved fold, a fold bias unlike its sources and garbled design files, which must fail |
+| `operating.test` | the operating-point bench's judging at and just past 2·UT and 4·UT, the least stack with unequal values in both orders, shifted and unshifted points, the probes, targets and bias files, the cell hierarchy and a stale netlist, and corner logs with a missing corner, a missing or shifted point, a missing figure, a garbled value or VDD current, an index past a vector and a solution from ngspice's transient fallback, which must fail; the deck on an ideal network against hand figures, the bench on the sized multiplier at all 21 corners, and its VDD current at one point against the model's |
+| `proof.test` | the proof bench's reading limit and a reading just past it, k from the admittance of an ideal multiplied capacitor, the settling of a damped and a growing pole pair, the noise integral of a 1/f density and of a resistor divider, the C1 derivation on the schematic and on an extracted-style netlist, its doubled admittance in ngspice, a netlist without a base capacitor, a hand-written run and copies of it with missing, garbled, short and failed outputs and filter sweeps, and a bench run that ngspice cannot finish |
+| `size.test` | every sizing check just inside and just past its limit, the worst row of each in both orders, the mirror error, the floors, the junction ratios and the filter's VDD current by hand, the bias sets against x1 and the filter's cut-offs with R at the corner's temperature, the floor-bound mirror, the area rule, the reference's feed and the tie of the source unit, the verdict against the pending list, and garbled targets, chosen sizes the cells do not have, fits without a corner of the limits file and a missing pending list, which must fail |
 
 A case that fails is kept and listed in `signoff/pending` as `miss:tests:CASE`, which the runner does not count against CI, and a listed case that passes fails the run so that its row is removed.
 

@@ -1,97 +1,110 @@
 # Capacitor multiplier sizing
 
-`susize size cmult` sizes the circuit that the multiplier study chose (`docs/cmult-study.md`) from the fitted device model, and `susize predict` gives the figures that the proof bench compares with ngspice. This page describes the model and the rules, and gives the result. Every figure below comes from `tclsh scripts/cmult-report.tcl tt_027C_0v80 ss_n40C_0v72 ff_085C_0v88`, `make sizes` or `signoff run signoff/lowpass.toml` at commit 58e01e6, unless it says otherwise.
+`susize size cmult` sizes the circuit that the multiplier study chose (`docs/cmult-study.md`) from the fitted device model, and `susize predict` gives the figures that the proof bench compares with ngspice. The third OTA is folded, so that its pair's drains sit a few UT below VDD instead of a pfet VSG below it. This page describes the model and the rules, the three searches that chose the stack sizes, and the result. Its figures come from `make sizes`, `tclsh benches/operating/run.tcl` and `signoff run signoff/lowpass.toml` on the sizes committed with it, unless a figure says otherwise.
+
+## The circuit
+
+| Block | Template | Devices | Bias |
+|---|---|---|---|
+| First OTA | `ota_sense`, `cm_amp` | A DTMOS nfet follower from REF holds Y through 1/Gm1, and nfet loads from VDD turn its drain current into the first output. A replica branch gives the other output, and a loop holds the loads' common mode above REF. | IB1, IB2 for the loop |
+| Second OTA | `ota_gain`, `cm_amp` | An nfet pair, two devices in series a side with every body on the common source, into nfet loads from VDD with their own common-mode loop. | IB2 |
+| Third OTA | `ota_out` | An nfet pair like the second. Each drain has a pfet current source from VDD, two units of four devices in series in parallel, in the n-well NW. DTMOS pfet cascodes fold the first side into an nfet mirror that sinks from X, and the second side into X. | IB3 |
+| Fold bias | `fold_bias` | The sources' reference diode (two units in series, so each side carries four times its feed), a weak top stack of four devices in NW over a DTMOS diode that sets the cascodes' gate PC, and a DTMOS clamp diode that holds NW. Each is fed by an nfet copy of IB3. | IB3 |
+
+The current sources sit in a well whose forward bias is the clamp's VSG at a small feed. In the cold that bias reaches 0.45 to 0.48 V and lowers the sources' VSG as a DTMOS connection would, so the reference's feed keeps about 10·UT at sf_n40C_0v72, where a pfet with its body on VDD at the same density needs 0.67 V of its 0.72 V. At 85 °C the clamp's VSG falls to 0.06 to 0.26 V, and the well's junctions draw their current from VDD into NW and out through the clamp's feed, never from the sources' drains. Their current is bounded by that feed. The cascodes are DTMOS, so their source junctions take a share of the folded current at the hot corners, which the junction check bounds.
+
+Note that the kit's models hold no vertical pnp, so the forward-biased source junctions inject no collector current into the substrate in simulation. In silicon that current is the well's junction current, at most the clamp's feed of about 1.2 nA, times the pnp's gain, and it flows from VDD to VSS.
 
 ## The model
 
-The first OTA senses the capacitor current i at Y with a DTMOS follower whose gate and body sit on REF. Its source conductance is gm + gmbs, which the DTMOS fit gives as Gm1 = I1/(n·UT) with n near 1.14, and I1 = IB1/2. The current reaches the first output through the follower's drain, where the load, a stack of two nfets with their bodies on their own sources, has a conductance of I1/(n·UT). For mismatch and flicker noise the stack counts as one device of twice the length. The second OTA's pair turns the first output into a differential current, and the third OTA's pair, pfet mirrors and nfet mirror return the product to X. With each OTA's Gm taken as the current of one output over the differential input, and the third OTA's mirrors at a ratio of 1, the multiplication factor is that of the reference document "An Electronically Tunable Low Power Low Pass Filter Employing Capacitor Multiplier for Biomedical Applications", section 2:
+The first and second OTAs are modelled as before. The follower's source conductance is gm + gmbs, which the DTMOS fit gives as Gm1 = I1/(n·UT). Ro1 is the parallel of the first load's source and drain conductance, and Ro2 adds the second pair's own drain conductance and its conductance short of saturation. The model now solves the follower, the second pair and the third pair at their own drain-source voltage, from the operating point of the stages around them.
 
-k = 4·Ro1·Ro2·Gm2·Gm3
+A well-biased pfet takes the rail fit driven by VSG + g·V_f, where V_f is the well's forward bias and g = (VSG_rail − VSG_DTMOS)/VSG_DTMOS at 10 nA of the nearest variant, so that at V_f = VSG it gives the DTMOS current there. Where the DTMOS VSG at 10 nA is below 50 mV (the fast hot corners), g is the ratio of the slope factors less one. Its current at VGS = 0, the floor, grows by exp(g·V_f/(n·UT)).
 
-Ro1 is the parallel of the load's source conductance, its drain conductance from the fitted Early voltage and the junction conductance of the second pair's gates. Ro2 adds the second pair's own drain conductance. Because the second and third pairs have their bodies on their common sources, their gates carry no junction, and k ≈ c·IB3/IB1 with c = n_load1·n_load2/(n_pair2·n_pair3), near 1.
+The fold is solved in turn: the clamp's VSG that carries its feed less every junction into NW (each stack's every diffusion taken at V_f), the reference's VSG, the cascode diode's VSG with the cascodes' junction current at its node, the top stack's drop at the current that passes it, and then the sources' current at their drop, the folded current IS − I3 less the cascode junction, and the cascode's source, until the sources' drop settles. The signal current of each pair drain splits between the cascode's source conductance and the losses there (the sources' and the pair's drain conductance and the cascode's junction), so
 
-Two effects that the study did not see take their share of Gm3:
+k = 4·Ro1·Ro2·Gm2·Gm3, Gm3 = (I3/(n·UT))/2 · T · (1 + r)/2,
 
-- The third OTA's pfet mirrors are DTMOS with each mirror's well on its gate, so both source junctions of a mirror feed its diode node. At sf_085C_0v72 they carry about half of the mirror's current. The output copies only the channel's share of a signal current, and of the DC current as well, which the nfet mirror and the VDD current follow.
-- A pair whose drain keeps only a few UT adds I·e^(−VDS/UT)/(UT·(1 − e^(−VDS/UT))) of drain conductance to the node it drives. The model reads the drain voltages from its own operating point, which solves every stack from the EKV fits, the loops' replicas and the corner's supply.
+with T the cascode's share and r the nfet mirror's ratio, which is 1. The poles are the two OTA outputs, each pair drain of the folded OTA and the nfet mirror diode, which acts on half of the current. The noise at X counts each side's sources and pair through T, the pair's noise split between the sides, and the nfet mirror. The 3σ DC shift counts the pair's offset, the two sides' sources and the nfet mirror.
 
-The impedance at X is Z = (1 + sC/Gm1)/(sC·(1 + k(s))), where k(s) carries the poles of the first and second outputs, the pfet mirror diode and, for half of the current, the nfet mirror diode, each from the fitted capacitances. The gate, drain and well of a DTMOS mirror diode are one node, so its gate-drain and gate-body capacitances do not load it. The overlap capacitance scales with the width, the gate's own capacitances with the area. The cut-off of the first-order low-pass of R and the multiplier is fc = 1/(2π·k·R·C). The loop whose phase margin the sizing checks is R·k(s)·sC/(1 + sC/Gm1), the admittance that the multiplied current adds at X.
-
-The input noise of that low-pass is 4kTR plus R² times the short-circuit noise current at X, integrated from 0.5 Hz to fc. The current sums every OTA through its own transfer: the sinks, loads and replica branch of the first OTA and the second OTA's loads times k, the second pair's input noise divided by Ro1 and times k, and the third pair and the mirrors directly. Each device's drain noise is st·gm + sf·gm²/f^ef from the fits, with the thermal coefficient taken at the device's current (below). The γ = 1/(2κ) of the plan would give the kit's thermal noise only at some currents, so the fitted coefficient is used instead.
+The filter's cut-off is the −3 dB point of H = 1/(1 + 2·R_T·Y2 + R_T²·Y1·Y2), Y2 the model's admittance of the multiplier and Y1 that of the same multiplier with twice the base capacitance, over 0.01 Hz to 10 kHz at 50 points a decade. R_T is R with the kit's coefficients of the `res_xhigh_po` body at the corner's temperature (1.172·R at −40 °C and 0.862·R at 85 °C), which ngspice does not apply.
 
 ## The rules
 
-`designs/cmult/targets.tcl` holds the start sizes and the targets. The rules run twice, because new sizes move the bias a little.
+`designs/cmult/targets.tcl` holds the start sizes, the sizes the searches chose, and the targets. The rules run twice, because new sizes move the bias a little.
 
 | Rule | What it sets |
 |---|---|
-| IB3 | the least x1 = Gm1·k·R over the corners reaches 2, with k taken without the wells' share and the pairs' drain conductance, which the checks report |
-| IB1 | the cut-off of each bias set at tt_027C_0v80 (2.35, 15 and 94 Hz) |
+| IB3 | the least x1 = Gm1·k·R_T over the corners reaches 2, with k without the losses at the folded pair's drains |
+| IB1 | the filter's cut-off at most 2 Hz less 10 % at the lowest setting's highest corner, at least 40 Hz plus 10 % at the highest setting's lowest corner, and 40 Hz at tt_027C_0v80 for the middle setting |
 | First bias reference and sinks | 20 um devices, and the widest width that keeps the mirror error within half its limit at every corner |
-| Matched devices | area grown until the 3σ DC shift meets 0.95 of its limit; width and length grow alike so that the current density stays, and a density device stops at the 20 um length bin |
+| Matched devices | area grown until the 3σ DC shift meets 0.8 of its limit, current density kept; the sources stop at 20 um a device |
+| Reference feed | the sources carry 1.6 times the third pair's branch current at tt_027C_0v80 |
+
+The shift goal is 0.8 of the limit, because the proof's 40 samples reach about 3.5σ. At a goal of 0.95 one sample of the 120 at the three mismatch corners fell to −26.9 mV (ss_n40C_0v72, sample 36) against ±25 mV, where the model's 3σ was 23.8 mV.
+
+## The stack searches
+
+The folded third OTA and its bias keep 4·UT at every point. The first and second OTAs cannot, because the follower, the second pair and their loads trade the hot corners against the cold ones, as the plan's section "The stack chain at 0.72 V" found. `tclsh scripts/stack-search.tcl least|deficit SIZES BIAS ?ib2?` tries, at the area of each device, the second and third pairs' W/L (each a series pair), the first and second loads' W/L, the follower's width and length, the replica loads (the common-mode offsets r1 and r2), the top stack's length and the cascode feed (the cascode bias) and, with `ib2`, IB2 up to 0.4 nA. It keeps whatever raises its objective over every corner, the lowest and highest settings and REF at its level and 50 mV either side, in the model. Three searches were run on the sizes that `susize size cmult` wrote before `chosen` was set, at a shift goal of 0.95, with the `susize::filter` procedures of this commit.
+
+| Search | Objective, start | Least stack | Summed shortfall below 4·UT | Kept |
+|---|---|---|---|---|
+| 1 | least, the sized circuit | 1.66·UT (first OTA's sink, fs_n40C_0v72, highest, REF 50 mV low, and the second pair 1.67·UT at sf_085C_0v72, highest) | 95.3·UT | follower 4/1 |
+| 2 | deficit, the sized circuit | 0.89·UT (the sink) | 27.3·UT (the replica sink not yet probed) | follower 2/1, first loads at four times their density, second pair at an eighth of its W/L |
+| 3 | least with IB2, the result of 2 | 2.05·UT (the sink) | 61.4·UT | follower 8/0.5, first loads at the density of 2; IB2 stayed at 0.2 nA |
+
+The result of the third search is in `chosen`. With it the model's least stacks are:
+
+| Stack | Model | ngspice (`benches/operating`) | Where (ngspice) |
+|---|---|---|---|
+| first OTA's sink and replica sink | 1.98·UT | 2.31·UT | fs_n40C_0v72, highest, REF 50 mV low |
+| second pair | 2.31·UT | 1.93·UT | sf_085C_0v88, highest, REF 50 mV low |
+| follower | 2.86·UT | 2.69·UT | sf_085C_0v72, lowest, REF 50 mV high |
+| first loads | 3.21·UT | 3.43·UT | fs_085C_0v72, lowest, REF 50 mV high |
+| second loads | 3.38·UT | 3.60·UT | fs_085C_0v72, highest, REF 50 mV high |
+| second tail | 3.50·UT | 4.95·UT | fs_n40C_0v72, highest |
+| third OTA and fold bias, least | 4.25·UT | 4.24·UT | third pair, sf_085C_0v72, highest, REF 50 mV high |
+
+ngspice finds 76 failures at 55 of 147 points. The sink is short only with REF 50 mV low at the highest setting in the cold, which only C1's multiplier sees, during the distortion test. A wider follower lowers its VGS there but raises the follower's own need at the hot corners, and the follower's voltage at 85 °C, lowest setting, is set by the loads' common-mode offset, which the loads' own stack bounds from above at 0.72 V. The second pair's least margin is at the highest setting at the fast-nfet hot corners, where its VGS is near zero; a denser pair (search 2) lifts it and takes the second tail's margin in the cold. A higher IB2 lifts both, but each 0.1 nA costs 0.8 nA of the filter's VDD current, which is at 49.4 nA of 50. The multiplication holds regardless: `fc_filter_lowest` and `fc_filter_highest` are met at every corner on the schematic (below).
 
 ## Result
 
-The sizes and bias sets are in `designs/cmult/sizes.tcl` and `designs/cmult/bias.tcl`. IB3 is 7.3 nA, IB2 0.2 nA, and IB1 is 31.4 pA, 200 pA and 1.25 nA for the lowest, middle and highest sets. The transistors' gate area is 7,050 um² against 2,045 um² for the study's hand sizes (`susize::study::areas` on `build/cells/cmult.spice`).
+The sizes and bias sets are in `designs/cmult/sizes.tcl` and `designs/cmult/bias.tcl`. IB3 is 8.4 nA, IB2 0.2 nA, and IB1 is 49.5 pA, 1.69 nA and 2.06 nA for the lowest, middle and highest sets. The transistors' gate area is 9,370 um² and C2's MIM 7,500 um² (C1's is twice that), from `susize::study::areas` on `build/cells/cmult.spice`. The folded sources take 832 um² a side and their reference 832 um².
 
-| Corner | Setting | k | fc (Hz) | Noise, 0.5 Hz to fc (uVrms) | VDD current (nA) |
+| Corner | Setting | k (model) | k (ngspice) | Filter cut-off (Hz, ngspice) | Noise, 0.5 Hz to 1/(2π·k·R·C), model (uVrms) |
 |---|---|---|---|---|---|
-| tt_027C_0v80 | lowest | 226 | 2.35 | 32.4 | 15.4 |
-| tt_027C_0v80 | middle | 35.4 | 15.0 | 65.7 | 15.7 |
-| tt_027C_0v80 | highest | 5.66 | 93.8 | 127 | 17.2 |
-| ss_n40C_0v72 | lowest | 227 | 2.34 | 33.3 | 15.4 |
-| ss_n40C_0v72 | middle | 35.6 | 14.9 | 64.0 | 15.7 |
-| ss_n40C_0v72 | highest | 5.70 | 93.1 | 123 | 17.3 |
-| ff_085C_0v88 | lowest | 198 | 2.68 | 29.3 | 15.4 |
-| ff_085C_0v88 | middle | 30.1 | 17.6 | 61.3 | 15.7 |
-| ff_085C_0v88 | highest | 4.51 | 118 | 115 | 17.2 |
+| tt_027C_0v80 | lowest | 158.5 | 150.7 | 1.61 | 41.2 |
+| tt_027C_0v80 | highest | 3.81 | 3.76 | 45.3 | 166 |
+| sf_085C_0v72 | lowest | 137.3 | 136.5 | 1.89 | 37.7 |
+| sf_085C_0v88 | lowest | 137.9 | 140.1 | 1.86 | 38.0 |
+| ff_085C_0v72 | lowest | 149.1 | 144.9 | 1.82 | 39.1 |
+| sf_n40C_0v88 | highest | 3.82 | 3.69 | 43.2 | 161 |
+| ss_n40C_0v88 | highest | 3.83 | 3.65 | 43.3 | 161 |
 
-The model's VDD current at tt_027C_0v80, highest, is 17.23 nA against 17.32 nA from an ngspice operating point of the sized schematic (`tests/model.test`, `supply-against-ngspice`).
+The ngspice columns come from the proof bench in `signoff run signoff/lowpass.toml`. Over every corner the filter's cut-off lies between 1.56 and 1.89 Hz at the lowest setting and between 43.2 and 52.2 Hz at the highest. The middle setting, 40 Hz at tt_027C_0v80 in the model, gives 39.1 Hz there. Over the 40 mismatch samples at each of tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, X less REF lies between −22.2 and 8.0 mV and k_ratio between 0.766 and 1.03.
 
 Worst figure of each check over all corners and bias sets (`make sizes`):
 
 | Check | Worst | Limit | Where |
 |---|---|---|---|
-| shift_mv | 26.03 mV | ≤ 25 | fs_n40C_0v72, highest |
-| headroom_ut | 0.93·UT | ≥ 4·UT | first OTA's sink, fs_n40C_0v72, highest, REF 50 mV low |
-| stack_ut | −0.74·UT | ≥ 4·UT | third pair, sf_085C_0v72, lowest, REF 50 mV high |
-| stage_nut | 0.12 | ≤ 2 | second OTA's output, fs_n40C_0v72 |
-| junction_ratio | 0.65 | ≤ 0.1 | third OTA's pfet mirror wells, sf_085C_0v72 |
+| shift_mv | 20.4 mV | ≤ 25 | fs_085C_0v72, highest |
+| headroom_ut | 1.98·UT | ≥ 4·UT | first OTA's sink, fs_n40C_0v72, highest, REF 50 mV low |
+| stack_ut | 1.98·UT | ≥ 4·UT | the same |
+| stage_nut | 0.11 | ≤ 2 | second OTA's output, fs_n40C_0v72 |
+| junction_ratio | 0.093 | ≤ 0.1 | third OTA's cascodes, sf_085C_0v72 |
 | mirror_error | 0.025 | ≤ 0.05 | first bias reference diode, sf_085C_0v72, lowest |
-| r_k_go1 | 0.037 | ≤ 0.05 | follower, ff_n40C_0v88 |
-| margin_deg | 73.4° | ≥ 45° | loop, ff_n40C_0v88, middle |
-| supply_na | 17.3 nA | ≤ 15 | VDD, fs_085C_0v72, highest |
+| r_k_go1 | 0.048 | ≤ 0.05 | follower, ff_n40C_0v72 |
+| margin_deg | 76.9° | ≥ 45° | loop, fs_n40C_0v88, lowest |
+| source_ratio | 1.60 | ≥ 1.5 | ff_085C_0v72 |
+| floor_ratio | 10.5 | ≥ 10 | third OTA's cascode, fs_085C_0v72 |
+| filter_supply_na | 49.4 nA | ≤ 50 | fs_085C_0v88, highest |
+| fc_filter_lowest_hz | 1.82 Hz | ≤ 2 | sf_085C_0v72 |
+| fc_filter_highest_hz | 43.9 Hz | ≥ 40 | fs_n40C_0v88 |
 
-The VDD limit is the plan's share of one multiplier in the filter's VDD current, bias references excluded.
+One multiplier with its own fold bias draws at most 23.3 nA from VDD in ngspice (ff_085C_0v88, highest, REF 50 mV high). The whole filter, two multipliers sharing one fold bias and the 10 nA of the output buffer, comes to 49.4 nA in the model at fs_085C_0v88, highest. The sources carry 1.6 times the third pair's branch current, 6.7 nA a side, which is most of it.
 
-Against the schematic in ngspice (`signoff run signoff/lowpass.toml`): k_ratio lies between 0.852 and 1.21 over 63 values, noise_error_db between −2.39 and 0.77 dB, and the settling ratio is at most 0.0065 (sf_085C_0v72). Over 40 mismatch samples at the lowest setting at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, X less REF lies between −16.4 and 10.6 mV and k_ratio between 0.79 and 1.04. With the thermal coefficient fitted at 1 nA alone, the predicted noise was 3.0 to 4.2 dB above the simulated at the lowest setting at every corner (commit d7f006a). A single-device run showed why: the kit's thermal noise is about 2.1 times 2qI at 0.1 to 1 nA but 0.6 to 0.9 times 2qI at 10 to 15 pA, the first OTA's current at the lowest setting. The fits now carry the coefficient at 10 pA and 100 pA (`st_10p`, `st_100p`), the model takes it by current, and `noise_prediction` is met on the schematic at every corner and bias set (`.ci/run` at the commit after 0206bea). The noise column above uses the coefficient by current.
-
-Up to commit 5ac7891 the model took the follower's and the pfet mirror diodes' conductance as ID/UT, counted the DTMOS mirrors' gate-body capacitance on their own diode, let the mirrors and VDD carry the whole diode current, and counted the first OTA's loads as one device for mismatch and noise. With ID/UT, Gm1 came out about 14 % high, so IB3 was 6.4 nA and x1 fell short of 2 (the study's response run read about 1.8 at ff_085C_0v88). The corrected model raised IB3 to 7.3 nA, and with it the VDD current, the noise and the matched areas. The proof's figures moved little: k_ratio was 0.858 to 1.165, noise_error_db −2.36 to 0.60 dB and X less REF −14.7 to 9.9 mV.
+The model's k is 1 to 6 % above ngspice at the hot corners and 10 to 17 % above it in the cold (k_ratio 0.837 at fs_n40C_0v72, lowest). x1 = Gm1·k·R_T with the losses at the folded pair's drains falls to about 1.7 at sf_085C_0v72, because the cascodes' junctions there take 9 % of the folded current. The filter's design study must weigh that against the stopband.
 
 ## What is not met
 
-The 4·UT stack and headroom checks are out of reach for this circuit at 0.72 V. The follower, the second pair and the third pair each need 4·UT across them, and their levels are set by REF and by the third OTA's pfet mirror from VDD, so the chain holds only when VDD/2 − VSG(pfet mirror) + VGS(follower) + VGS(second pair) + VGS(third pair) ≥ 12·UT. At the hot corners the scaled devices sit near or below their zero-VGS current, and the sum of the three stacks' voltages in the model's operating point is 5.1·UT at sf_085C_0v72, lowest, with REF at its level (4.9·UT for the sizes of commit 6fe14b6). The cold corners need the follower's VGS low for its sink, so the hot corners cannot be mended by raising it. Three sizings were tried: the study's hand sizes (least margin 1.19·UT in ngspice, `benches/operating`), a search that raises the least model margin over eight size choices (1.0·UT), and a search that lowers the summed shortfall (0.75·UT least). The searches are `tclsh scripts/stack-search.tcl least` and `tclsh scripts/stack-search.tcl deficit`.
-
-The third OTA's DTMOS pfet mirrors lose about half of their current to their wells at sf_085C_0v72 (junction ratio 0.65). A shorter mirror lowers the wells' current but raises the mirror error at fs_085C_0v72, where the same devices sit near their zero-VGS current.
-
-The 3σ shift passes its limit at the cold corners (26.03 mV at fs_n40C_0v72), where x1 is 3.0 rather than 2, because the third OTA's Gm grows as UT falls. The pfet mirrors and the first OTA's loads cannot grow past 20 um in the templates' two-device stacks without changing their density. The model's 3σ at tt_027C_0v80, lowest, 22.1 mV, is 1.36 times the 16.2 mV of the proof's 40 samples, whose extremes stay within ±16.4 mV.
-
-The VDD current exceeds the plan's 15 nA share of a multiplier at the highest setting, by 2.3 nA, because IB3 must keep x1 at 2. Two multipliers and the 10 nA buffer of the plan's budget still fit within the specification's 50 nA.
-
-Each unmet check is listed in `signoff/pending` as `size:cmult:CHECK`.
-
-## Difference from the study's hand sizes
-
-| Device | Study | Sized |
-|---|---|---|
-| First bias reference and sinks | 2 / 16 um, three in series | 1.52 / 20 um, three in series |
-| First OTA's loads | 4 / 16 um | 5 / 20 um |
-| Second pair | 16 / 4 um | 49.9 / 12.5 um |
-| Second OTA's loads | 8 / 8 um | 20 / 20 um |
-| Third pair | 8 / 4 um | 25 / 12.5 um |
-| Third OTA's pfet mirrors | 4 / 16 um | 5 / 20 um |
-| Third OTA's nfet mirror | 4 / 16 um | 31.2 / 20 um |
-| IB3 | 5 nA | 7.3 nA |
-| IB1, lowest to highest | 21 pA to 0.92 nA | 31.4 pA to 1.25 nA |
-
-The follower, the replicas, the loop amplifiers and the base capacitor keep the study's sizes.
+The first and second OTAs' stacks above, after the three searches, listed as `size:cmult:stack_ut` and `size:cmult:headroom_ut`, and the operating bench's case `operating-pass`. Each row of `signoff/pending` gives its best figure.

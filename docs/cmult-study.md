@@ -1,10 +1,10 @@
 # Capacitor multiplier study
 
-The multiplier turns the base capacitor C between X and Y into C·(1 + k) seen from X, with k set by the ratio of the third to the first bias current. This study tried two hand-sized circuits on the corners that limit them, before any sizing code encodes one. The chosen circuit keeps its multiplication factor at every corner run and meets every check of the plan's table except the 4·UT margin of a few stacks. The circuit of the plan loses its multiplication at the lowest setting at 85 °C.
+The multiplier turns the base capacitor C between X and Y into C·(1 + k) seen from X, with k set by the ratio of the third to the first bias current. This study tried hand-sized circuits on the corners that limit them, before any sizing code encodes one. The first choice (`cmult_mirror`) keeps its multiplication factor at every corner run and meets every check of the plan's table except the 4·UT margin of a few stacks. Once sized, its third OTA's stack lost most of the multiplication at the hot corners at 0.72 V, and the chosen circuit (`cmult`) folds that OTA (below). The circuit of the plan loses its multiplication at the lowest setting at 85 °C.
 
-Every figure below comes from `make study` at commit 9f64c29 unless it says otherwise. That command writes the full tables to [the study figures](cmult-study-figures.md). The filter resistance R is 20 Mohm and C is 15 pF, C2's base capacitor. The DC-shift runs put 2R from X to REF, as C2's multiplier sees in the filter.
+Every figure of the first sections below comes from `make study` at commit 9f64c29, when the first choice was named `cmult`, unless it says otherwise. That command writes the full tables to [the study figures](cmult-study-figures.md). The filter resistance R is 20 Mohm and C is 15 pF, C2's base capacitor. The DC-shift runs put 2R from X to REF, as C2's multiplier sees in the filter.
 
-## The chosen circuit
+## The first choice
 
 Only nfets carry the currents that scale with the setting, because at 85 °C every low-threshold pfet carries 0.6 to 5 nA a square at VGS = 0 (`models/sky130A.fits.tcl`, ff_085C_0v88 and fs_085C_0v72), far above the 11 pA a branch of the lowest setting. The nfets carry 12 to 35 pA a square at VGS = 0 at the same corners.
 
@@ -78,6 +78,27 @@ The 4·UT margin is not met at two ends of the bias span:
 
 A current source at these margins loses part of its current (the factor 1 − e^(−V/UT) is 0.78 at 1.5·UT and 0.84 at 1.8·UT), and at ff_085C_0v88 the response run shows k 9 % below typical at the lowest setting. The response was not run at fs_n40C_0v72. While the sizes were chosen, a second loop offset larger by n·UT·ln 2 raised the second pair's margin at ff, 85 °C but left the third OTA's pair near 1·UT at sf, −40 °C. Those runs were made with decks that are not kept, and the trial was not kept either.
 
+## The folded third OTA
+
+The sized first choice lost most of its k at the hot corners at 0.72 V, because the follower, the second pair and the third pair stacked under the third OTA's pfet mirror diodes, which sit a pfet VSG below VDD (`docs/cmult-sizing.md` at commit 735118e; the proof bench gave k = 64.6 at sf_085C_0v72 against 216 at tt_027C_0v80). The chosen circuit, `cmult`, folds the third OTA. Its pair drains into pfet current sources from VDD, and DTMOS pfet cascodes fold the currents down, one side into an nfet mirror that sinks from X and the other into X. The pair's drains then sit a few UT below VDD. The first two OTAs are unchanged, except that the second pair is two devices in series a side.
+
+The plan named two arrangements for the fold's pfets. With their bodies on VDD, a source at ten times its VGS = 0 current at fs_085C_0v72 (about 20 nA a square for W 4 um) needs 0.67 V of VSG at sf_n40C_0v72 (the W 4 / L 8 fit), so its reference diode's feed would keep 2.7·UT at 0.72 V, and a level shift cannot help, because the diode's gate itself sits there. With their wells on their gates (DTMOS), the source junctions at about 0.3 V of VSG take 40 % of the current at sf_085C_0v72. The chosen arrangement is a limited well bias: the sources, their reference and the cascode bias's top stack share one n-well NW, held by a DTMOS clamp diode from VDD at a feed of about 1.2 nA. NW's forward bias is the clamp's VSG: about 0.48 V at sf_n40C_0v72, which lowers the sources' VSG as a DTMOS connection does, and 0.06 to 0.26 V at 85 °C, where the well's junctions draw their current from VDD through NW into the clamp's feed and not from the sources. The cascode gate PC comes from a weak top stack in NW over a DTMOS diode at the cascodes' current density, which puts the sources' drains 4 to 8·UT below VDD at every corner.
+
+The decks of `make study` ran the folded circuit at the study's hand sizes (`designs/cmult/study-sizes.tcl`, the study's bias sets, IB3 5 nA), with the same corners as the other candidates. Its figures are in [the study figures](cmult-study-figures.md).
+
+| Check | Limit | First choice (`cmult_mirror`) | Folded (`cmult`) |
+|---|---|---|---|
+| 3σ span of X less REF, lowest setting, 85 °C corners | ≤ 25 mV | 19.4 mV | 19.8 mV |
+| Least stack margin, lowest setting at 85 °C | ≥ 4·UT | 1.8·UT, the follower | 1.8·UT, the follower (ff_085C_0v72); 3.25·UT, the second pair (fs_085C_0v72, REF 50 mV high) |
+| Least stack margin, highest setting at −40 °C, REF ±50 mV | ≥ 4·UT | 1.5·UT, the first OTA's sink | 1.53·UT, the first OTA's sink (fs_n40C_0v72, REF 50 mV low) |
+| Least margin of the third OTA and the fold bias, highest setting at −40 °C | ≥ 4·UT | | 4.2·UT, the third tail (fs_n40C_0v72, REF 50 mV low) |
+| Loop phase margin at the upper crossing | ≥ 45° | 84° | 92° (ss_n40C_0v72, highest) |
+| k at the lowest setting, tt_027C_0v80 and ff_085C_0v88 | | 226 and 205 | 201 and 175 |
+| Largest VDD current, bias references excluded | | 15.4 nA | 16.1 nA |
+| Gate area of the transistors | | 2,050 um² | 2,230 um² |
+
+The hand-sized fold keeps the third OTA and its bias above 4·UT at the highest setting in the cold, where the study prints every stack; at the lowest setting at 85 °C the least stack is never one of them. It keeps k at 85 °C within 13 % of typical, where the sized first choice lost 70 %. The first OTA's follower at the hot corners and its sink in the cold with REF 50 mV low are as short as before, because the fold does not touch them. `docs/cmult-sizing.md` gives the sized circuit and the searches over its first two OTAs.
+
 ## Running the study
 
-`make study` builds the study's cells under `build/study/cells/`, runs 56 ngspice sessions in a pool of `nproc` workers, one folder and one thread each, and rewrites [the study figures](cmult-study-figures.md). It takes about 2 minutes on 8 cores. The decks are in `benches/study/`, and `designs/cmult/study.tcl` names the corners, the bias sets and the nodes that each candidate's figures read.
+`make study` builds the study's cells under `build/study/cells/`, runs 84 ngspice sessions in a pool of `nproc` workers, one folder and one thread each under `build/study/run/`, and rewrites [the study figures](cmult-study-figures.md). It took 2 minutes on 8 cores. The decks are in `benches/study/`, and `designs/cmult/study.tcl` names the corners, the bias sets and the nodes that each candidate's figures read.

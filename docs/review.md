@@ -11,8 +11,8 @@ This table follows every finding against the plan to the test or run that covers
 | R3 | Noise judged at the highest setting hides a 40 Hz setting that is about 1.2 times noisier | Not built yet for the filter. `susize size cmult` writes three bias sets of the multiplier alone (lowest, middle and highest, `designs/cmult/bias.tcl`). The filter's 40 Hz setting waits for `susize size lowpass`, and `input_uvrms` there and at the highest setting for the noise bench (`unbuilt:tool:size_lowpass`, `unbuilt:bench:noise`). |
 | R4 | Views written in place let a stale commit pass `[[rebuilt]]`, and sign-off ran twice | Every Makefile target writes under `build/`, and `make update` is the only step that copies to committed views. `.ci/run` fails when `make` or `make test` changes any file in the work tree, and it calls `signoff run` once. `[[rebuilt]]` entries compare the committed fits (`models/sky130A.fits.tcl`) and the multiplier's sizes and bias sets (`designs/cmult/sizes.tcl`, `designs/cmult/bias.tcl`) with the ones that `make` writes under `build/`. |
 | R5 | `tail_quarter` escapes when one width drives both devices of the tail mirror | The `mirror` leaf takes separate entries for the reference and the output device (`w_ref` with `nf_ref`, and `w_out` with `nf_out`, in fingers of one width `w_finger`), and both its schematic template and its layout follow each one. Finger counts must be even, because neighbouring fingers share their drains. The fault, which must fail `spec:fc_lowest`, waits for the filter and its tune bench (`unbuilt:fault:tail_quarter`). |
-| L1 | The DTMOS source-body junction current was missing from the model | Measured at the device level by `make review` (`dtmos_gate`, table below). The fits give the gate current of every DTMOS variant at 1 nA and its slope (`ij_1n`, `gj_1n`), which `tests/devices.test` compares with the gate current of an `.op` and its slope over ±1 mV at tt_027C_0v80 and ff_085C_0v88. `susize predict` adds the junction conductance of the gates that each stage output drives to Ro1 and Ro2, which is none in the chosen circuit, whose second and third pairs have their bodies on their sources. The junctions that stay are the third OTA's DTMOS pfet mirror wells on their diode node: the model takes the channel's share of the mirror current as the copied share (`tests/model.test`, `mirror-wells-hand`), and `susize size cmult` bounds the wells' current over the diode's by `junction_ratio`, 0.65 at sf_085C_0v72 against 0.1 (`size:cmult:junction_ratio`). The `dtmos_pair` template carries the drain and source areas and perimeters of its layout. |
-| L2 | No headroom at ss, −40 °C and 0.72 V, and mismatch sampled only at typical | `susize size cmult` checks `headroom_ut` and `stack_ut`, at least 4·UT across every sink and pair, at every corner and bias set with REF at its level and 50 mV above and below it (`tests/size.test`, `limit-headroom_ut`, `limit-stack_ut`, `worst-min-both-orders`). The operating bench (`benches/operating`, `tests/operating.test`) judges the same stacks in ngspice at 63 points. Neither is met: the model's least figures are 0.93·UT of headroom (fs_n40C_0v72, highest) and a third pair in triode at sf_085C_0v72, lowest, and ngspice finds the second or third pair below 4·UT at 32 of 63 points (44 failures) (`size:cmult:headroom_ut`, `size:cmult:stack_ut`, `miss:tests:operating-pass`; `docs/cmult-sizing.md`, "What is not met"). The proof's mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` run 40 fixed-seed samples at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, the corners of the locked mismatch rows; the locked rows stay pending until the tune bench exists. |
+| L1 | The DTMOS source-body junction current was missing from the model | Measured at the device level by `make review` (`dtmos_gate`, table below). The fits give the gate current of every DTMOS variant at 1 nA and its slope (`ij_1n`, `gj_1n`), which `tests/devices.test` compares with the gate current of an `.op` and its slope over ±1 mV at tt_027C_0v80 and ff_085C_0v88. `susize predict` adds the junction conductance of the gates that each stage output drives to Ro1 and Ro2, which is none in the chosen circuit, whose second and third pairs have their bodies on their sources. The junctions that stay are in the folded third OTA: the DTMOS cascodes' source junctions, which take a share of the folded current and load the pair's drains, and the forward junctions of the sources' well NW, which the clamp's feed carries. `tests/model.test` checks each by hand (`fold-clamp`, `fold-folded`, `k-hand`), and `susize size cmult` bounds them by `junction_ratio`, 0.093 at sf_085C_0v72 against 0.1. The `dtmos_pair` template carries the drain and source areas and perimeters of its layout. |
+| L2 | No headroom at ss, −40 °C and 0.72 V, and mismatch sampled only at typical | `susize size cmult` checks `headroom_ut` and `stack_ut`, at least 4·UT across every sink, pair, source and feed, at every corner and bias set with REF at its level and 50 mV above and below it (`tests/size.test`, `limit-headroom_ut`, `limit-stack_ut`, `worst-min-both-orders`). The operating bench (`benches/operating`, `tests/operating.test`) judges every stack in ngspice at 147 points, seven a corner. Neither is met after three recorded searches: the model's least figure is 1.98·UT at the first OTA's sink (fs_n40C_0v72, highest, REF 50 mV low), and ngspice finds 76 failures at 55 points, all in the first and second OTAs, the least 1.93·UT at the second pair (sf_085C_0v88, highest) (`size:cmult:headroom_ut`, `size:cmult:stack_ut`, `miss:tests:operating-pass`; `docs/cmult-sizing.md`, "The stack searches"). The proof's mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` run 40 fixed-seed samples at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, the corners of the locked mismatch rows; the locked rows stay pending until the tune bench exists. |
 | L3 | One ngspice start a sweep point does not fit CI | `susize sweep` runs one ngspice session a corner that holds all 32 variants, 21 starts in all, in a pool of `nproc` workers. `tests/sweep.test` checks that the deck holds every variant and its noise run (`devices-count`, `deck-noise`). `docs/benchmarks.md` gives the times at 2 and at `nproc` workers and the ratio against one start a corner and variant. |
 | B1 | A 1/x stopband floor overspent Gm1 | Not built yet for the filter. `susize predict` gives one multiplier's impedance with its zero at Gm1/(2π·C) (`tests/model.test`, `impedance-hand`); the filter's fc and stopband from the full response with both multipliers wait for `susize size lowpass` and the tune bench (`unbuilt:tool:size_lowpass`, `unbuilt:bench:tune`). |
 | B2 | The second OTA's input noise was left out | `susize predict` sums every OTA's noise through its own transfer, the second pair's input noise divided by Ro1 and multiplied by k among them (`tests/model.test`, `noise-hand`, every source by hand at one point). `noise_prediction` compares the predicted input noise of the first-order low-pass with ngspice's on the schematic and is met at every corner and bias set; it stays in `signoff/pending` until the multiplier's layout exists (`lowpass:spec:noise_prediction`). The `ota_gain` pair's area is set by the DC shift, not yet by its flicker noise against the filter's noise limit, which waits for `susize size lowpass` (`unbuilt:tool:size_lowpass`). |
@@ -42,18 +42,31 @@ The multiplier study (`docs/cmult-study.md`) ran the plan's circuit and a circui
 
 | Case | Run | Figure | Open as |
 |---|---|---|---|
-| 1. DC shift at the lowest setting | `shift` at ff_085C_0v72, ff_085C_0v88, ss_085C_0v72 and fs_085C_0v72, 40 samples, 2R from X to REF | 3σ span of X less REF: 19.4 mV at most for the chosen circuit, within the 25 mV share of a multiplier, and 53.5 mV for the plan's. `susize size cmult` sizes the matched areas to 0.95 of 25 mV for the 3σ shift (`tests/size.test`, `shift-hand`, `scale-grows-to-goal`) and reaches 26.03 mV at fs_n40C_0v72 (`size:cmult:shift_mv`). The proof's `x_shift_mismatch` row, 40 samples with 2R at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, gives −16.4 to 10.6 mV on the sized schematic (`signoff run signoff/lowpass.toml`) | `lowpass:spec:x_shift_mismatch` until the layout exists |
-| 2. The loop can oscillate unseen | `response` and `step` at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v88, three bias sets | Phase margin at the upper crossing 84° at least and settling ratio 0.0024 at most for the chosen circuit. The plan's falls to 23° at ss_n40C_0v72, highest. The sizing's `margin_deg` is at least 73.4° (`tests/model.test`, `margin-ideal-network`, against ngspice within 1°). The proof's `loop_settles` row gives `settle_ratio` 0.0065 at most over every corner and bias set on the sized schematic (`signoff run signoff/lowpass.toml`); `tests/proof.test` checks the figure on a damped and a growing pole pair (`settle-damped`, `settle-growing`) | `lowpass:spec:loop_settles` until the layout exists |
+| 1. DC shift at the lowest setting | `shift` at ff_085C_0v72, ff_085C_0v88, ss_085C_0v72 and fs_085C_0v72, 40 samples, 2R from X to REF | 3σ span of X less REF: 19.4 mV at most for the chosen circuit, within the 25 mV share of a multiplier, and 53.5 mV for the plan's. `susize size cmult` sizes the matched areas to 0.8 of 25 mV for the 3σ shift (`tests/model.test`, `mismatch-hand`; `tests/size.test`, `scale-grows-to-goal`) and reaches 20.4 mV at fs_085C_0v72. The proof's `x_shift_mismatch` row, 40 samples with 2R at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, gives −22.2 to 8.0 mV on the sized schematic (`signoff run signoff/lowpass.toml`) | `lowpass:spec:x_shift_mismatch` until the layout exists |
+| 2. The loop can oscillate unseen | `response` and `step` at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v88, three bias sets | Phase margin at the upper crossing 84° at least and settling ratio 0.0024 at most for the chosen circuit. The plan's falls to 23° at ss_n40C_0v72, highest. The sizing's `margin_deg` is at least 76.9° with R at each corner's temperature (`tests/model.test`, `margin-ideal-network`, against ngspice within 1°). The proof's `loop_settles` row gives `settle_ratio` 0.0030 at most over every corner and bias set on the sized schematic (`signoff run signoff/lowpass.toml`); `tests/proof.test` checks the figure on a damped and a growing pole pair (`settle-damped`, `settle-growing`) | `lowpass:spec:loop_settles` until the layout exists |
 | 3. DC feedback through C1's multiplier | `feedback`, X held at REF while REF moves by 10 mV, same corners and bias sets | R·k·go1 0.009 at most for the chosen circuit, 0.013 for the plan's. The chosen circuit's two sinks see the same move of REF, so their currents change together | |
 | 6. The pfet window | `models/sky130A.fits.tcl` and `shift` | At 85 °C the low-threshold pfets carry 0.57 to 5.1 nA a square at VGS = 0, against 11 to 21 pA a branch at the lowest setting. The plan's copies then carry their leakage and its copy ratio is off by 39 %. The chosen circuit keeps pfets at fixed currents only, at 20 nA a square | |
-| M1. The rule undercounted B | `shift` with 2R | The runs hold C2's multiplier to 25 mV with the 2R that it sees. The sizing's `shift_mv` and the proof's `x_shift_mv` both take 2R from X to REF. Over the same samples, `k_prediction_mismatch` gives k_ratio 0.79 to 1.04 on the sized schematic, so no sample passes the shift row with its multiplication lost | `lowpass:spec:k_prediction_mismatch` until the layout exists |
-| M2. The second OTA's gates swamp the first OTA's loads | `shift` | Junction conductance over load conductance 0.55 at ss_085C_0v72 for the plan's circuit. The chosen circuit's second and third pairs have their bodies on their sources, so no junction sits on a stage output. The sizing's `junction_ratio` also counts the third OTA's pfet mirror wells, 0.65 at sf_085C_0v72 for the sized circuit (L1 above) | `size:cmult:junction_ratio` |
-| M3. Tuning by I1 alone brings the stacks to the limit | `headroom` at ss_n40C_0v72 and fs_n40C_0v72, highest, REF ±50 mV | Least margin 1.5·UT at the first OTA's sink with REF 50 mV low (fs_n40C_0v72) for the chosen circuit, 3.7·UT with REF at its level. The plan's third OTA's tail keeps 1.3·UT. For the sized circuit the model gives 0.93·UT at the same sink and corner (`headroom_ut`, L2 above) | `size:cmult:headroom_ut` |
-| M4. Fixed-current pfets face the same floor | `headroom` at the lowest and highest settings | The chosen circuit's third-OTA pfets run at ten times their floor at fs, 85 °C. The second OTA's output stays inside the third OTA's window with at least 1.8·UT on the third pair (ss_085C_0v72, REF 50 mV high). For the sized circuit, whose pairs are longer, the model puts the third pair in triode at sf_085C_0v72, lowest, and the operating bench finds the second or third pair below 4·UT at 32 of 63 points (`stack_ut`, `mirror_error`; L2 above) | `size:cmult:stack_ut`, `miss:tests:operating-pass` |
+| M1. The rule undercounted B | `shift` with 2R | The runs hold C2's multiplier to 25 mV with the 2R that it sees. The sizing's `shift_mv` and the proof's `x_shift_mv` both take 2R from X to REF. Over the same samples, `k_prediction_mismatch` gives k_ratio 0.766 to 1.03 on the sized schematic, so no sample passes the shift row with its multiplication lost | `lowpass:spec:k_prediction_mismatch` until the layout exists |
+| M2. The second OTA's gates swamp the first OTA's loads | `shift` | Junction conductance over load conductance 0.55 at ss_085C_0v72 for the plan's circuit. The chosen circuit's second and third pairs have their bodies on their sources, so no junction sits on a stage output. The sizing's `junction_ratio` also counts the folded third OTA's cascode and well junctions, 0.093 at sf_085C_0v72 for the sized circuit (L1 above) | |
+| M3. Tuning by I1 alone brings the stacks to the limit | `headroom` at ss_n40C_0v72 and fs_n40C_0v72, highest, REF ±50 mV | Least margin 1.5·UT at the first OTA's sink with REF 50 mV low (fs_n40C_0v72) for the chosen circuit, 3.7·UT with REF at its level. The plan's third OTA's tail keeps 1.3·UT. For the sized circuit the model gives 1.98·UT at the same sink and corner after three searches, and ngspice 2.31·UT (`headroom_ut`, L2 above) | `size:cmult:headroom_ut` |
+| M4. Fixed-current pfets face the same floor | `headroom` at the lowest and highest settings | The first choice's third-OTA pfets ran at ten times their floor at fs, 85 °C, but once sized its third pair fell into triode at sf_085C_0v72, lowest. In the folded circuit every pfet of the third OTA and its bias runs at 10.5 times its floor or more at the 85 °C corners, the floor taken with the well's forward bias (`floor_ratio`; `tests/size.test`, `floors-hand`), and the operating bench finds the third OTA and its bias at 4.24·UT or more at every point (`stack_ut`, `mirror_error`; L2 above) | `size:cmult:stack_ut`, `miss:tests:operating-pass` |
 
 ## Found while building the leaf cells
 
 | Finding | Run | Rule for the part | Open as |
 |---|---|---|---|
-| ngspice applies no temperature coefficient to the kit's `res_xhigh_po` body, because the body's resistance is an expression of its voltages. A 40 um segment reads 294.8 kΩ at −40, 27 and 85 °C alike, while the model's own coefficients (tc1 = −2.47e-3/K with the 2 kΩ/sq sheet, tc2 = 2.7e-6/K², tnom 25 °C) give +17 % at −40 °C and −14 % at 85 °C. Every sign-off simulation of the filter therefore sees R flat over temperature. | `make review` (`res_temp` at tt, −40, 27 and 85 °C) | `susize size` and `susize predict` apply the model's coefficients to R at each corner, and the design study and datasheet state that the corner benches do not. The filter's fc rows at the temperature extremes are judged with the sizing's margin for the missing factor. | `unbuilt:rule:res_tempco` |
+| ngspice applies no temperature coefficient to the kit's `res_xhigh_po` body, because the body's resistance is an expression of its voltages. A 40 um segment reads 294.8 kΩ at −40, 27 and 85 °C alike, while the model's own coefficients (tc1 = −2.47e-3/K with the 2 kΩ/sq sheet, tc2 = 2.7e-6/K², tnom 25 °C) give +17 % at −40 °C and −14 % at 85 °C. Every sign-off simulation of the filter therefore sees R flat over temperature. | `make review` (`res_temp` at tt, −40, 27 and 85 °C) | `susize size cmult` and the proof bench take R at each corner's temperature from the kit's coefficients (`susize::filter`, `tests/filter.test`), for x1, the loop, R·k·go1 and the filter's cut-off. The design study and datasheet must state that the corner benches see R flat. | `unbuilt:doc:study` |
 | The locked corners set no `res` or `cap`, so the ±15 % spread of the resistor sheet (the kit's ll and hh libraries give 251 and 339 kΩ for the same segment) is never simulated in sign-off. | `res_segment` leaf check, ll and hh libraries | The corner crossings run the passives against the transistors (ss with low resistance and capacitance, ff with high). | `unbuilt:doc:crossings` |
+
+## Review of the stack chain
+
+The plan's section "The stack chain at 0.72 V" and its review (five findings, S1 to S5) led to the folded third OTA. Each finding is followed to its part below; the figures come from `make sizes` and `signoff run signoff/lowpass.toml` on the sizes of `docs/cmult-sizing.md`.
+
+| ID | Finding | Covered by | Open as |
+|---|---|---|---|
+| S1 | The rows could not pass at 85 °C whatever the stacks, because R falls by 13 % there and the lowest setting was placed from typical | `susize size cmult` places every bias set from the filter's cut-off with R at each corner's temperature (`bias_sets`; `tests/size.test`, `bias-hand`, `bias-corners-warm-first`, `bias-corners-cold-first`), and checks `fc_filter_lowest_hz` and `fc_filter_highest_hz` at every corner. R_T takes the kit's coefficients (`susize::filter`; `tests/filter.test`, R at −40 and 85 °C by hand). The proof bench's rows `fc_filter_lowest` and `fc_filter_highest` give 1.56 to 1.89 Hz and 43.2 to 52.2 Hz on the schematic | `lowpass:spec:fc_filter_lowest`, `lowpass:spec:fc_filter_highest` until the layout exists |
+| S2 | DTMOS pfets starve the fold at sf, 85 °C | The fold's sources sit in a well held by a clamp, not on their gates, so their junctions draw from VDD into the clamp's feed (`tests/model.test`, `fold-clamp`, `fold-sources`). `source_ratio` holds the sources at 1.5 times the pair's branch current or more: 1.60 at every corner. The cascodes are DTMOS, and `junction_ratio` bounds their junctions at 0.093 of the folded current at sf_085C_0v72 | |
+| S3 | The folded sources' mismatch lands on X | `susize::model::mismatch` counts both sides' sources and the nfet mirror (`tests/model.test`, `mismatch-hand`), and the sizing grows the sources with the other matched devices to 832 um² a side. The 3σ shift is 20.4 mV at most, and `x_shift_mismatch` gives −22.2 to 8.0 mV over 120 samples on the schematic | `lowpass:spec:x_shift_mismatch` until the layout exists |
+| S4 | The current budget is exceeded | The sizing checks `filter_supply_na`, two multipliers sharing one fold bias and the buffer's 10 nA, at every corner and setting: 49.4 nA at fs_085C_0v88, highest (`tests/size.test`, `limit-filter_supply_na`, `checks-supply-hand`). The operating bench prints every point's VDD current, and `operating-supply` compares one with the model | `unbuilt:doc:study` for the choice of R |
+| S5 | A row on ω0 is looser than the −3 dB point | The proof bench simulates C1's multiplier beside C2's and prints `fc_filter_hz` from both admittances (`tests/proof.test`; `tests/filter.test`, against an ngspice AC of the same Sallen-Key built from ideal elements) | as S1 |
+
