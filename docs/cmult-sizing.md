@@ -1,6 +1,6 @@
 # Capacitor multiplier sizing
 
-`susize size cmult` sizes the circuit that the multiplier study chose (`docs/cmult-study.md`) from the fitted device model, and `susize predict` gives the figures that the proof bench compares with ngspice. The third OTA is folded, so that its pair's drains sit a few UT below VDD instead of a pfet VSG below it. This page describes the model and the rules, the three searches that chose the stack sizes, and the result. Its figures come from `make sizes`, `tclsh benches/operating/run.tcl` and `signoff run signoff/lowpass.toml` on the sizes committed with it, unless a figure says otherwise.
+`susize size cmult` sizes the circuit that the multiplier study chose (`docs/cmult-study.md`) from the fitted device model, and `susize predict` gives the figures that the proof bench compares with ngspice. The third OTA is folded, so that its pair's drains sit a few UT below VDD instead of a pfet VSG below it. This page describes the model and the rules, the three searches that chose the stack sizes, and the result. Its figures come from `make sizes`, `tclsh benches/operating/run.tcl` and `signoff run signoff/lowpass.toml` at commit 2f4cf20, unless a figure says otherwise.
 
 ## The circuit
 

@@ -1,6 +1,6 @@
 # Multiplier study figures
 
-This page is written by `benches/study/run.tcl` (`make study`) at commit 735118e with uncommitted changes. The filter resistance is 20 Mohm and the base capacitance 15 pF. A margin in UT is a voltage over the thermal voltage of its corner, and the plan asks for 4.
+This page is written by `benches/study/run.tcl` (`make study`) at commit 2f4cf20. The filter resistance is 20 Mohm and the base capacitance 15 pF. A margin in UT is a voltage over the thermal voltage of its corner, and the plan asks for 4.
 
 ## follower sense with common-mode loops and a folded third OTA (`cmult`)
 

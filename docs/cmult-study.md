@@ -84,7 +84,7 @@ The sized first choice lost most of its k at the hot corners at 0.72 V, because 
 
 The plan named two arrangements for the fold's pfets. With their bodies on VDD, a source at ten times its VGS = 0 current at fs_085C_0v72 (about 20 nA a square for W 4 um) needs 0.67 V of VSG at sf_n40C_0v72 (the W 4 / L 8 fit), so its reference diode's feed would keep 2.7·UT at 0.72 V, and a level shift cannot help, because the diode's gate itself sits there. With their wells on their gates (DTMOS), the source junctions at about 0.3 V of VSG take 40 % of the current at sf_085C_0v72. The chosen arrangement is a limited well bias: the sources, their reference and the cascode bias's top stack share one n-well NW, held by a DTMOS clamp diode from VDD at a feed of about 1.2 nA. NW's forward bias is the clamp's VSG: about 0.48 V at sf_n40C_0v72, which lowers the sources' VSG as a DTMOS connection does, and 0.06 to 0.26 V at 85 °C, where the well's junctions draw their current from VDD through NW into the clamp's feed and not from the sources. The cascode gate PC comes from a weak top stack in NW over a DTMOS diode at the cascodes' current density, which puts the sources' drains 4 to 8·UT below VDD at every corner.
 
-The decks of `make study` ran the folded circuit at the study's hand sizes (`designs/cmult/study-sizes.tcl`, the study's bias sets, IB3 5 nA), with the same corners as the other candidates. Its figures are in [the study figures](cmult-study-figures.md).
+The decks of `make study` at commit 2f4cf20 ran the folded circuit at the study's hand sizes (`designs/cmult/study-sizes.tcl`, the study's bias sets, IB3 5 nA), with the same corners as the other candidates. Its figures are in [the study figures](cmult-study-figures.md).
 
 | Check | Limit | First choice (`cmult_mirror`) | Folded (`cmult`) |
 |---|---|---|---|
