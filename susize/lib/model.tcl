@@ -400,14 +400,10 @@ proc susize::model::AmpSource {pair tail a b} {
     return [expr {max($a, $b) - [gate_voltage $pair $tail]}]
 }
 
-proc susize::model::SourceAt {device vg vd vs} {
-    return [expr {-[current $device $vg $vs $vd]}]
-}
-
 # Source voltage of a device that carries a current with its gate and drain
 # held, the device solved at its own drain-source voltage
 proc susize::model::source_voltage {device drain_current gate drain} {
-    return [Bisect [list [namespace current]::SourceAt $device $gate $drain] \
+    return [Bisect [list [namespace current]::SourceCurrent $device $gate $drain] \
         [expr {-$drain_current}] [expr {$gate - 1.5}] $drain]
 }
 
@@ -431,13 +427,18 @@ proc susize::model::JunctionAt {device vgs} {
 }
 
 # Current from VDD into the well NW at a forward bias: the clamp's own DTMOS
-# channel and junction, and the junctions of the well-biased stacks. The
-# inner nodes of a stack sit within a few UT of VDD, so every diffusion of a
-# stack of count devices, 2 count - 1 in all, is taken at the whole forward
-# bias. A side's source counts its two units, and there are two sides.
+# channel and junction, and the junctions of the well-biased stacks
 proc susize::model::WellCurrent {devices forward} {
-    set total [expr {[DiodeCurrent [dict get $devices clamp] $forward] \
-        + [lindex [JunctionAt [dict get $devices clamp] $forward] 0]}]
+    return [expr {[DiodeCurrent [dict get $devices clamp] $forward] \
+        + [lindex [JunctionAt [dict get $devices clamp] $forward] 0] + [well_junctions $devices $forward]}]
+}
+
+# Forward junction current of the well-biased stacks. The inner nodes of a
+# stack sit within a few UT of VDD, so every diffusion of a stack of count
+# devices, 2 count - 1 in all, is taken at the whole forward bias. A side's
+# source counts its two units, and there are two sides.
+proc susize::model::well_junctions {devices forward} {
+    set total 0.0
     foreach {name sides} {source 2 reference 1 top 1} {
         set device [dict get $devices $name]
         set diffusions [expr {2 * [dict get $device count] - 1}]
@@ -749,15 +750,9 @@ proc susize::model::Junction {device drain_current} {
     return $conductance
 }
 
-# Junction current and conductance of a DTMOS device, scaled from the fitted
-# 1 nA point by its width and by exp(VGS/UT) at the same gate voltage shift
+# Junction current and conductance of a DTMOS device at a drain current
 proc susize::model::JunctionFigures {device drain_current} {
-    set ij [expr {max(0.0, [dict get $device ij_1n])}]
-    set gj [expr {max(0.0, [dict get $device gj_1n])}]
-    set vgs [gate_voltage $device $drain_current]
-    set exponent [expr {($vgs - [dict get $device vgs_1n]) / [dict get $device ut]}]
-    set scale [expr {double([dict get $device w]) / [dict get $device fit_w] * exp($exponent)}]
-    return [list [expr {$ij * $scale}] [expr {$gj * $scale}]]
+    return [JunctionAt $device [gate_voltage $device $drain_current]]
 }
 
 # Sum of capacitances of a device; a missing one fails

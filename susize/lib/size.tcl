@@ -413,12 +413,7 @@ proc susize::size::Junctions {small} {
     set diode [dict get $d cascode_diode]
     set diode_vsg [expr {[dict get $fold pc_drop] - [dict get $fold top_drop]}]
     lassign [susize::model::JunctionAt $diode $diode_vsg] diode_junction -
-    set well 0.0
-    foreach {name sides} {source 2 reference 1 top 1} {
-        set device [dict get $d $name]
-        set diffusions [expr {2 * [dict get $device count] - 1}]
-        set well [expr {$well + $sides * $diffusions * [susize::model::WellJunction $device [dict get $fold forward]]}]
-    }
+    set well [susize::model::well_junctions $d [dict get $fold forward]]
     set channel [expr {2 * [dict get $i source] + [dict get $i feed_reference] + [dict get $i feed_cascode]}]
     return [list "third OTA cascode junctions on the folded current" [expr {[dict get $i cascode_junction] / [dict get $i folded]}] \
         "cascode diode junction on its feed" [expr {$diode_junction / [dict get $i feed_cascode]}] \
