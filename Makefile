@@ -37,18 +37,24 @@ CMULT_CELLS := cm_amp ota_sense ota_gain ota_out fold_bias cmult
 CMULT_VIEWS := $(CMULT_CELLS:%=build/cells/%.spice)
 MODEL_CODE := susize/lib/model.tcl susize/lib/size.tcl susize/lib/cell.tcl susize/lib/fit.tcl susize/lib/spec.tcl \
 	susize/lib/filter.tcl susize/lib/spice.tcl
+LOWPASS_DIR := build/designs/lowpass
+LOWPASS_SIZES := $(LOWPASS_DIR)/sizes.tcl
+LOWPASS_BIAS := $(LOWPASS_DIR)/bias.spice
+LOWPASS_CELLS := lowpass res_chain filter_segment buffer
+LOWPASS_VIEWS := $(LOWPASS_CELLS:%=build/cells/%.spice)
+LOWPASS_TEMPLATES := cells/lowpass.spice cells/res_chain.spice cells/res_segment.spice cells/buffer.spice
 STUDY_CELLS := cm_amp ota_sense ota_gain ota_out fold_bias cmult ota_out_mirror cmult_mirror \
 	ota_sense_plan ota_gain_plan ota_out_plan cmult_plan
 
-.PHONY: all views fits sizes test signoff update clean review benchmark study
+.PHONY: all views fits sizes test signoff update clean review benchmark study lowpass-study ci-time
 
 all: fits sizes views
 
-views: $(CELL_VIEWS) $(MAG_VIEWS) $(CMULT_VIEWS)
+views: $(CELL_VIEWS) $(MAG_VIEWS) $(CMULT_VIEWS) $(LOWPASS_VIEWS)
 
 fits: $(FITS)
 
-sizes: $(CMULT_SIZES)
+sizes: $(CMULT_SIZES) $(LOWPASS_SIZES)
 
 # Device sweeps, one ngspice session a corner
 $(SWEEPS): $(LIMITS) $(DEVICES) susize/lib/sweep.tcl susize/lib/spice.tcl susize/lib/spec.tcl susize/lib/cell.tcl
@@ -69,6 +75,17 @@ $(CMULT_SIZES) $(CMULT_BIAS) &: $(FITS) designs/cmult/targets.tcl $(STUDY_SIZES)
 $(CMULT_VIEWS): build/cells/%.spice: cells/%.spice $(CMULT_SIZES) susize/lib/cell.tcl
 	$(SUSIZE) cell $* $(CMULT_SIZES) $@
 
+# Filter sizes and bias settings around the sized multiplier; a check that
+# fails must stand in signoff/pending
+$(LOWPASS_SIZES) $(LOWPASS_BIAS) &: $(FITS) $(CMULT_SIZES) $(CMULT_BIAS) designs/lowpass/targets.tcl $(LIMITS) \
+		signoff/pending $(MODEL_CODE) susize/lib/lowpass.tcl susize/lib/size.tcl cells/res_chain.spice $(LOWPASS_TEMPLATES)
+	$(SUSIZE) size lowpass --targets designs/lowpass/targets.tcl --fits $(FITS) --limits $(LIMITS) \
+		--multiplier $(CMULT_DIR) --out $(LOWPASS_DIR) --pending signoff/pending
+
+# Filter schematics from the filter's sizes
+$(LOWPASS_VIEWS): build/cells/%.spice: $(LOWPASS_SIZES) $(LOWPASS_TEMPLATES) susize/lib/cell.tcl
+	$(SUSIZE) cell $* $(LOWPASS_SIZES) $@
+
 # Schematics from the templates
 .SECONDEXPANSION:
 build/cells/%.spice: cells/$$(LEAF_OF_$$*).spice $(LEAF_SIZES) susize/lib/cell.tcl
@@ -84,7 +101,7 @@ build/mag/%.mag: layout/leaf/$$(LEAF_OF_$$*).tcl layout/leaf/common.tcl layout/d
 	CELL=$* SIZES=$(LEAF_SIZES) OUT=$@ $(MAGIC) layout/draw.tcl </dev/null >build/log/draw-$*.log 2>&1 \
 		|| { tail -n 20 build/log/draw-$*.log; exit 1; }
 
-test: $(FITS) $(CMULT_SIZES) $(CMULT_VIEWS)
+test: $(FITS) $(CMULT_SIZES) $(CMULT_VIEWS) $(LOWPASS_SIZES) $(LOWPASS_VIEWS)
 	tclsh tests/all.tcl
 
 signoff: views
@@ -101,6 +118,14 @@ review:
 study: $(STUDY_CELLS:%=build/study/cells/%.spice)
 	tclsh benches/study/run.tcl docs/cmult-study-figures.md
 
+# Filter design study over candidate multipliers, outside CI
+lowpass-study: $(FITS)
+	tclsh scripts/lowpass-study.tcl docs/lowpass-study-figures.md
+
+# Time CI on a clean clone pinned to two cores, outside CI
+ci-time:
+	tclsh scripts/ci-time.tcl docs/benchmarks.md
+
 # Time the sweeps, the fits and the filter sign-off, outside CI
 benchmark: all
 	tclsh scripts/benchmark.tcl docs/benchmarks.md
@@ -109,6 +134,7 @@ benchmark: all
 update: fits sizes
 	cp $(FITS) models/sky130A.fits.tcl
 	cp $(CMULT_SIZES) $(CMULT_BIAS) designs/cmult/
+	cp $(LOWPASS_SIZES) $(LOWPASS_BIAS) designs/lowpass/
 
 clean:
 	rm -rf build

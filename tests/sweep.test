@@ -279,6 +279,18 @@ test log-converge {a log of a failed operating point is a convergence failure} -
     susize::spice::check_log [file join $cases converge.log]
 } -result {ngspice did not converge: Error: The operating point could not be simulated successfully.}
 
+test log-stepping-recovered {a failed gmin stepping that true gmin stepping completes passes} -body {
+    susize::spice::check_log [file join $cases stepping_recovered.log]
+} -result ok
+
+test log-stepping-failed {gmin and source stepping that all fail are a convergence failure} -body {
+    susize::spice::check_log [file join $cases stepping_failed.log]
+} -result {ngspice did not converge: Warning: source stepping failed}
+
+test log-stepping-abandoned {a failed stepping that the next analysis follows without a completed one is a convergence failure} -body {
+    susize::spice::check_log [file join $cases stepping_abandoned.log]
+} -result {ngspice did not converge: Warning: Dynamic gmin stepping failed}
+
 test log-measure {a failed measure is an error} -body {
     susize::spice::check_log [file join $cases measure.log]
 } -result {ngspice error: Error: measure  vg1_pfet_rail_w4_l0p35  when(WHEN) : out of interval}

@@ -12,8 +12,8 @@ cmult {
     l_bias1 20
     w_bias2 1
     l_bias2 8
-    w_bias3 1
-    l_bias3 8
+    w_bias3 2
+    l_bias3 16
 }
 ota_sense {
     leaf ota_sense
@@ -30,8 +30,8 @@ ota_sense {
 ota_gain {
     leaf ota_gain
     amp cm_amp
-    w_pair 15.73
-    l_pair 15.73
+    w_pair 15.86
+    l_pair 15.86
     w_tail 1
     l_tail 8
     w_load 20.00
@@ -43,33 +43,33 @@ ota_gain {
 }
 ota_out {
     leaf ota_out
-    w_pair 22.24
-    l_pair 5.58
-    w_tail 1
-    l_tail 8
+    w_pair 22.39
+    l_pair 5.62
+    w_tail 2
+    l_tail 16
     w_source 5.20
     l_source 20.00
     w_cascode 0.42
     l_cascode 8.7
-    w_nref 24.67
+    w_nref 25.04
     l_nref 20.00
-    w_nout 24.67
+    w_nout 25.04
     l_nout 20.00
 }
 fold_bias {
     leaf fold_bias
     w_source 5.20
     l_source 20.00
-    w_feed_reference 1.02
-    l_feed 8
+    w_feed_reference 2.04
+    l_feed 16
     w_top 0.42
     l_top 20
     w_cascode_diode 0.42
     l_cascode_diode 15
-    w_feed_cascode 0.9
+    w_feed_cascode 1.8
     w_clamp 0.42
     l_clamp 20
-    w_feed_well 0.7
+    w_feed_well 1.4
 }
 cm_amp {
     leaf cm_amp

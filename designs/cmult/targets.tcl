@@ -3,10 +3,17 @@
 start designs/cmult/study-sizes.tcl
 
 # Sizes chosen by the third stack search, over the start sizes: a wider
-# follower, denser first loads and a denser second pair at the same areas
+# follower, denser first loads and a denser second pair at the same areas.
+# Every device that mirrors IB3 (the third bias reference, the third OTA's
+# tail and the fold bias's feeds) is drawn at twice the study's width and
+# length, the same density, so that the mirrors share one length and a
+# quarter of the tail's width is still a width the kit's models hold.
 chosen {
+    cmult {w_bias3 2 l_bias3 16}
+    fold_bias {l_feed 16 w_feed_reference 2.04 w_feed_cascode 1.8 w_feed_well 1.4}
     ota_sense {w_follower 8 l_follower 0.5 w_load 8 l_load 8}
     ota_gain {w_pair 5.66 l_pair 5.66}
+    ota_out {w_tail 2 l_tail 16}
 }
 
 # Filter resistance and C2's base capacitance

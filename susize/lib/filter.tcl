@@ -4,10 +4,12 @@ package provide susize::filter 0.1
 package require susize::spice
 
 namespace eval susize::filter {
-    namespace export resistor_coefficients resistance_at response gain_db cutoff cutoff_hz
+    namespace export resistor_coefficients mim_density resistance_at response gain_db cutoff cutoff_hz gain_at figures read_tune
     variable device sky130_fd_pr__res_xhigh_po
     variable sheet sw_sky130_fd_pr__res_xhigh_po_rs
     variable drop_db 3.0
+    # The stopband is read at this multiple of the cut-off
+    variable stopband_ratio 10.0
     variable unsigned {(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
@@ -72,8 +74,10 @@ proc susize::filter::Evaluate {text parameters} {
 # Return the nominal sheet resistance of the xhigh_po body. The Monte Carlo
 # term is dropped, because MC_PR_SWITCH is 0 at nominal, and corner_factor is
 # taken as 1, the value of the kit's library.
-proc susize::filter::Sheet {path} {
-    variable sheet
+proc susize::filter::Sheet {path {sheet {}}} {
+    if {$sheet eq ""} {
+        set sheet $::susize::filter::sheet
+    }
     set found {}
     foreach card [Cards $path] {
         if {[regexp -nocase "^\\.param\\s+$sheet\\s*=\\s*(.*)$" $card -> value]} {
@@ -282,4 +286,93 @@ reaching [format %.4g [lindex $gains end]] dB at [lindex $frequencies end] Hz"
 # Return the cut-off of the Sallen-Key from the admittances of its capacitors
 proc susize::filter::cutoff_hz {resistance frequencies y1 y2} {
     return [cutoff $frequencies [gain_db [response $resistance $frequencies $y1 $y2]]]
+}
+
+# Return the gain at a frequency inside the list, interpolated in log f
+proc susize::filter::gain_at {frequencies gains frequency} {
+    Frequencies $frequencies
+    Finite frequency $frequency
+    if {[llength $gains] != [llength $frequencies]} {
+        error "the gain list holds [llength $gains] values for [llength $frequencies] frequencies"
+    }
+    if {$frequency < [lindex $frequencies 0] || $frequency > [lindex $frequencies end]} {
+        error "[format %.4g $frequency] Hz lies outside the sweep, [lindex $frequencies 0] to [lindex $frequencies end] Hz"
+    }
+    for {set index 1} {$index < [llength $frequencies]} {incr index} {
+        set f1 [lindex $frequencies $index]
+        if {$f1 >= $frequency} {
+            set f0 [lindex $frequencies $index-1]
+            set g0 [lindex $gains $index-1]
+            set g1 [lindex $gains $index]
+            return [expr {$g0 + ($g1 - $g0) * log(double($frequency) / $f0) / log(double($f1) / $f0)}]
+        }
+    }
+    return [lindex $gains 0]
+}
+
+# Return the tune figures of a gain curve in dB. The passband level is the
+# gain at the lowest frequency, and the cut-off, the peaking (the largest
+# gain above that level, zero when the curve never rises above it) and the
+# stopband (the attenuation at ten times the cut-off) are taken from it;
+# gain_db is the gain at a tenth of the cut-off, as the specification's
+# passband row reads it.
+proc susize::filter::figures {frequencies gains} {
+    variable stopband_ratio
+    set cutoff [cutoff $frequencies $gains]
+    set passband [lindex $gains 0]
+    set low [expr {max($cutoff / $stopband_ratio, [lindex $frequencies 0])}]
+    set level [gain_at $frequencies $gains $low]
+    set peaking 0.0
+    set peak_hz [lindex $frequencies 0]
+    foreach frequency $frequencies gain $gains {
+        if {$gain - $passband > $peaking} {
+            set peaking [expr {$gain - $passband}]
+            set peak_hz $frequency
+        }
+    }
+    set stopband [expr {$passband - [gain_at $frequencies $gains [expr {$stopband_ratio * $cutoff}]]}]
+    return [dict create gain_db $level passband_db $passband fc_hz $cutoff peaking_db $peaking peak_hz $peak_hz \
+        stopband_db $stopband]
+}
+
+# Read the tune bench's sweep of one setting: an ASCII raw file whose plot
+# holds the frequency and gain_db, over the band from..to or wider
+proc susize::filter::read_tune {path from to} {
+    set plot [lindex [susize::spice::read_raw $path] 0]
+    if {[dict get $plot scale] ne "frequency"} {
+        error "$path: the scale is [dict get $plot scale], not frequency"
+    }
+    foreach name {frequency gain_db} {
+        if {![dict exists $plot vectors $name] || [llength [dict get $plot vectors $name]] == 0} {
+            error "$path: no vector $name"
+        }
+    }
+    # read_raw gives every vector the header's count of finite values
+    set frequencies [dict get $plot vectors frequency]
+    set gains [dict get $plot vectors gain_db]
+    if {[catch {Frequencies $frequencies} message]} {
+        error "$path: $message"
+    }
+    # Allow for the digits that the raw file keeps
+    if {[lindex $frequencies 0] > $from * (1 + 1e-9) || [lindex $frequencies end] < $to * (1 - 1e-9)} {
+        error "$path runs from [lindex $frequencies 0] to [lindex $frequencies end] Hz, not over $from to $to Hz"
+    }
+    return [list $frequencies $gains]
+}
+
+# Return the MIM capacitance a square micrometre of the kit's nominal corner
+proc susize::filter::mim_density {kit {root {}}} {
+    set folder [susize::spice::kit_folder $kit]
+    if {$root eq ""} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            error "PDK_ROOT is not set; it must name the folder that holds $folder"
+        }
+        set root $::env(PDK_ROOT)
+    }
+    set path [file join $root $folder libs.tech combined continuous parameters_cap_nom.spice]
+    set density [Sheet $path sw_cap_mim_ca]
+    if {$density > 1e-13} {
+        error "$path: sw_cap_mim_ca is $density F/um2, not a MIM density"
+    }
+    return $density
 }

@@ -428,18 +428,19 @@ proc susize::model::JunctionAt {device vgs} {
 
 # Current from VDD into the well NW at a forward bias: the clamp's own DTMOS
 # channel and junction, and the junctions of the well-biased stacks
-proc susize::model::WellCurrent {devices forward} {
+proc susize::model::WellCurrent {devices sides forward} {
     return [expr {[DiodeCurrent [dict get $devices clamp] $forward] \
-        + [lindex [JunctionAt [dict get $devices clamp] $forward] 0] + [well_junctions $devices $forward]}]
+        + [lindex [JunctionAt [dict get $devices clamp] $forward] 0] + [well_junctions $devices $forward $sides]}]
 }
 
 # Forward junction current of the well-biased stacks. The inner nodes of a
 # stack sit within a few UT of VDD, so every diffusion of a stack of count
 # devices, 2 count - 1 in all, is taken at the whole forward bias. A side's
-# source counts its two units, and there are two sides.
-proc susize::model::well_junctions {devices forward} {
+# source counts its two units, and there are two sides; a well shared with
+# other OTAs names their stacks in sides.
+proc susize::model::well_junctions {devices forward {sides {source 2 reference 1 top 1}}} {
     set total 0.0
-    foreach {name sides} {source 2 reference 1 top 1} {
+    foreach {name sides} $sides {
         set device [dict get $devices $name]
         set diffusions [expr {2 * [dict get $device count] - 1}]
         set total [expr {$total + $sides * $diffusions * [WellJunction $device $forward]}]
@@ -460,12 +461,16 @@ proc susize::model::TopCurrent {top diode_vsg drop} {
 # Operating point of the folded third OTA and its bias: the well's forward
 # bias, the gate levels, the sources' and folded currents and the drains,
 # with X held at ref. Voltages of pfets are taken as magnitudes below VDD.
-proc susize::model::Folded {devices currents vdd ref} {
+proc susize::model::Folded {devices currents vdd ref {forward {}}} {
     set get [list dict get $devices]
     set i3 [dict get $currents i3]
 
-    # Clamp: the forward bias that carries the well's feed
-    set forward [Bisect [list [namespace current]::WellCurrent $devices] [dict get $currents feed_well] 0.0 1.2]
+    # Clamp: the forward bias that carries the well's feed, unless the well
+    # is shared and its bias is given
+    if {$forward eq ""} {
+        set forward [Bisect [list [namespace current]::WellCurrent $devices {source 2 reference 1 top 1}] \
+            [dict get $currents feed_well] 0.0 1.2]
+    }
     foreach name {reference source top} {
         dict set devices $name [with_forward [{*}$get $name] $forward]
     }

@@ -2,6 +2,7 @@
 
 package provide susize::size 0.1
 package require susize::cell
+package require susize::filter
 package require susize::fit
 package require susize::model
 package require susize::spec
@@ -465,19 +466,22 @@ proc susize::size::mirror_error {vgs ut} {
 
 # The worst row of each check; rows of equal figures keep the first. With
 # complete set, every check must have a row.
-proc susize::size::worst {rows {complete 1}} {
+proc susize::size::worst {rows {complete 1} {table {}}} {
     variable limits
+    if {$table eq ""} {
+        set table $limits
+    }
     set worst {}
     foreach row $rows {
         set check [lindex $row 0]
-        if {![dict exists $limits $check]} {
+        if {![dict exists $table $check]} {
             error "unknown check $check"
         }
         set figure [lindex $row 1]
         if {![string is double -strict $figure]} {
             error "check $check has no number: \"$figure\""
         }
-        set sense [lindex [dict get $limits $check] 0]
+        set sense [lindex [dict get $table $check] 0]
         if {![dict exists $worst $check]} {
             dict set worst $check $row
             continue
@@ -488,7 +492,7 @@ proc susize::size::worst {rows {complete 1}} {
         }
     }
     if {$complete} {
-        dict for {check -} $limits {
+        dict for {check -} $table {
             if {![dict exists $worst $check]} {
                 error "check $check gave no figure"
             }
@@ -498,21 +502,24 @@ proc susize::size::worst {rows {complete 1}} {
 }
 
 # Whether a worst row meets its limit
-proc susize::size::met {row} {
+proc susize::size::met {row {table {}}} {
     variable limits
-    lassign [dict get $limits [lindex $row 0]] sense limit
+    if {$table eq ""} {
+        set table $limits
+    }
+    lassign [dict get $table [lindex $row 0]] sense limit
     set figure [lindex $row 1]
     return [expr {$sense eq "max" ? $figure <= $limit : $figure >= $limit}]
 }
 
 # Status of every check's worst row against the pending list: the checks
 # that fail, and the pending ones that are met and must leave the list
-proc susize::size::verdict {worst pending} {
+proc susize::size::verdict {worst pending {table {}}} {
     set statuses {}
     set failed {}
     set stale {}
     dict for {check row} $worst {
-        set ok [met $row]
+        set ok [met $row $table]
         if {$ok && $check in $pending} {
             lappend stale $check
             dict set statuses $check "met, listed"
@@ -529,7 +536,7 @@ proc susize::size::verdict {worst pending} {
 }
 
 # Keys of the pending list that name a sizing check
-proc susize::size::pending_keys {path} {
+proc susize::size::pending_keys {path {block cmult}} {
     if {$path eq ""} {
         return {}
     }
@@ -540,8 +547,8 @@ proc susize::size::pending_keys {path} {
     set keys {}
     foreach line [split [read $handle] \n] {
         set key [lindex [split [string trim $line]] 0]
-        if {[string match size:cmult:* $key]} {
-            lappend keys [string range $key [string length size:cmult:] end]
+        if {[string match size:$block:* $key]} {
+            lappend keys [string range $key [string length size:$block:] end]
         }
     }
     close $handle
@@ -594,6 +601,14 @@ proc susize::size::run {targets_path fits_path limits_path out pending_path} {
         }
     }
     set sizes [Tie $sizes]
+
+    # Draw the base capacitor in as many MIM units as make C
+    if {![dict exists $spec kit]} {
+        error "$limits_path: no kit"
+    }
+    set unit [expr {[dict get $sizes cmult c_w] * [dict get $sizes cmult c_l] \
+        * [susize::filter::mim_density [dict get $spec kit]]}]
+    dict set sizes cmult c_units [expr {max(1, round([dict get $targets capacitance] / $unit))}]
 
     # Sizes move IB3 and IB1 a little, so bias and size twice
     puts "size: bias sets for [llength $corners] corners"

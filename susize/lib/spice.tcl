@@ -134,14 +134,29 @@ proc susize::spice::check_log {path} {
     set lines [split [read $handle] \n]
     close $handle
     # When gmin and source stepping fail, ngspice 45 takes a short transient
-    # as the operating point and says so only in a note
-    set convergence {could not be simulated|[Tt]imestep too small|trouble with node|[Nn]o convergence|[Gg]min stepping failed|[Ss]ource stepping failed|simulation\(s\) aborted|[Tt]ransient op started}
+    # as the operating point and says so only in a note. A failed stepping is
+    # followed by the next kind, and stands only when no later one completes.
+    set convergence {could not be simulated|[Tt]imestep too small|trouble with node|[Nn]o convergence|simulation\(s\) aborted|[Tt]ransient op started}
+    set stepping {}
     foreach line $lines {
         if {[regexp $convergence $line]} {
             return "ngspice did not converge: [string trim $line]"
         }
+        if {[regexp {[Gg]min stepping failed|[Ss]ource stepping failed} $line]} {
+            set stepping $line
+        } elseif {[regexp {stepping completed} $line]} {
+            set stepping {}
+        } elseif {$stepping ne "" && [regexp {^Doing analysis|^\s*Reference value} $line]} {
+            return "ngspice did not converge: [string trim $stepping]"
+        }
+    }
+    if {$stepping ne ""} {
+        return "ngspice did not converge: [string trim $stepping]"
     }
     foreach line $lines {
+        if {[regexp {[Gg]min stepping failed|[Ss]ource stepping failed} $line]} {
+            continue
+        }
         if {[regexp -nocase {error|failed|not available|\mnan\M|could not find} $line]} {
             return "ngspice error: [string trim $line]"
         }

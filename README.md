@@ -2,7 +2,7 @@
 
 susize sizes weak-inversion analog blocks on the SkyWater SKY130 kit and proves the sizes on the blocks it sizes. It characterises the kit's low-threshold transistors in ngspice, fits a compact weak-inversion model at every corner of the specification, and sizes a block from the equations of its topology. The sizes drive both the SPICE schematics and the Magic Tcl procedures that draw the layout, so one set of numbers reaches the extracted netlist that is signed off.
 
-The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, the device sweeps and fits at every corner, the multiplier's schematic with its folded third OTA and its study, the multiplier model and sizing, and the proof of that model against ngspice on the schematic. What is not built or not met yet is listed in `signoff/pending`.
+The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, the device sweeps and fits at every corner, the multiplier's schematic with its folded third OTA and its study, the multiplier model and sizing, the proof of that model against ngspice on the schematic, and the filter's schematic with its output buffer, its sizing and its tune bench. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Tools
 
@@ -38,17 +38,19 @@ When you want the verdict, run `make signoff` (or `signoff run signoff/lowpass.t
 |---|---|
 | `make` | Runs `make fits`, `make sizes` and `make views` |
 | `make fits` | Sweeps the devices at every corner into `build/sweep/` and fits them into `build/models/sky130A.fits.tcl` |
-| `make sizes` | Sizes the capacitor multiplier into `build/designs/cmult/` (`susize size cmult`) |
+| `make sizes` | Sizes the capacitor multiplier into `build/designs/cmult/` (`susize size cmult`) and the filter around it into `build/designs/lowpass/` (`susize size lowpass`) |
 | `make views` | Writes `build/cells/CELL.spice` from the templates and `build/mag/CELL.mag` from the leaf procedures |
-| `make test` | Builds the fits, the multiplier's sizes and its schematics when they are missing or stale, then runs every `tests/*.test` file |
+| `make test` | Builds the fits, the sizes and the schematics when they are missing or stale, then runs every `tests/*.test` file |
 | `make signoff` | Runs `signoff run signoff/lowpass.toml` on the built views |
-| `make update` | Copies the built fits over `models/sky130A.fits.tcl` and the multiplier's sizes and bias sets over `designs/cmult/` |
+| `make update` | Copies the built fits over `models/sky130A.fits.tcl`, the multiplier's sizes and bias sets over `designs/cmult/` and the filter's sizes and bias settings over `designs/lowpass/` |
 | `make review` | Runs the device decks behind the design review (`docs/review.md`), outside CI |
 | `make benchmark` | Times the sweeps and fits and writes `docs/benchmarks.md`, outside CI |
 | `make study` | Runs the multiplier study on the hand-sized schematics and writes `docs/cmult-study-figures.md`, outside CI |
+| `make lowpass-study` | Sizes the candidates of the filter's design study and writes `docs/lowpass-study-figures.md`, outside CI |
+| `make ci-time` | Runs `.ci/run` on a clean clone pinned to two cores and writes its section of `docs/benchmarks.md`, outside CI |
 | `make clean` | Removes `build/` |
 
-Every target writes only under `build/`, except `make update`, whose purpose is to replace committed views, and `make benchmark` and `make study`, which rewrite their pages. The sweeps run as many ngspice sessions at once as `nproc` gives; set `WORKERS=N` to change that. CI (`.ci/run`) installs tcllib and patch when they are missing, runs `make`, `make test` and `signoff run signoff/lowpass.toml`, fails when the build changed a committed file, and prints `signoff/pending` last.
+Every target writes only under `build/`, except `make update`, whose purpose is to replace committed views, and `make benchmark`, `make study`, `make lowpass-study` and `make ci-time`, which rewrite their pages. The sweeps run as many ngspice sessions at once as `nproc` gives; set `WORKERS=N` to change that. CI (`.ci/run`) installs tcllib and patch when they are missing, runs `make`, `make test` and `signoff run signoff/lowpass.toml`, fails when the build changed a committed file, and prints `signoff/pending` last.
 
 ## Leaf cells
 
@@ -191,6 +193,60 @@ The bench also simulates C1's multiplier beside C2's in the same deck. Its subci
 
 Each figure is printed once for each bias set, lowest first. A row with `at = {setting = 1}` runs the lowest set alone (2 is the middle set and 3 the highest), as the mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` and the row `fc_filter_lowest` do; `fc_filter_highest` runs the highest set. The value must be a number, because `signoff` also writes it into `$SIGNOFF_HEADER` as a `.param`. `signoff sim signoff/lowpass.toml proof --schematic --corner tt_027C_0v80` prints the figures of one corner. The `[[fault]]` `factor_four` drops the 4 from k in a copy of the project, which the proof must catch.
 
+## Low-pass filter
+
+The filter (`cells/lowpass.spice`) is a unity-gain Sallen-Key low-pass with two equal resistors and two multiplied capacitors. C1 runs from the middle node A to its multiplier's Y, and that multiplier is referenced to VOUT. C2 runs from the buffer's input B to its multiplier's Y, referenced to VREF. Both multipliers are drawn from the multiplier's cells (`ota_sense`, `ota_gain`, `ota_out`), C1 with twice C2's MIM units. They share one set of bias references and one `fold_bias`, which also biases the output buffer. Each resistor is a chain of 50 `res_xhigh_po_0p35` segments (`res_chain`, with the segment cell `filter_segment`).
+
+| Pin | Type | Description |
+|---|---|---|
+| VIN | input | signal, DC level at VREF |
+| VOUT | output | buffer output, drives up to 1 pF |
+| VREF | input | mid-rail reference, VDD/2, taken through 10 Mohm on the tune bench |
+| VDD | supply | 0.72 to 0.88 V |
+| VSS | ground | |
+| IB1, IB2, IB3 | current input | bias reference currents, sourced into the pin and returned to VSS inside the block |
+
+### Output buffer
+
+The buffer (`cells/buffer.spice`) is a folded OTA in unity gain. Its DTMOS nfet pair (each device in its own isolated p-well, its body on its gate) drains into one current-source unit a side in the well NW, gated by PB, and DTMOS cascodes at PC fold one side into an nfet mirror and the other into VOUT, as in the third OTA. Its tail is two devices beside the five of the third bias reference, so it carries 0.4·IB3. VOUT is the OTA's output node, so no compensation capacitor is needed, and the pair's drains sit a few UT below VDD whatever its VGS.
+
+### Sizing
+
+`susize size lowpass ?--targets FILE? ?--fits FILE? ?--limits FILE? ?--multiplier DIR? ?--out DIR? ?--pending FILE?` sizes the filter around the multiplier that `susize size cmult` wrote (`build/designs/cmult`). It writes `build/designs/lowpass/sizes.tcl`, with the filter's own cells, and `build/designs/lowpass/bias.spice`, which holds the three settings of IB1 to IB3 as `.param` lines (`ib1_lowest` to `ib3_highest`) and which every filter bench includes. `make update` copies both to `designs/lowpass/`, and two `[[rebuilt]]` entries compare them. The targets are in `designs/lowpass/targets.tcl`. The command
+
+1. copies the third OTA's source unit, cascodes and mirror length into the buffer, scales the buffer's nfet mirror to the third OTA's current density, and widens the buffer's pair from its least area until its tail keeps 4·UT and the margin with VIN 50 mV below VREF at every corner,
+2. sets each resistor segment's length from the kit's scalable equation of `res_xhigh_po` (two heads and the body over the effective width) so that 50 segments make R, and checks that C2's MIM units make C,
+3. applies every check below at every corner and setting and prints each one's worst figure with its corner and setting.
+
+The filter's response is that of the multiplier's sizing, H = 1/(1 + 2·R_T·Y2 + R_T²·Y1·Y2) with both multipliers' full admittances, on the tune bench's grid. The input noise sums both multipliers' short-circuit noise currents (C2's reaches the input as R_T·(2 + R_T·Y1), C1's as R_T), the resistors' 4kTR and the buffer's input noise (as D + R_T·Y1, with D the response's denominator).
+
+| Check | Limit |
+|---|---|
+| `fc_lowest_hz`, `fc_highest_hz`: the −3 dB point below the gain at 0.01 Hz, lowest and highest setting | ≤ 2 Hz, ≥ 40 Hz |
+| `gain_least_db`, `gain_most_db`: the gain at a tenth of the cut-off | ≥ −1 dB, ≤ 1 dB |
+| `peaking_db`: the largest gain above the gain at 0.01 Hz, 0.01 Hz to 10 kHz | ≤ 1 dB |
+| `stopband_db`: the attenuation at ten times the cut-off | ≥ 20 dB |
+| `supply_na`: VDD current of both multipliers, the shared fold bias and the buffer | ≤ 50 nA |
+| `noise_uvrms`: input noise from 0.5 to 40 Hz at the 40 Hz setting, at the −40 °C corners | ≤ 100 uVrms |
+| `area_um2`: the larger of the MIM area and the devices and resistors beneath it, plus the guard ring and routing | ≤ 40,000 um² |
+| `buffer_stack_ut`: the buffer's tail, pair, sources, cascodes and output sink, VIN at VREF and 50 mV either side | ≥ 4·UT |
+| `buffer_source_ratio`: the buffer's sources over its pair's branch current | ≥ 1.5 |
+
+The area is an estimate until the layout exists: the gate area of every device times a packing factor, the segments at their pitch, and the MIM units with their spacing, all from the targets. As for the multiplier, a check that misses its limit fails the command unless `signoff/pending` lists it, here as `size:lowpass:CHECK`, and a listed check that is met fails it too. `docs/lowpass-study.md` gives the design study and `make lowpass-study` sizes its candidates.
+
+### Tune bench
+
+`signoff` runs `tclsh benches/tune/run.tcl ?--bias FILE? ?--fits FILE? ?--sizes FILE? ?--multiplier FILE?` once for each corner and mismatch sample, with the `lowpass` netlist in `$SIGNOFF_NETLIST`. One ngspice deck takes the three settings of `designs/lowpass/bias.spice` in turn through `alterparam` and `reset`. VIN sits at VDD/2 with 1 V of AC, VREF is fed from VDD/2 through 10 Mohm, VOUT carries 1 pF, and an AC sweep runs from 0.01 Hz to 10 kHz at 50 points a decade. Both multipliers' common-mode loops, A and B are guided to the model's operating point with `.nodeset`. The command reads each sweep with `susize::filter::read_tune` and prints:
+
+| Figure | Setting | Definition |
+|---|---|---|
+| `fc_lowest_hz`, `fc_highest_hz` | lowest, highest | the first frequency at which the gain falls 3 dB below its value at 0.01 Hz |
+| `gain_db` | each | the gain at a tenth of the cut-off |
+| `peaking_db` | each | the largest gain above the gain at 0.01 Hz, zero when there is none |
+| `stopband_db` | each | the gain at 0.01 Hz less the gain at ten times the cut-off |
+
+`signoff sim signoff/lowpass.toml tune --schematic --corner tt_027C_0v80` prints one corner and its 40 mismatch samples. The `[[fault]]` `tail_quarter` makes the multiplier's sizing write the third OTA's tail devices at a quarter of their width, which `fc_lowest` must catch. Its build remakes the multiplier's cells alone, because the filter sizing's model finds no operating point for the fold's cascode bias with that tail and would stop the build.
+
 ## Specification
 
 `signoff/lowpass.limits.toml` and `signoff/cdac.limits.toml` are the locked specification. They are copies that are never edited in this repository, and `signoff run` compares them with the locked originals. `susize corners signoff/lowpass.limits.toml` prints the 21 corners of the filter.
@@ -206,11 +262,12 @@ Each figure is printed once for each bias set, lowest first. A row with `at = {s
 | `fit.test` | the fit of a synthetic sweep of known parameters (written by `tests/cases/fit/synthetic.tcl`), each limit of the fit, and garbled or missing raw files and corners |
 | `sweep.test` | the device list, the deck, the kit and ngspice failures, and a sweep that does not converge |
 | `study.test` | the study's figure reader at and past each limit, and the study decks on ideal networks with a known k, phase margin, R·k·go1 and a damped and a growing step |
-| `filter.test` | the xhigh_po coefficients read from the kit, and copies with the model line missing, a garbled number, a missing key or parameter, a missing file and the kit nokit, which must fail; R at −40 and 85 °C by hand; the response at one point by hand; the cut-off of two ideal multiplied capacitors against an ngspice AC of the same Sallen-Key, with a factor of √2 in ω0, a missing zero and C1 and C2 swapped shown to miss it; and the cut-off just inside and past 3 dB, at the first crossing, and with a short, non-rising or garbled list, which must fail |
+| `filter.test` | the xhigh_po coefficients read from the kit, and copies with the model line missing, a garbled number, a missing key or parameter, a missing file and the kit nokit, which must fail; R at −40 and 85 °C by hand; the response at one point by hand; the cut-off, peaking and stopband of two ideal multiplied capacitors against an ngspice AC of the same Sallen-Key, with a factor of √2 in ω0, a missing zero and C1 and C2 swapped shown to miss them; the cut-off just inside and past 3 dB, at the first crossing, and with a short, non-rising or garbled list, which must fail; the tune figures just past each limit of the tune rows, peaking and stopband picks in both orders, and the tune bench's raw files, good, written by ngspice, and missing, garbled, non-rising, short or too narrow, which must fail |
 | `devices.test` | the fits of four variants at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 against a second ngspice run (the bias, the EKV current, the current at VGS = 0, gm/ID, the Early voltage, the junction current and its slope, and the noise at 1 Hz and 1 kHz), and a DTMOS sweep with its body left on the rail, which must fail |
 | `model.test` | `susize predict` on synthetic fits against hand figures for k with the folded OTA's cascode share and the nfet mirror's ratio, Z, the cut-off, every noise source and the mismatch current into X; the fold's operating point by hand (the clamp and the well's junctions, the reference, the sources at their drop, the folded current, the cascode diode and the top stack); the well-biased device's current, floor, body gain and junction; the filter's resistance at −40 and 85 °C and its cut-off against the model's own impedance; R·k·go1 and the reported γ by hand; a pair's drain conductance short of saturation and the thermal coefficient by current, the integration of the noise, the phase margin against an ngspice AC of an ideal loop with the same poles, the device lookup, the EKV gate voltage and stack, the `factor_four` patch applied to a copy, and missing corners, bias sets, fits keys, supplies, a starved fold, a fold bias unlike its sources and garbled design files, which must fail |
 | `operating.test` | the operating-point bench's judging at and just past 2·UT and 4·UT, the least stack with unequal values in both orders, shifted and unshifted points, the probes, targets and bias files, the cell hierarchy and a stale netlist, and corner logs with a missing corner, a missing or shifted point, a missing figure, a garbled value or VDD current, an index past a vector and a solution from ngspice's transient fallback, which must fail; the deck on an ideal network against hand figures, the bench on the sized multiplier at all 21 corners, and its VDD current at one point against the model's |
 | `proof.test` | the proof bench's reading limit and a reading just past it, k from the admittance of an ideal multiplied capacitor, the settling of a damped and a growing pole pair, the noise integral of a 1/f density and of a resistor divider, the C1 derivation on the schematic and on an extracted-style netlist, its doubled admittance in ngspice, a netlist without a base capacitor, a hand-written run and copies of it with missing, garbled, short and failed outputs and filter sweeps, and a bench run that ngspice cannot finish |
+| `lowpass.test` | the segment resistance against an ngspice `.op` of one segment and the kit's own value at 10 um, with twice the length and the drawn width shown to miss; the segment length round trip; the filter targets and garbled copies; the gate area of the buffer and of the whole filter against the built netlists; the filter's VDD current, input noise and the buffer's operating point against ngspice on the schematic at tt_027C_0v80, with one multiplier, no buffer, a dropped multiplier, doubled noise power and misread stacks shown to miss; and the `tail_quarter` patch applied to a copy |
 | `size.test` | every sizing check just inside and just past its limit, the worst row of each in both orders, the mirror error, the floors, the junction ratios and the filter's VDD current by hand, the bias sets against x1 and the filter's cut-offs with R at the corner's temperature, the floor-bound mirror, the area rule, the reference's feed and the tie of the source unit, the verdict against the pending list, and garbled targets, chosen sizes the cells do not have, fits without a corner of the limits file and a missing pending list, which must fail |
 
 A case that fails is kept and listed in `signoff/pending` as `miss:tests:CASE`, which the runner does not count against CI, and a listed case that passes fails the run so that its row is removed.
