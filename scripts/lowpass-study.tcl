@@ -93,8 +93,9 @@ while {[llength $queue] || [llength $running]} {
 }
 
 # Gather every candidate's worst figures
+set commit [exec git rev-parse --short=7 HEAD]
 set lines [list "# Filter design study figures" "" \
-    "Written by scripts/lowpass-study.tcl from susize size cmult and susize size lowpass on each candidate, with the committed fits. Each figure is the worst over the 21 corners and the three settings, with its corner and setting." ""]
+    "Written by scripts/lowpass-study.tcl at commit $commit from susize size cmult and susize size lowpass on each candidate, with the committed fits, the first row being the committed targets. Each figure is the worst over the 21 corners and the three settings, with its corner and setting." ""]
 lappend lines "| Candidate | R (Mohm) | C2 (pF) | x1 least | IB2 (nA) | [join [concat $multiplier_checks $filter_checks] { | }] |"
 lappend lines "|[string repeat ---| [expr {5 + [llength $multiplier_checks] + [llength $filter_checks]}]]"
 foreach {name resistance capacitance x1 ib2} $candidates {

@@ -2,6 +2,7 @@
 set usage "usage: tclsh benches/proof/run.tcl ?--fits FILE? ?--sizes FILE? ?--bias FILE? ?--limits FILE? (from the project root)"
 
 lappend auto_path [file join [pwd] susize lib]
+package require susize::bench
 package require susize::filter
 package require susize::fit
 package require susize::model
@@ -17,14 +18,6 @@ set loop_nets {xs/vg gate1 xg/vg gate2 p1 p1 n1 p1 n2 p2 p2 p2}
 proc fail {message} {
     puts stderr "proof: $message"
     exit 1
-}
-
-# Return a variable of signoff's environment, which must be set
-proc handed {name} {
-    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
-        fail "SIGNOFF_$name is not set; signoff sets it when it runs this bench"
-    }
-    return $::env(SIGNOFF_$name)
 }
 
 # Write the deck: one ngspice session for every bias set, each set through
@@ -134,23 +127,13 @@ step_current=[format %.15g [expr {1e-3 / $resistance}]] step_start=1 step_rise=1
 
 proc run {argv} {
     global settings
-    set options {fits models/sky130A.fits.tcl sizes designs/cmult/sizes.tcl bias designs/cmult/bias.tcl
-        limits signoff/lowpass.limits.toml}
-    if {[llength $argv] % 2} {
-        fail $::usage
-    }
-    foreach {flag value} $argv {
-        set key [string range $flag 2 end]
-        if {![string match --* $flag] || ![dict exists $options $key]} {
-            fail $::usage
-        }
-        dict set options $key $value
-    }
-    set corner [handed CORNER]
-    set folder [handed DIR]
-    set header [handed HEADER]
-    set netlist [handed NETLIST]
-    set temperature [handed TEMP]
+    set options [susize::bench::options $argv {fits models/sky130A.fits.tcl sizes designs/cmult/sizes.tcl bias designs/cmult/bias.tcl
+        limits signoff/lowpass.limits.toml} $::usage]
+    set corner [susize::bench::handed CORNER]
+    set folder [susize::bench::handed DIR]
+    set header [susize::bench::handed HEADER]
+    set netlist [susize::bench::handed NETLIST]
+    set temperature [susize::bench::handed TEMP]
     set started [clock milliseconds]
 
     # Take one bias set when a row names it (1 lowest, 2 middle, 3 highest)

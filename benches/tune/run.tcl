@@ -2,6 +2,7 @@
 set usage "usage: tclsh benches/tune/run.tcl ?--bias FILE? ?--fits FILE? ?--sizes FILE? ?--multiplier FILE? (from the project root)"
 
 lappend auto_path [file join [pwd] susize lib]
+package require susize::bench
 package require susize::filter
 package require susize::fit
 package require susize::model
@@ -28,14 +29,6 @@ set level_nets {a ref b ref}
 proc fail {message} {
     puts stderr "tune: $message"
     exit 1
-}
-
-# Return a variable of signoff's environment, which must be set
-proc handed {name} {
-    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
-        fail "SIGNOFF_$name is not set; signoff sets it when it runs this bench"
-    }
-    return $::env(SIGNOFF_$name)
 }
 
 # Read the three settings' bias currents from the .param lines of the bias file
@@ -143,22 +136,12 @@ proc read_offsets {path} {
 
 proc run {argv} {
     global settings band loop_nets level_nets
-    set options {bias designs/lowpass/bias.spice fits models/sky130A.fits.tcl
-        sizes designs/cmult/sizes.tcl multiplier designs/cmult/bias.tcl}
-    if {[llength $argv] % 2} {
-        fail $::usage
-    }
-    foreach {flag value} $argv {
-        set key [string range $flag 2 end]
-        if {![string match --* $flag] || ![dict exists $options $key]} {
-            fail $::usage
-        }
-        dict set options $key $value
-    }
-    set corner [handed CORNER]
-    set folder [handed DIR]
-    set header [handed HEADER]
-    set netlist [handed NETLIST]
+    set options [susize::bench::options $argv {bias designs/lowpass/bias.spice fits models/sky130A.fits.tcl
+        sizes designs/cmult/sizes.tcl multiplier designs/cmult/bias.tcl} $::usage]
+    set corner [susize::bench::handed CORNER]
+    set folder [susize::bench::handed DIR]
+    set header [susize::bench::handed HEADER]
+    set netlist [susize::bench::handed NETLIST]
     set started [clock milliseconds]
     set bias [read_bias [dict get $options bias]]
 

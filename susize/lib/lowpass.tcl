@@ -465,16 +465,7 @@ proc susize::lowpass::run {targets_path fits_path limits_path multiplier out pen
     if {![dict exists $spec kit]} {
         error "$limits_path: no kit"
     }
-    set corners {}
-    set conditions {}
-    foreach corner [susize::spec::corners $spec] {
-        set name [dict get $corner name]
-        if {![dict exists $fits $name]} {
-            error "$fits_path: no fits for corner $name"
-        }
-        lappend corners $name
-        dict set conditions $name [dict create vdd [dict get $corner vdd] temp [dict get $corner temp]]
-    }
+    lassign [susize::size::corner_conditions $spec $fits $fits_path $limits_path] corners conditions
     set pending [susize::size::pending_keys $pending_path lowpass]
     foreach key $pending {
         if {![dict exists $limits $key]} {

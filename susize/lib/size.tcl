@@ -555,12 +555,9 @@ proc susize::size::pending_keys {path {block cmult}} {
     return $keys
 }
 
-# Size the multiplier, write its views, and print every check's worst figure
-proc susize::size::run {targets_path fits_path limits_path out pending_path} {
-    variable limits
-    set targets [read_targets $targets_path]
-    set fits [susize::fit::read $fits_path]
-    set spec [susize::spec::read $limits_path]
+# The corners of a limits file that the fits hold, and each one's supply
+# and temperature
+proc susize::size::corner_conditions {spec fits fits_path limits_path} {
     set corners {}
     set conditions {}
     foreach corner [susize::spec::corners $spec] {
@@ -574,6 +571,16 @@ proc susize::size::run {targets_path fits_path limits_path out pending_path} {
             error "$limits_path: corner $name has a supply of [dict get $corner vdd] V, not the one its name gives"
         }
     }
+    return [list $corners $conditions]
+}
+
+# Size the multiplier, write its views, and print every check's worst figure
+proc susize::size::run {targets_path fits_path limits_path out pending_path} {
+    variable limits
+    set targets [read_targets $targets_path]
+    set fits [susize::fit::read $fits_path]
+    set spec [susize::spec::read $limits_path]
+    lassign [corner_conditions $spec $fits $fits_path $limits_path] corners conditions
     set pending [pending_keys $pending_path]
     foreach key $pending {
         if {![dict exists $limits $key]} {

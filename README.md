@@ -236,7 +236,7 @@ The area is an estimate until the layout exists: the gate area of every device t
 
 ### Tune bench
 
-`signoff` runs `tclsh benches/tune/run.tcl ?--bias FILE? ?--fits FILE? ?--sizes FILE? ?--multiplier FILE?` once for each corner and mismatch sample, with the `lowpass` netlist in `$SIGNOFF_NETLIST`. One ngspice deck takes the three settings of `designs/lowpass/bias.spice` in turn through `alterparam` and `reset`. VIN sits at VDD/2 with 1 V of AC, VREF is fed from VDD/2 through 10 Mohm, VOUT carries 1 pF, and an AC sweep runs from 0.01 Hz to 10 kHz at 50 points a decade. Both multipliers' common-mode loops, A and B are guided to the model's operating point with `.nodeset`. The command reads each sweep with `susize::filter::read_tune` and prints:
+`signoff` runs `tclsh benches/tune/run.tcl ?--bias FILE? ?--fits FILE? ?--sizes FILE? ?--multiplier FILE?` once for each corner and mismatch sample, with the `lowpass` netlist in `$SIGNOFF_NETLIST`. One ngspice deck takes the three settings of `designs/lowpass/bias.spice` in turn through `alterparam` and `reset`. VIN sits at VDD/2 with 1 V of AC, VREF is fed from VDD/2 through 10 Mohm, VOUT carries 1 pF, and an AC sweep runs from 0.01 Hz to 10 kHz at 50 points a decade. Both multipliers' common-mode loops, A, B and VOUT are guided to the model's operating point with `.nodeset`, and the deck runs with a gmin of 1e-14, because with 1e-15 one mismatch sample settled at a solution with nodes hundreds of volts away. A run whose VOUT sits more than 0.1 V from VREF at an operating point fails. The command reads each sweep with `susize::filter::read_tune` and prints:
 
 | Figure | Setting | Definition |
 |---|---|---|
@@ -259,6 +259,7 @@ The area is an estimate until the layout exists: the gate area of every device t
 
 | File | Tests |
 |---|---|
+| `bench.test` | the bench commands' option parser with defaults, a given key, an odd list, an unknown key and a key without dashes, and signoff's variables set, missing and empty |
 | `fit.test` | the fit of a synthetic sweep of known parameters (written by `tests/cases/fit/synthetic.tcl`), each limit of the fit, and garbled or missing raw files and corners |
 | `sweep.test` | the device list, the deck, the kit and ngspice failures, and a sweep that does not converge |
 | `study.test` | the study's figure reader at and past each limit, and the study decks on ideal networks with a known k, phase margin, R·k·go1 and a damped and a growing step |

@@ -105,6 +105,10 @@ One multiplier with its own fold bias draws at most 23.3 nA from VDD in ngspice 
 
 The model's k is 1 to 6 % above ngspice at the hot corners and 10 to 17 % above it in the cold (k_ratio 0.837 at fs_n40C_0v72, lowest). x1 = Gm1·k·R_T with the losses at the folded pair's drains falls to about 1.7 at sf_085C_0v72, because the cascodes' junctions there take 9 % of the folded current. The filter's design study must weigh that against the stopband.
 
+## Later change of the IB3 mirrors
+
+From commit 93542e6 every device that mirrors IB3 (the third bias reference, the third OTA's tail and the fold bias's three feeds) is drawn at twice the width and length of the figures above, at the same density, so that all of them share one length and a quarter of the tail's width is still a width the kit's models hold (the planted fault `tail_quarter`). The sizing's figures moved by less than 0.01·UT, 0.1 mV and 0.1 nA. The proof rows at commit 7c03db9 are given in `signoff/pending`.
+
 ## What is not met
 
 The first and second OTAs' stacks above, after the three searches, listed as `size:cmult:stack_ut` and `size:cmult:headroom_ut`, and the operating bench's case `operating-pass`. Each row of `signoff/pending` gives its best figure.

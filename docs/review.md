@@ -8,14 +8,14 @@ This table follows every finding against the plan to the test or run that covers
 |---|---|---|
 | R1 | k cannot be read from the phase of Z at X while a DC-path resistor sits in parallel | The proof bench (`benches/proof`, `susize/lib/proof.tcl`) reads k from the admittance, C_eq = Im(1/Z)/ω, at a tenth of Gm1/(2π·C) or below. `tests/proof.test` compares that reading with a hand calculation on an ideal network, a capacitor C·(1+k) in series with 1/(Gm1·(1+k)) and a parallel resistor (`admittance-hand`), and refuses a reading asked for just above a tenth (`admittance-above`). `signoff run signoff/lowpass.toml` judges `k_prediction` on the schematic at every corner and bias set: k_ratio 0.852 to 1.21 over 63 values. The row stays in `signoff/pending` until the multiplier's layout gives an extracted netlist (`lowpass:spec:k_prediction`). |
 | R2 | A DTMOS slope factor checked against ID/(gm·UT) fails a correct fit by 27 % | `tests/devices.test` compares the ID/(gm·UT) of each fitted EKV curve at 1 nA with ID/((gm + gmbs)·UT) from `.op` for the DTMOS variants, and with ID/(gm·UT) for the rail variants, at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 (`check-CORNER-VARIANT`, within 10 %). `check-dtmos-body-on-rail` applies `tests/faults/dtmos_body_on_rail.patch` to a copy of susize, sweeps and fits that copy, and requires the comparison to fail. `check-dtmos-needs-gmbs` requires a correct DTMOS fit to miss ID/(gm·UT) alone. In `models/sky130A.fits.tcl` the W 4 / L 0.35 nfet has n = 1.13 as DTMOS and 1.40 with its body on the rail at tt_027C_0v80. |
-| R3 | Noise judged at the highest setting hides a 40 Hz setting that is about 1.2 times noisier | Not built yet for the filter. `susize size cmult` writes three bias sets of the multiplier alone (lowest, middle and highest, `designs/cmult/bias.tcl`). The filter's 40 Hz setting waits for `susize size lowpass`, and `input_uvrms` there and at the highest setting for the noise bench (`unbuilt:tool:size_lowpass`, `unbuilt:bench:noise`). |
+| R3 | Noise judged at the highest setting hides a 40 Hz setting that is about 1.2 times noisier | `susize size lowpass` writes the filter's three settings to `designs/lowpass/bias.spice`, the middle one placed at 40 Hz at tt_027C_0v80, and judges the predicted input noise from 0.5 to 40 Hz at that setting at every −40 °C corner (`noise_uvrms`, 246 uVrms at ss_n40C_0v72, a listed miss, `docs/lowpass-study.md`). `tests/lowpass.test` (`noise-ngspice`) compares that prediction with an ngspice `.noise` of the filter's schematic at tt_027C_0v80, within 3 dB, and shows that dropping one multiplier or doubling the power misses. `input_uvrms` at the 40 Hz and the highest setting waits for the noise bench (`unbuilt:bench:noise`). |
 | R4 | Views written in place let a stale commit pass `[[rebuilt]]`, and sign-off ran twice | Every Makefile target writes under `build/`, and `make update` is the only step that copies to committed views. `.ci/run` fails when `make` or `make test` changes any file in the work tree, and it calls `signoff run` once. `[[rebuilt]]` entries compare the committed fits (`models/sky130A.fits.tcl`) and the multiplier's sizes and bias sets (`designs/cmult/sizes.tcl`, `designs/cmult/bias.tcl`) with the ones that `make` writes under `build/`. |
-| R5 | `tail_quarter` escapes when one width drives both devices of the tail mirror | The `mirror` leaf takes separate entries for the reference and the output device (`w_ref` with `nf_ref`, and `w_out` with `nf_out`, in fingers of one width `w_finger`), and both its schematic template and its layout follow each one. Finger counts must be even, because neighbouring fingers share their drains. The fault, which must fail `spec:fc_lowest`, waits for the filter and its tune bench (`unbuilt:fault:tail_quarter`). |
+| R5 | `tail_quarter` escapes when one width drives both devices of the tail mirror | The `mirror` leaf takes separate entries for the reference and the output device (`w_ref` with `nf_ref`, and `w_out` with `nf_out`, in fingers of one width `w_finger`), and both its schematic template and its layout follow each one. Finger counts must be even, because neighbouring fingers share their drains. The multiplier keeps the same rule: its third bias reference (`w_bias3`, `l_bias3`) and the third OTA's tail (`w_tail`, `l_tail`) are separate entries. The `[[fault]]` `tail_quarter` (`tests/faults/tail_quarter.patch`) makes the multiplier's sizing write the tail at a quarter of its width, and `signoff run` shows `fc_lowest` caught on the schematic at every corner (4.7 to 8.2 Hz against 2 Hz, at commit 7c03db9). `tests/lowpass.test` (`tail-quarter-applies`) applies the patch to a copy. |
 | L1 | The DTMOS source-body junction current was missing from the model | Measured at the device level by `make review` (`dtmos_gate`, table below). The fits give the gate current of every DTMOS variant at 1 nA and its slope (`ij_1n`, `gj_1n`), which `tests/devices.test` compares with the gate current of an `.op` and its slope over ±1 mV at tt_027C_0v80 and ff_085C_0v88. `susize predict` adds the junction conductance of the gates that each stage output drives to Ro1 and Ro2, which is none in the chosen circuit, whose second and third pairs have their bodies on their sources. The junctions that stay are in the folded third OTA: the DTMOS cascodes' source junctions, which take a share of the folded current and load the pair's drains, and the forward junctions of the sources' well NW, which the clamp's feed carries. `tests/model.test` checks each by hand (`fold-clamp`, `fold-folded`, `k-hand`), and `susize size cmult` bounds them by `junction_ratio`, 0.093 at sf_085C_0v72 against 0.1. The `dtmos_pair` template carries the drain and source areas and perimeters of its layout. |
 | L2 | No headroom at ss, −40 °C and 0.72 V, and mismatch sampled only at typical | `susize size cmult` checks `headroom_ut` and `stack_ut`, at least 4·UT across every sink, pair, source and feed, at every corner and bias set with REF at its level and 50 mV above and below it (`tests/size.test`, `limit-headroom_ut`, `limit-stack_ut`, `worst-min-both-orders`). The operating bench (`benches/operating`, `tests/operating.test`) judges every stack in ngspice at 147 points, seven a corner. Neither is met after three recorded searches: the model's least figure is 1.98·UT at the first OTA's sink (fs_n40C_0v72, highest, REF 50 mV low), and ngspice finds 76 failures at 55 points, all in the first and second OTAs, the least 1.93·UT at the second pair (sf_085C_0v88, highest) (`size:cmult:headroom_ut`, `size:cmult:stack_ut`, `miss:tests:operating-pass`; `docs/cmult-sizing.md`, "The stack searches"). The proof's mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` run 40 fixed-seed samples at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, the corners of the locked mismatch rows; the locked rows stay pending until the tune bench exists. |
 | L3 | One ngspice start a sweep point does not fit CI | `susize sweep` runs one ngspice session a corner that holds all 32 variants, 21 starts in all, in a pool of `nproc` workers. `tests/sweep.test` checks that the deck holds every variant and its noise run (`devices-count`, `deck-noise`). `docs/benchmarks.md` gives the times at 2 and at `nproc` workers and the ratio against one start a corner and variant. |
-| B1 | A 1/x stopband floor overspent Gm1 | Not built yet for the filter. `susize predict` gives one multiplier's impedance with its zero at Gm1/(2π·C) (`tests/model.test`, `impedance-hand`); the filter's fc and stopband from the full response with both multipliers wait for `susize size lowpass` and the tune bench (`unbuilt:tool:size_lowpass`, `unbuilt:bench:tune`). |
-| B2 | The second OTA's input noise was left out | `susize predict` sums every OTA's noise through its own transfer, the second pair's input noise divided by Ro1 and multiplied by k among them (`tests/model.test`, `noise-hand`, every source by hand at one point). `noise_prediction` compares the predicted input noise of the first-order low-pass with ngspice's on the schematic and is met at every corner and bias set; it stays in `signoff/pending` until the multiplier's layout exists (`lowpass:spec:noise_prediction`). The `ota_gain` pair's area is set by the DC shift, not yet by its flicker noise against the filter's noise limit, which waits for `susize size lowpass` (`unbuilt:tool:size_lowpass`). |
+| B1 | A 1/x stopband floor overspent Gm1 | `susize size lowpass` takes fc, the peaking and the stopband from the full response with both multipliers' admittances, C1's at twice the base capacitance, and R at each corner's temperature (`susize::filter::figures`, `susize::lowpass::response`). `tests/filter.test` (`ideal-ngspice-figures`) compares fc, peaking and stopband of two ideal multiplied capacitors with an ngspice AC of the same Sallen-Key, and a factor of √2 in ω0, a missing zero and C1 and C2 swapped miss all three. The tune bench (`benches/tune`) judges `stopband` on the schematic at every corner: it is missed, 7.81 dB at sf_085C_0v88, because k falls away above the second OTA's pole, not because of a 1/x floor (`docs/lowpass-study.md`). |
+| B2 | The second OTA's input noise was left out | `susize predict` sums every OTA's noise through its own transfer, the second pair's input noise divided by Ro1 and multiplied by k among them (`tests/model.test`, `noise-hand`, every source by hand at one point). `noise_prediction` compares the predicted input noise of the first-order low-pass with ngspice's on the schematic and is met at every corner and bias set; it stays in `signoff/pending` until the multiplier's layout exists (`lowpass:spec:noise_prediction`). `susize size lowpass` sums both multipliers' noise through the filter, the second OTAs' included, and finds the second OTAs' pair and loads the largest share (162 uVrms each of 246 at ss_n40C_0v72). Their area is still set by the DC shift, and the study shows why no bias or area of this second OTA alone brings the filter under 100 uVrms (`docs/lowpass-study.md`, `size:lowpass:noise_uvrms`). |
 | B3 | The DAC's configuration was missing from CI | Not built yet. `signoff/cdac.toml` joins `.ci/run` with the DAC (`unbuilt:config:cdac`). |
 
 ## Second review
