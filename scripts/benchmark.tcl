@@ -109,6 +109,16 @@ foreach row $signoff_rows {
     lassign $row workers seconds verdict
     lappend lines "| $workers | [format %.1f $seconds] | SIGNOFF $verdict |"
 }
+# Keep the section that scripts/ci-time.tcl writes
+if {[file readable $out]} {
+    set handle [open $out]
+    set text [read $handle]
+    close $handle
+    set index [string first "## CI on 2 cores" $text]
+    if {$index >= 0} {
+        lappend lines "" [string trimright [string range $text $index end] \n]
+    }
+}
 set handle [open $out w]
 puts $handle [join $lines \n]
 close $handle

@@ -32,8 +32,6 @@ namespace eval susize::lowpass {
     variable chain_segments 50
     # Drawn width of the xhigh_po segment, um
     variable segment_width 0.35
-    # The multiplier's cells that the filter instantiates
-    variable multiplier_cells {ota_sense ota_gain ota_out fold_bias cm_amp}
 }
 
 # Read and check the targets file
@@ -111,7 +109,8 @@ proc susize::lowpass::buffer_sizes {fits design targets corners conditions} {
         w_nref [dict get $out w_nref] l_nref [dict get $out l_nref] \
         w_nout [dict get $out w_nout] l_nout [dict get $out l_nout]]
 
-    # Mirror at the third OTA's density, from the typical corner
+    # Mirror at the third OTA's density, from the typical corner, the first
+    # of the limits file
     set typical [lindex $corners 0]
     set vdd [dict get $conditions $typical vdd]
     set third [susize::model::operating $fits $design $typical $vdd middle]
@@ -178,9 +177,6 @@ proc susize::lowpass::buffer_operating {fits design sizes corner vdd setting vin
     set tail [expr {[dict get $i tail3] * [susize::model::Ratio [dict get $d buffer_tail] [dict get $d tail3]]}]
     dict set i i3 [expr {$tail / 2.0}]
     set forward [well_forward $fits $design $sizes $corner $setting]
-    foreach name {reference top} {
-        dict set d $name [susize::model::with_forward [dict get $d $name] $forward]
-    }
     set fold [susize::model::Folded $d $i $vdd $vin $forward]
     set pair [dict get $d buffer_pair]
     set ut [dict get $pair ut]
