@@ -93,9 +93,22 @@ proc susize::filter::Sheet {path {sheet {}}} {
     }
     set resistance [Evaluate $expression {corner_factor 1}]
     if {!($resistance > 0)} {
-        error "$path: $sheet is $resistance, not a positive sheet resistance"
+        error "$path: $sheet is $resistance, not a positive value"
     }
     return $resistance
+}
+
+# Return the folder of a kit's continuous models under the PDK root, or
+# under root when it is given
+proc susize::filter::Continuous {kit root} {
+    set folder [susize::spice::kit_folder $kit]
+    if {$root eq ""} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            error "PDK_ROOT is not set; it must name the folder that holds $folder"
+        }
+        set root $::env(PDK_ROOT)
+    }
+    return [file join $root $folder libs.tech combined continuous]
 }
 
 # Return a dict of tc1, tc2, tnom and sheet, the temperature coefficients of
@@ -104,14 +117,7 @@ proc susize::filter::resistor_coefficients {kit {root {}}} {
     variable device
     variable sheet
     variable unsigned
-    set folder [susize::spice::kit_folder $kit]
-    if {$root eq ""} {
-        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-            error "PDK_ROOT is not set; it must name the folder that holds $folder"
-        }
-        set root $::env(PDK_ROOT)
-    }
-    set models [file join $root $folder libs.tech combined continuous]
+    set models [Continuous $kit $root]
     set resistance [Sheet [file join $models parameters_res_nom.spice]]
 
     # Find the body model inside the device's subcircuit
@@ -362,14 +368,7 @@ proc susize::filter::read_tune {path from to} {
 
 # Return the MIM capacitance a square micrometre of the kit's nominal corner
 proc susize::filter::mim_density {kit {root {}}} {
-    set folder [susize::spice::kit_folder $kit]
-    if {$root eq ""} {
-        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-            error "PDK_ROOT is not set; it must name the folder that holds $folder"
-        }
-        set root $::env(PDK_ROOT)
-    }
-    set path [file join $root $folder libs.tech combined continuous parameters_cap_nom.spice]
+    set path [file join [Continuous $kit $root] parameters_cap_nom.spice]
     set density [Sheet $path sw_cap_mim_ca]
     if {$density > 1e-13} {
         error "$path: sw_cap_mim_ca is $density F/um2, not a MIM density"

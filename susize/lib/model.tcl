@@ -17,6 +17,9 @@ namespace eval susize::model {
     variable grid {from 1e-4 to 1e7 per_decade 100}
     # The filter's frequency grid, that of the tune bench
     variable filter_grid {from 0.01 to 1e4 per_decade 50}
+    # Well-biased stacks of one multiplier and their count: each side's
+    # source, the fold bias's reference and its top stack
+    variable well_stacks {source 2 reference 1 top 1}
 }
 
 # Read the sizes and the bias sets of a multiplier
@@ -438,7 +441,11 @@ proc susize::model::WellCurrent {devices sides forward} {
 # devices, 2 count - 1 in all, is taken at the whole forward bias. A side's
 # source counts its two units, and there are two sides; a well shared with
 # other OTAs names their stacks in sides.
-proc susize::model::well_junctions {devices forward {sides {source 2 reference 1 top 1}}} {
+proc susize::model::well_junctions {devices forward {sides {}}} {
+    variable well_stacks
+    if {$sides eq ""} {
+        set sides $well_stacks
+    }
     set total 0.0
     foreach {name sides} $sides {
         set device [dict get $devices $name]
@@ -467,8 +474,9 @@ proc susize::model::Folded {devices currents vdd ref {forward {}}} {
 
     # Clamp: the forward bias that carries the well's feed, unless the well
     # is shared and its bias is given
+    variable well_stacks
     if {$forward eq ""} {
-        set forward [Bisect [list [namespace current]::WellCurrent $devices {source 2 reference 1 top 1}] \
+        set forward [Bisect [list [namespace current]::WellCurrent $devices $well_stacks] \
             [dict get $currents feed_well] 0.0 1.2]
     }
     foreach name {reference source top} {
