@@ -35,6 +35,7 @@ CMULT_SIZES := $(CMULT_DIR)/sizes.tcl
 CMULT_BIAS := $(CMULT_DIR)/bias.tcl
 CMULT_CELLS := cm_amp ota_sense ota_gain ota_out fold_bias cmult
 CMULT_VIEWS := $(CMULT_CELLS:%=build/cells/%.spice)
+TILE_VIEWS := $(CMULT_CELLS:%=build/mag/%.mag)
 MODEL_CODE := susize/lib/model.tcl susize/lib/size.tcl susize/lib/cell.tcl susize/lib/fit.tcl susize/lib/spec.tcl \
 	susize/lib/filter.tcl susize/lib/spice.tcl
 LOWPASS_DIR := build/designs/lowpass
@@ -50,7 +51,7 @@ STUDY_CELLS := cm_amp ota_sense ota_gain ota_out fold_bias cmult ota_out_mirror 
 
 all: fits sizes views
 
-views: $(CELL_VIEWS) $(MAG_VIEWS) $(CMULT_VIEWS) $(LOWPASS_VIEWS)
+views: $(CELL_VIEWS) $(MAG_VIEWS) $(CMULT_VIEWS) $(TILE_VIEWS) $(LOWPASS_VIEWS)
 
 fits: $(FITS)
 
@@ -100,6 +101,13 @@ build/mag/%.mag: layout/leaf/$$(LEAF_OF_$$*).tcl layout/leaf/common.tcl layout/d
 	@mkdir -p build/mag build/log
 	CELL=$* SIZES=$(LEAF_SIZES) OUT=$@ $(MAGIC) layout/draw.tcl </dev/null >build/log/draw-$*.log 2>&1 \
 		|| { tail -n 20 build/log/draw-$*.log; exit 1; }
+
+# Layouts tiled from the built schematics, the base capacitor from the MIM leaf
+$(TILE_VIEWS): build/mag/%.mag: layout/tile.tcl layout/assemble.tcl $(CMULT_VIEWS) build/mag/mim_unit.mag
+	@mkdir -p build/mag build/log
+	CELL=$* NETLISTS="$(CMULT_VIEWS)" OUT=$@ $(MAGIC) layout/assemble.tcl </dev/null >build/log/assemble-$*.log 2>&1 \
+		|| { tail -n 20 build/log/assemble-$*.log; exit 1; }
+	@grep '^assemble:' build/log/assemble-$*.log
 
 test: $(FITS) $(CMULT_SIZES) $(CMULT_VIEWS) $(LOWPASS_SIZES) $(LOWPASS_VIEWS)
 	tclsh tests/all.tcl
