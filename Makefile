@@ -47,11 +47,11 @@ LOWPASS_TEMPLATES := cells/lowpass.spice cells/res_chain.spice cells/res_segment
 STUDY_CELLS := cm_amp ota_sense ota_gain ota_out fold_bias cmult ota_out_mirror cmult_mirror \
 	ota_sense_plan ota_gain_plan ota_out_plan cmult_plan
 
-.PHONY: all views fits sizes test signoff update clean review benchmark study lowpass-study ci-time
+.PHONY: all views fits sizes test signoff update clean review benchmark study lowpass-study ci-time layout-picture
 
 all: fits sizes views
 
-views: $(CELL_VIEWS) $(MAG_VIEWS) $(CMULT_VIEWS) $(TILE_VIEWS) $(LOWPASS_VIEWS)
+views: $(CELL_VIEWS) $(MAG_VIEWS) $(CMULT_VIEWS) $(TILE_VIEWS) $(LOWPASS_VIEWS) build/mag/buffer.mag
 
 fits: $(FITS)
 
@@ -108,6 +108,24 @@ $(TILE_VIEWS): build/mag/%.mag: layout/tile.tcl layout/assemble.tcl $(CMULT_VIEW
 	CELL=$* NETLISTS="$(CMULT_VIEWS)" OUT=$@ $(MAGIC) layout/assemble.tcl </dev/null >build/log/assemble-$*.log 2>&1 \
 		|| { tail -n 20 build/log/assemble-$*.log; exit 1; }
 	@grep '^assemble:' build/log/assemble-$*.log
+
+# The filter's output buffer, tiled from its own schematic
+build/mag/buffer.mag: layout/tile.tcl layout/assemble.tcl build/cells/buffer.spice
+	@mkdir -p build/mag build/log
+	CELL=buffer NETLISTS=build/cells/buffer.spice OUT=$@ $(MAGIC) layout/assemble.tcl </dev/null >build/log/assemble-buffer.log 2>&1 \
+		|| { tail -n 20 build/log/assemble-buffer.log; exit 1; }
+	@grep '^assemble:' build/log/assemble-buffer.log
+
+# GDS of a laid-out cell, as signoff judges it
+build/gds/%.gds: build/mag/%.mag layout/gds.tcl
+	@mkdir -p build/gds build/log
+	CELL=$* OUT=$@ $(MAGIC) layout/gds.tcl </dev/null >build/log/gds-$*.log 2>&1 \
+		|| { tail -n 20 build/log/gds-$*.log; exit 1; }
+
+# Picture of the multiplier layout for the docs, outside CI
+layout-picture: build/gds/cmult.gds
+	GDS=$< PNG=docs/cmult-layout.png LYP=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+		$${PYTHON_EXE:-python3} scripts/layout-picture.py
 
 test: $(FITS) $(CMULT_SIZES) $(CMULT_VIEWS) $(LOWPASS_SIZES) $(LOWPASS_VIEWS)
 	tclsh tests/all.tcl

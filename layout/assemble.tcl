@@ -22,6 +22,7 @@ proc assemble {} {
     if {[file exists $env(OUT)]} {
         file delete $env(OUT)
     }
+    file mkdir [file dirname $env(OUT)]
     addpath [file dirname $env(OUT)]
     drc off
     load $cell -silent

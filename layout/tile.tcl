@@ -803,7 +803,7 @@ proc tile::paint_channel {plan row left_bar} {
 }
 
 # MIM units over the rows, bottom plates joined on metal3 and tops on metal5
-proc tile::paint_mim {plan} {
+proc tile::paint_mim {plan left_bar} {
     variable mim_row_least
     variable mim_unit_width
     variable mim_unit_height
@@ -828,6 +828,12 @@ proc tile::paint_mim {plan} {
             via via4 metal4 metal5 [expr {$x + 5200}] [expr {$y + 5200}]
         }
         set end [expr {300 + $count * $mim_unit_width}]
+
+        # Shield the bottom plate from the devices below on a metal2 plane on VSS,
+        # clear of the pins' metal2 at the row top
+        set row_y [dict get $row y]
+        rect metal2 $left_bar [expr {$row_y + 300}] $end [expr {$row_y + $height - 750}]
+        via via1 metal1 metal2 [expr {$left_bar + 300}] [expr {$row_y + $height / 2}]
         rect metal3 [expr {$end - 200}] [expr {$y + 2000}] [expr {$bottom_x + 300}] [expr {$y + 8400}]
         foreach offset {3000 5200 7400} {
             via via3 metal3 metal4 $bottom_x [expr {$y + $offset}]
@@ -854,7 +860,7 @@ proc tile::draw {plan} {
         paint_channel $plan $row $left_bar
     }
     if {[llength [dict get $plan mim]]} {
-        paint_mim $plan
+        paint_mim $plan $left_bar
     }
 
     # VSS frame on metal1 down the left side and along the foot

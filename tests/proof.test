@@ -307,13 +307,24 @@ test c1-schematic {the schematic's base capacitor line gets twice its m, in a su
         [regexp -nocase -line {^\s*\.subckt\s+cmult\s} $derived]
 } -result {1 1 {.subckt cmult_c1 X REF VDD VSS IB1 IB2 IB3} .ends 0}
 
-test c1-extracted {every MIM device from X to Y of a flat netlist is doubled, 500 to 1000 um^2, and the one to VSS is kept} -body {
+test c1-extracted {every MIM device and wiring capacitor from X to Y of a flat netlist is doubled, 500 to 1000 um^2, and the rest is kept} -body {
     set text [slurp [file join $cases extracted.spice]]
     set derived [susize::proof::doubled_multiplier $text cmult_c1]
     lassign [base_area $text cmult] area others
     lassign [base_area $derived cmult_c1] doubled kept
-    list $area $doubled [expr {$kept eq $others}] [lsearch -inline $kept X3*] [lindex [subcircuit_lines $derived cmult_c1] end]
-} -result {500.0 1000.0 1 {X3 X VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5} {.ends cmult_c1}}
+    set index [lsearch $others Cw0*]
+    list $area $doubled [expr {[lreplace $kept $index $index] eq [lreplace $others $index $index]}] \
+        [lsearch -inline $kept X3*] [lsearch -inline $kept Cw0*] [lindex [subcircuit_lines $derived cmult_c1] end]
+} -result {500.0 1000.0 1 {X3 X VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5} {Cw0 X Y 2.4e-15} {.ends cmult_c1}}
+
+test c1-wiring {the extracted capacitance from X to Y is doubled in either order, and a capacitor to VSS is kept} -body {
+    set text ".subckt cmult X REF VDD VSS IB1 IB2 IB3\nX0 X Y sky130_fd_pr__cap_mim_m3_1 l=10 w=10\nC1 X Y 8e-13\nC2 y x 1e-15\nC3 X VSS 1.4e-13\n.ends\n"
+    lrange [subcircuit_lines [susize::proof::doubled_multiplier $text cmult_c1] cmult_c1] 2 4
+} -result {{C1 X Y 1.6e-12} {C2 y x 2e-15} {C3 X VSS 1.4e-13}}
+
+test c1-wiring-garbled {an extracted capacitor from X to Y whose value is not a number fails} -body {
+    susize::proof::doubled_multiplier ".subckt cmult X REF VDD VSS IB1 IB2 IB3\nX0 X Y sky130_fd_pr__cap_mim_m3_1 l=10 w=10\nC1 X Y 8p\n.ends\n" cmult_c1
+} -returnCodes error -result {cannot double capacitor C1 of value 8p}
 
 test c1-no-base {a multiplier without a MIM device from X to Y fails} -body {
     susize::proof::doubled_multiplier ".subckt cmult X REF VDD VSS IB1 IB2 IB3\nX3 X VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends cmult\n" cmult_c1

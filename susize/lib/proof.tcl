@@ -143,13 +143,22 @@ proc susize::proof::doubled_multiplier {netlist name} {
     }
     set lines [list [join [lreplace $head 1 1 $name] " "]]
 
-    # Double every MIM device between X and Y
+    # Double every MIM device between X and Y, and the extracted capacitance
+    # between them, which the MIM units' own plates and contacts give
     set doubled 0
     foreach card [lrange $cards $first+1 $last-1] {
         set words [Words $card]
         set positional [lsearch -all -inline -not $words *=*]
         set model [lindex $positional end]
         set nodes [lsort [string toupper [lrange $positional 1 end-1]]]
+        if {[string match -nocase c* [lindex $words 0]] && [llength $positional] == 4
+                && [lsort [string toupper [lrange $positional 1 2]]] eq {X Y}} {
+            if {![string is double -strict $model] || $model <= 0} {
+                error "cannot double capacitor [lindex $words 0] of value $model"
+            }
+            lappend lines [join [lreplace $words 3 3 [expr {2.0 * $model}]] " "]
+            continue
+        }
         if {![string match -nocase x* [lindex $words 0]] || ![string equal -nocase $model $base_model]
                 || $nodes ne {X Y}} {
             lappend lines {*}$card
