@@ -6,7 +6,9 @@
 namespace eval tile {
     # Least pitch of the pins along a row's top edge, and of routing tracks
     variable pin_pitch 900
-    variable track_pitch 900
+    variable track_pitch 700
+    variable track_gap 900
+    variable spine_pitch 1000
 
     # Finger rules
     variable diff_extension 290
@@ -278,8 +280,56 @@ proc tile::by_width {first second} {
     return [expr {[dict get $first wf] - [dict get $second wf]}]
 }
 
+# Fill rows class by class with the well groups, each row no longer than length
+proc tile::pack {groups length} {
+    variable ring
+    foreach fingers [dict values $groups] {
+        foreach finger $fingers {
+            set length [expr {max($length, [dict get $finger width] + 4000)}]
+        }
+    }
+    set rows {}
+    foreach class {pocket psub nwell} {
+        set start [expr {$class eq "pocket" ? 2 * $ring : 0}]
+        set row {}
+        set x $start
+        dict for {key members} $groups {
+            lassign $key group_class body
+            if {$group_class ne $class} {
+                continue
+            }
+            set piece {}
+            foreach finger $members {
+                set need [expr {[group_lead $class] + [dict get $finger width] + [group_trail $class]}]
+                if {[llength $piece]} {
+                    set need [dict get $finger width]
+                }
+                if {$x + $need > $length && ([llength $row] || [llength $piece])} {
+                    if {[llength $piece]} {
+                        lappend row [dict create body $body fingers $piece]
+                    }
+                    lappend rows [dict create class $class groups $row length $x]
+                    set row {}
+                    set piece {}
+                    set x $start
+                    set need [expr {[group_lead $class] + [dict get $finger width] + [group_trail $class]}]
+                }
+                lappend piece $finger
+                set x [expr {$x + $need}]
+            }
+            if {[llength $piece]} {
+                lappend row [dict create body $body fingers $piece]
+            }
+        }
+        if {[llength $row]} {
+            lappend rows [dict create class $class groups $row length $x]
+        }
+    }
+    return $rows
+}
+
 # Place fingers in rows of one well class each and plan their pins
-proc tile::place {fingers {row_length 0} {mim_units 0}} {
+proc tile::place {fingers row_length {mim_units 0}} {
     variable pin_pitch
     variable mim_row_least
     variable mim_unit_width
@@ -296,55 +346,10 @@ proc tile::place {fingers {row_length 0} {mim_units 0}} {
         dict set groups $key [lsort -decreasing -command tile::by_width $members]
     }
 
-    # Aim for rows about as long as the cell is tall
-    if {$row_length <= 0} {
-        set area 0
-        foreach finger $fingers {
-            set area [expr {$area + [dict get $finger width] * ([dict get $finger wf] + 7000.0)}]
-        }
-        set area [expr {$area + $mim_units * $mim_unit_width * 16000.0}]
-        set row_length [expr {int(sqrt($area) * 1.2)}]
-    }
-    foreach finger $fingers {
-        set row_length [expr {max($row_length, [dict get $finger width] + 4000)}]
-    }
-
-    # Fill rows class by class
-    set rows {}
-    foreach class {pocket psub nwell} {
-        set row {}
-        set x [expr {$class eq "pocket" ? $ring : 0}]
-        dict for {key members} $groups {
-            lassign $key group_class body
-            if {$group_class ne $class} {
-                continue
-            }
-            set piece {}
-            foreach finger $members {
-                set need [expr {[group_lead $class] + [dict get $finger width] + [group_trail $class]}]
-                if {[llength $piece]} {
-                    set need [dict get $finger width]
-                }
-                if {$x + $need > $row_length && ([llength $row] || [llength $piece])} {
-                    if {[llength $piece]} {
-                        lappend row [dict create body $body fingers $piece]
-                    }
-                    lappend rows [dict create class $class groups $row]
-                    set row {}
-                    set piece {}
-                    set x [expr {$class eq "pocket" ? $ring : 0}]
-                    set need [expr {[group_lead $class] + [dict get $finger width] + [group_trail $class]}]
-                }
-                lappend piece $finger
-                set x [expr {$x + $need}]
-            }
-            if {[llength $piece]} {
-                lappend row [dict create body $body fingers $piece]
-            }
-        }
-        if {[llength $row]} {
-            lappend rows [dict create class $class groups $row]
-        }
+    set rows [pack $groups $row_length]
+    set row_length 0
+    foreach row $rows {
+        set row_length [expr {max($row_length, [dict get $row length])}]
     }
 
     # Lay each row out along x and list its pins
@@ -448,7 +453,7 @@ proc tile::mim_fit {length} {
 
 # Assign tracks by the left-edge rule: intervals {net x0 x1} -> dict net -> track
 proc tile::tracks {intervals} {
-    variable track_pitch
+    variable track_gap
     set ends {}
     set assigned {}
     foreach interval [lsort -integer -index 1 $intervals] {
@@ -461,7 +466,7 @@ proc tile::tracks {intervals} {
         }
         set chosen -1
         for {set track 0} {$track < [llength $ends]} {incr track} {
-            if {[lindex $ends $track] + $track_pitch <= $x0} {
+            if {[lindex $ends $track] + $track_gap <= $x0} {
                 set chosen $track
                 break
             }
@@ -479,6 +484,34 @@ proc tile::tracks {intervals} {
 
 # Plan the whole cell: rows, channels, tracks and spines
 proc tile::plan {elements ports cell} {
+    variable mim_unit_width
+
+    # Try row lengths around the square cell's and keep the smallest cell
+    set fingers [fingers $elements]
+    set area 0
+    foreach finger $fingers {
+        set area [expr {$area + [dict get $finger width] * ([dict get $finger wf] + 7000.0)}]
+    }
+    foreach element $elements {
+        if {[dict get $element kind] eq "mim"} {
+            set area [expr {$area + [dict get $element units] * $mim_unit_width * 16000.0}]
+        }
+    }
+    set middle [expr {sqrt($area)}]
+    set best {}
+    for {set step 0} {$step <= 30} {incr step} {
+        set plan [plan_rows $elements $fingers $ports $cell [expr {int($middle * (0.6 + $step * 0.05))}]]
+        set size [expr {double([dict get $plan width] - [dict get $plan origin]) * [dict get $plan height]}]
+        if {![llength $best] || $size < [lindex $best 0]} {
+            set best [list $size $plan]
+        }
+    }
+    return [lindex $best 1]
+}
+
+# Plan a cell with rows no longer than row_length
+proc tile::plan_rows {elements fingers ports cell row_length} {
+    variable spine_pitch
     variable channel_least
     variable channel_dnwell
     variable track_pitch
@@ -496,7 +529,7 @@ proc tile::plan {elements ports cell} {
             incr units [dict get $element units]
         }
     }
-    set rows [place [fingers $elements] 0 $units]
+    set rows [place $fingers $row_length $units]
 
     # Decide which nets need a spine: ports, MIM plates and nets in two rows
     set seen {}
@@ -524,28 +557,50 @@ proc tile::plan {elements ports cell} {
         }
     }
 
-    # Put VSS first and the MIM's top plate last, which takes a wide pad
-    set order [list VSS]
-    foreach net $spines {
-        if {$net ne "VSS" && !([llength $mim] && $net eq [dict get $mim top])} {
-            lappend order $net
-        }
-    }
-    if {[llength $mim]} {
-        lappend order [dict get $mim top]
-    }
+    # Give each spine the side nearer its pins. On the right, VSS comes first
+    # and the MIM's plates last, the top plate with room for its wide pad.
     set right 0
     foreach row $rows {
         set right [expr {max($right, [dict get $row length])}]
     }
+    set centre {}
+    foreach row $rows {
+        foreach pin [dict get $row pins] {
+            dict lappend centre [lindex $pin 1] [lindex $pin 0]
+        }
+    }
+    set plates {}
+    if {[llength $mim]} {
+        set plates [list [dict get $mim bottom] [dict get $mim top]]
+    }
+    set left_side {}
+    set right_side [list VSS]
+    foreach net $spines {
+        if {$net eq "VSS" || $net in $plates} {
+            continue
+        }
+        set xs [expr {[dict exists $centre $net] ? [dict get $centre $net] : $right}]
+        if {[tcl::mathop::+ {*}$xs] / double([llength $xs]) < $right / 2.0} {
+            lappend left_side $net
+        } else {
+            lappend right_side $net
+        }
+    }
+    lappend right_side {*}$plates
     set spine_x {}
+    set x -2700
+    foreach net $left_side {
+        dict set spine_x $net $x
+        set x [expr {$x - $spine_pitch}]
+    }
+    set origin [expr {$x + $spine_pitch - 1000}]
     set x [expr {$right + 2000}]
-    foreach net $order {
+    foreach net $right_side {
         if {[llength $mim] && $net eq [dict get $mim top]} {
             set x [expr {$x + 1000}]
         }
         dict set spine_x $net $x
-        set x [expr {$x + $track_pitch + 100}]
+        set x [expr {$x + $spine_pitch}]
     }
     set width [expr {$x + 1000}]
 
@@ -565,7 +620,8 @@ proc tile::plan {elements ports cell} {
             set x0 [tcl::mathfunc::min {*}$xs]
             set x1 [tcl::mathfunc::max {*}$xs]
             if {[dict exists $spine_x $net]} {
-                set x1 [dict get $spine_x $net]
+                set x0 [expr {min($x0, [dict get $spine_x $net])}]
+                set x1 [expr {max($x1, [dict get $spine_x $net])}]
             }
             if {$x1 - $x0 < 1000} {
                 set x1 [expr {$x0 + 1000}]
@@ -590,7 +646,7 @@ proc tile::plan {elements ports cell} {
         set shield [dict get $shielded $cell]
     }
     return [dict create cell $cell rows $stacked spines $spine_x ports $ports \
-        mim $mim units $units width $width height $y shield $shield]
+        mim $mim units $units origin $origin width $width height $y shield $shield]
 }
 
 # Track centre in a channel
@@ -620,17 +676,17 @@ proc tile::column {contact lower upper x y0 y1 lower_over upper_over} {
     }
 }
 
-# Square via with generous pads on both metals
+# Square via with pads on both metals, narrow on the track layers
 proc tile::via {via lower upper x y} {
     switch -- $via {
-        via1 {lassign {130 210} half pad}
-        via2 {lassign {140 250} half pad}
-        via3 {lassign {160 260} half pad}
-        via4 {lassign {600 800} half pad}
+        via1 {lassign {130 210 210} half low high}
+        via2 {lassign {140 250 180} half low high}
+        via3 {lassign {160 190 260} half low high}
+        via4 {lassign {600 800 800} half low high}
         default {error "no via $via"}
     }
-    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $lower [expr {$x - $low}] [expr {$y - $low}] [expr {$x + $low}] [expr {$y + $low}]
+    rect $upper [expr {$x - $high}] [expr {$y - $high}] [expr {$x + $high}] [expr {$y + $high}]
     rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -782,13 +838,18 @@ proc tile::paint_channel {plan row left_bar} {
     set channel [dict get $row channel]
     set top [expr {[dict get $row y] + [dict get $row levels height]}]
     set tracks [dict get $channel tracks]
+    set bottom [dict get $channel y]
+
+    # Shields of neighbouring tracks abut, so that no gap under the spacing
+    # rule is left between them
     set shield [dict get $plan shield]
     foreach interval [dict get $channel intervals] {
         lassign $interval net x0 x1
         set ty [track_y $channel [dict get $tracks $net]]
-        rect metal3 [expr {$x0 - 220}] [expr {$ty - 220}] [expr {$x1 + 220}] [expr {$ty + 220}]
+        rect metal3 [expr {$x0 - 220}] [expr {$ty - 150}] [expr {$x1 + 220}] [expr {$ty + 150}]
         if {$net in $shield} {
-            rect metal1 $left_bar [expr {$ty - 300}] [expr {$x1 + 300}] [expr {$ty + 300}]
+            rect metal1 [expr {min($left_bar, $x0 - 300)}] [expr {max($ty - 350, $bottom + 400)}] \
+                [expr {$x1 + 300}] [expr {min($ty + 350, $bottom + [dict get $channel height] - 450)}]
         }
         if {[dict exists [dict get $plan spines] $net]} {
             via via3 metal3 metal4 [dict get $plan spines $net] $ty
@@ -852,6 +913,7 @@ proc tile::draw {plan} {
     set left_bar -1200
     set bar_y0 -1500
     set bar_y1 -700
+    set origin [dict get $plan origin]
     set width [dict get $plan width]
     set height [dict get $plan height]
 
@@ -865,7 +927,7 @@ proc tile::draw {plan} {
 
     # VSS frame on metal1 down the left side and along the foot
     rect metal1 $left_bar $bar_y0 [expr {$left_bar + 600}] $height
-    rect metal1 $left_bar $bar_y0 $width $bar_y1
+    rect metal1 $origin $bar_y0 $width $bar_y1
 
     # Spines on metal4 up to the top edge, VSS tied down to the frame
     set shield [dict get $plan shield]
@@ -883,6 +945,7 @@ proc tile::draw {plan} {
             foreach {via lower upper} {via1 metal1 metal2 via2 metal2 metal3 via3 metal3 metal4} {
                 via $via $lower $upper $x $low
             }
+            rect metal3 [expr {$x - 300}] [expr {$low - 300}] [expr {$x + 300}] [expr {$low + 300}]
         }
         set mim [dict get $plan mim]
         if {[llength $mim] && $net in [list [dict get $mim top] [dict get $mim bottom]]} {
@@ -901,10 +964,16 @@ proc tile::draw {plan} {
         }
     }
 
-    # Shield the spines on one metal1 plate, which leaves no small holes
-    if {[llength $shield_x]} {
-        set x0 [expr {[tcl::mathfunc::min {*}$shield_x] - 300}]
-        set x1 [expr {[tcl::mathfunc::max {*}$shield_x] + 300}]
+    # Shield the spines of each side on one metal1 plate, which leaves no small
+    # holes; the left plate runs on to the left bar
+    set left_x [lmap x $shield_x {expr {$x < 0 ? $x : [continue]}}]
+    set right_x [lmap x $shield_x {expr {$x > 0 ? $x : [continue]}}]
+    if {[llength $left_x]} {
+        rect metal1 [expr {[tcl::mathfunc::min {*}$left_x] - 300}] $bar_y0 $left_bar $height
+    }
+    if {[llength $right_x]} {
+        set x0 [expr {[tcl::mathfunc::min {*}$right_x] - 300}]
+        set x1 [expr {[tcl::mathfunc::max {*}$right_x] + 300}]
         rect metal1 $x0 $bar_y0 $x1 $height
     }
 }

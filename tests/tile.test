@@ -100,11 +100,11 @@ test fingers-short {a device under 0.5 um long fails, because its pins would cro
 } -returnCodes error -result {XM: L 0.35 um must be at least 0.5 um, in 10 nm steps}
 
 # Track assignment
-test tracks-share {an interval that starts a track pitch after another ends shares its track} -body {
+test tracks-share {an interval that starts the track gap after another ends shares its track} -body {
     tile::tracks {{a 0 5000} {b 4000 9000} {c 5900 8000}}
 } -result {a 0 b 1 c 0}
 
-test tracks-just-past {an interval that starts 1 nm short of a track pitch after another ends takes a new track} -body {
+test tracks-just-past {an interval that starts 1 nm short of the track gap after another ends takes a new track} -body {
     tile::tracks {{a 0 5000} {c 5899 8000}}
 } -result {a 0 c 1}
 
@@ -153,7 +153,7 @@ test plan-sizes {a width changed in the schematic reaches the fingers without a 
     set widths
 } -result {1000 2500}
 
-test plan-multiplier {the multiplier's plan holds all 75 MIM units, puts VSS first and the top plate last, and gives every port a spine} -body {
+test plan-multiplier {the multiplier's plan holds all 75 MIM units, puts VSS first on the right and the top plate last, and gives every port a spine} -body {
     set plan [built_plan cmult]
     set capacity 0
     foreach row [dict get $plan rows] {
@@ -161,8 +161,15 @@ test plan-multiplier {the multiplier's plan holds all 75 MIM units, puts VSS fir
             incr capacity [tile::mim_fit [dict get $row length]]
         }
     }
+    set right {}
+    dict for {net x} [dict get $plan spines] {
+        if {$x > 0} {
+            lappend right [list $net $x]
+        }
+    }
+    set right [lsort -integer -index 1 $right]
     set spines [dict keys [dict get $plan spines]]
-    list [dict get $plan units] [expr {$capacity >= 75}] [lindex $spines 0] [lindex $spines end] \
+    list [dict get $plan units] [expr {$capacity >= 75}] [lindex $right 0 0] [lindex $right end 0] \
         [llength [lmap port [dict get $plan ports] {if {$port in $spines} {set port} continue}]]
 } -result {75 1 VSS X 7}
 
@@ -177,7 +184,7 @@ proc assemble {cell netlists out} {
     set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set status [catch {
         exec env CELL=$cell NETLISTS=$netlists OUT=$out \
-            magic -dnull -noconsole -rcfile $magicrc [file join $::root layout assemble.tcl] \
+            magic -dnull -noconsole -rcfile $magicrc [file join layout assemble.tcl] \
             </dev/null 2>@1
     } output]
     return [list $status $output]
@@ -200,5 +207,23 @@ test assemble-garbled {Magic exits non-zero on a netlist it cannot read} -body {
     lassign [assemble cm_amp $path [file join $scratch mag bad.mag]] status output
     list $status [regexp {cannot read line: Q1} $output]
 } -result {1 1}
+
+test cap-short-applies {the cap_short patch applies to a copy of the tiler, which still draws the multiplier} -body {
+    set copy [file join $scratch cap_short]
+    file delete -force $copy
+    file mkdir [file join $copy layout] [file join $copy mag]
+    foreach name {tile.tcl assemble.tcl} {
+        file copy [file join $root layout $name] [file join $copy layout $name]
+    }
+    file copy [file join $root build mag mim_unit.mag] [file join $copy mag mim_unit.mag]
+    exec patch -p1 -d $copy -i [file join $root tests faults cap_short.patch] >@stdout 2>@1
+    cd $copy
+    lassign [assemble cmult $netlists [file join $copy mag cmult.mag]] status output
+    cd $root
+    set handle [open [file join $copy layout tile.tcl]]
+    set text [read $handle]
+    close $handle
+    list $status [regexp {rect metal4 \[expr \{\$x \+ 9000\}\]} $text]
+} -result {0 1}
 
 cleanupTests

@@ -11,9 +11,10 @@ package require susize::spec
 package require susize::spice
 
 set settings {lowest middle highest}
-# Inner nets of the common-mode loops, which have a second DC solution, and
-# the outputs of the first two OTAs, with the model's node that guides each
-set loop_nets {xs/vg gate1 xg/vg gate2 p1 p1 n1 p1 n2 p2 p2 p2}
+# Inner nets of the common-mode loops, which have a second DC solution, the
+# outputs of the first two OTAs and the fold's bias nets, with the model's node
+# that guides each
+set loop_nets {xs/vg gate1 xg/vg gate2 p1 p1 n1 p1 n2 p2 p2 p2 pb pb pc pc nw nw}
 
 proc fail {message} {
     puts stderr "proof: $message"
