@@ -280,9 +280,18 @@ proc tile::by_width {first second} {
     return [expr {[dict get $first wf] - [dict get $second wf]}]
 }
 
+# A dummy finger of the least length beside an end finger of a group, every
+# terminal on the group's body, which LVS drops as a shorted device
+proc tile::dummy {finger body} {
+    variable finger_least
+    dict create name dummy type [dict get $finger type] d $body g $body s $body b $body \
+        wf [dict get $finger wf] l 500 width $finger_least class [dict get $finger class]
+}
+
 # Fill rows class by class with the well groups, each row no longer than length
 proc tile::pack {groups length} {
     variable ring
+    variable finger_least
     foreach fingers [dict values $groups] {
         foreach finger $fingers {
             set length [expr {max($length, [dict get $finger width] + 4000)}]
@@ -300,7 +309,8 @@ proc tile::pack {groups length} {
             }
             set piece {}
             foreach finger $members {
-                set need [expr {[group_lead $class] + [dict get $finger width] + [group_trail $class]}]
+                set need [expr {[group_lead $class] + 2 * $finger_least + [dict get $finger width] \
+                    + [group_trail $class]}]
                 if {[llength $piece]} {
                     set need [dict get $finger width]
                 }
@@ -312,7 +322,8 @@ proc tile::pack {groups length} {
                     set row {}
                     set piece {}
                     set x $start
-                    set need [expr {[group_lead $class] + [dict get $finger width] + [group_trail $class]}]
+                    set need [expr {[group_lead $class] + 2 * $finger_least + [dict get $finger width] \
+                        + [group_trail $class]}]
                 }
                 lappend piece $finger
                 set x [expr {$x + $need}]
@@ -377,7 +388,10 @@ proc tile::place {fingers row_length {mim_units 0}} {
             }
             set x [expr {$x + [group_lead $class]}]
             set placed_fingers {}
-            foreach finger [dict get $group fingers] {
+            set members [dict get $group fingers]
+            set body [dict get $group body]
+            set members [list [dummy [lindex $members 0] $body] {*}$members [dummy [lindex $members end] $body]]
+            foreach finger $members {
                 set l [dict get $finger l]
                 set width [dict get $finger width]
                 set a [expr {$x + ($width - $l - 580) / 10 * 5}]

@@ -2,7 +2,7 @@
 
 susize sizes weak-inversion analog blocks on the SkyWater SKY130 kit and proves the sizes on the blocks it sizes. It characterises the kit's low-threshold transistors in ngspice, fits a compact weak-inversion model at every corner of the specification, and sizes a block from the equations of its topology. The sizes drive both the SPICE schematics and the Magic Tcl procedures that draw the layout, so one set of numbers reaches the extracted netlist that is signed off.
 
-The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, the device sweeps and fits at every corner, the multiplier's schematic with its folded third OTA and its study, the multiplier model and sizing, the proof of that model against ngspice on the schematic, and the filter's schematic with its output buffer, its sizing and its tune bench. What is not built or not met yet is listed in `signoff/pending`.
+The first block is a second-order Butterworth low-pass filter with capacitor multipliers for a nanowatt ECG/EEG channel, and the second is the capacitor DAC of that channel's SAR ADC. Today the repository holds the specification, the leaf cells that the blocks are built from, the limits-file reader, the device sweeps and fits at every corner, the multiplier's schematic with its folded third OTA and its study, the multiplier model and sizing, the multiplier's layout with the proof of that model against ngspice on its extracted netlist, and the filter's schematic with its output buffer, its sizing and its tune bench. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Tools
 
@@ -39,7 +39,7 @@ When you want the verdict, run `make signoff` (or `signoff run signoff/lowpass.t
 | `make` | Runs `make fits`, `make sizes` and `make views` |
 | `make fits` | Sweeps the devices at every corner into `build/sweep/` and fits them into `build/models/sky130A.fits.tcl` |
 | `make sizes` | Sizes the capacitor multiplier into `build/designs/cmult/` (`susize size cmult`) and the filter around it into `build/designs/lowpass/` (`susize size lowpass`) |
-| `make views` | Writes `build/cells/CELL.spice` from the templates and `build/mag/CELL.mag` from the leaf procedures |
+| `make views` | Writes `build/cells/CELL.spice` from the templates, and `build/mag/CELL.mag` from the leaf procedures and the tiler |
 | `make test` | Builds the fits, the sizes and the schematics when they are missing or stale, then runs every `tests/*.test` file |
 | `make signoff` | Runs `signoff run signoff/lowpass.toml` on the built views |
 | `make update` | Copies the built fits over `models/sky130A.fits.tcl`, the multiplier's sizes and bias sets over `designs/cmult/` and the filter's sizes and bias settings over `designs/lowpass/` |
@@ -48,9 +48,10 @@ When you want the verdict, run `make signoff` (or `signoff run signoff/lowpass.t
 | `make study` | Runs the multiplier study on the hand-sized schematics and writes `docs/cmult-study-figures.md`, outside CI |
 | `make lowpass-study` | Sizes the candidates of the filter's design study and writes `docs/lowpass-study-figures.md`, outside CI |
 | `make ci-time` | Runs `.ci/run` on a clean clone pinned to two cores and writes its section of `docs/benchmarks.md`, outside CI |
+| `make layout-picture` | Writes the multiplier's GDS to `build/gds/cmult.gds` and draws it into `docs/cmult-layout.png` with KLayout, outside CI |
 | `make clean` | Removes `build/` |
 
-Every target writes only under `build/`, except `make update`, whose purpose is to replace committed views, and `make benchmark`, `make study`, `make lowpass-study` and `make ci-time`, which rewrite their pages. The sweeps run as many ngspice sessions at once as `nproc` gives; set `WORKERS=N` to change that. CI (`.ci/run`) installs tcllib and patch when they are missing, runs `make`, `make test` and `signoff run signoff/lowpass.toml`, fails when the build changed a committed file, and prints `signoff/pending` last.
+Every target writes only under `build/`, except `make update`, whose purpose is to replace committed views, and `make benchmark`, `make study`, `make lowpass-study`, `make ci-time` and `make layout-picture`, which rewrite their pages. The sweeps run as many ngspice sessions at once as `nproc` gives; set `WORKERS=N` to change that. CI (`.ci/run`) installs tcllib and patch when they are missing, runs `make`, `make test` and `signoff run signoff/lowpass.toml`, fails when the build changed a committed file, and prints `signoff/pending` last.
 
 ## Leaf cells
 
@@ -64,6 +65,18 @@ The blocks are tiled from four leaf cells. Each has a SPICE template under `cell
 | `res_segment` | `res_segment` | A B VSS | One `res_xhigh_po_0p35` segment with p-tap rows on VSS at both ends |
 
 Each cell is listed in `signoff/lowpass.toml` and is checked for DRC, LVS and extraction by `signoff run`.
+
+## Tiled cells
+
+The multiplier's cells (`cm_amp`, `ota_sense`, `ota_gain`, `ota_out`, `fold_bias` and `cmult`) and the filter's output buffer (`buffer`) are laid out by the procedures in `layout/tile.tcl`, which Magic runs through `layout/assemble.tcl`. The tiler reads a cell's built schematic (`build/cells/CELL.spice` and the cells it instantiates), so every size reaches the layout from the same sizes file as the schematic, and writes `build/mag/CELL.mag`. Each transistor is drawn as fingers of at most 10 um, each on its own diffusion with the 0.29 um source and drain ends that the templates' junction areas assume. Fingers are placed in rows of one well kind each, with a dummy finger at each end of every well group:
+
+| Row | Devices | Well and taps |
+|---|---|---|
+| substrate | nfets with their body on VSS | p-tap along the row's foot on VSS |
+| pocket | nfets with any other body | isolated p-well pockets in one deep n-well a row, each pocket's p-tap on its body net, n-well ring and separators on VDD |
+| n-well | pfets | one n-well a body net, its n-tap on that net |
+
+Every terminal is brought up on metal1 to a pin at the row's top, and metal2 stubs take the pins to metal3 tracks in a channel above the row. A net that reaches two rows, a port and the base capacitor's plates run on metal4 spines at the cell's sides, and every port is labelled at the top of its spine. A metal1 plane on VSS runs under the tracks and spines of the multiplier's high-impedance nets (Y, the first and second OTAs' outputs and X). The base capacitor is tiled from `mim_unit` leaves over the tallest rows, its bottom plates joined on metal3 over a metal2 plane on VSS and its top plates joined on metal5. The tiler tries row lengths around that of a square cell and keeps the smallest cell. `docs/cmult-layout.md` gives the figures, and `make layout-picture` draws `docs/cmult-layout.png`.
 
 ## Device model
 
@@ -181,7 +194,7 @@ The bench prints one row a point, with the stage outputs, X less REF in mV, the 
 
 The proof bench compares the multiplier that `signoff` hands over with the prediction of `susize::model` at the same corner. `signoff` runs `tclsh benches/proof/run.tcl` once for each corner and mismatch sample, with the schematic, and later the extracted netlist, in `$SIGNOFF_NETLIST`. The command predicts each bias set of `designs/cmult/bias.tcl` from `models/sky130A.fits.tcl` and `designs/cmult/sizes.tcl`, writes one ngspice deck that takes the bias sets in turn through `alterparam` and `reset`, and reads the raw files with `susize::proof`. A failed analysis or an unread file makes the command exit non-zero. The deck places R between an input source at REF's level and X, and drives X with 1 A of AC current and with a current step that moves X by 1 mV.
 
-The bench also simulates C1's multiplier beside C2's in the same deck. Its subcircuit `cmult_c1` is derived from the netlist that `signoff` hands over by doubling every MIM device from X to Y (one line in the schematic, many in an extracted netlist), and it has its own bias sources, DC-path resistor and 1 A AC source. An AC sweep from 0.01 Hz to 10 kHz at 50 points a decade gives each multiplier's admittance less the DC-path resistor, and `fc_filter_hz` is the filter's cut-off as defined above, with R_T from the corner's temperature.
+The bench also simulates C1's multiplier beside C2's in the same deck. Its subcircuit `cmult_c1` is derived from the netlist that `signoff` hands over by doubling every MIM device from X to Y (one line in the schematic, many in an extracted netlist) and every extracted capacitor between X and Y, most of which the MIM units' own plates and contacts give, and it has its own bias sources, DC-path resistor and 1 A AC source. An AC sweep from 0.01 Hz to 10 kHz at 50 points a decade gives each multiplier's admittance less the DC-path resistor, and `fc_filter_hz` is the filter's cut-off as defined above, with R_T from the corner's temperature.
 
 | Figure | Analysis | Definition |
 |---|---|---|
@@ -269,6 +282,7 @@ The area is an estimate until the layout exists: the gate area of every device t
 | `operating.test` | the operating-point bench's judging at and just past 2·UT and 4·UT, the least stack with unequal values in both orders, shifted and unshifted points, the probes, targets and bias files, the cell hierarchy and a stale netlist, and corner logs with a missing corner, a missing or shifted point, a missing figure, a garbled value or VDD current, an index past a vector and a solution from ngspice's transient fallback, which must fail; the deck on an ideal network against hand figures, the bench on the sized multiplier at all 21 corners, and its VDD current at one point against the model's |
 | `proof.test` | the proof bench's reading limit and a reading just past it, k from the admittance of an ideal multiplied capacitor, the settling of a damped and a growing pole pair, the noise integral of a 1/f density and of a resistor divider, the C1 derivation on the schematic and on an extracted-style netlist, its doubled admittance in ngspice, a netlist without a base capacitor, a hand-written run and copies of it with missing, garbled, short and failed outputs and filter sweeps, and a bench run that ngspice cannot finish |
 | `lowpass.test` | the segment resistance against an ngspice `.op` of one segment and the kit's own value at 10 um, with twice the length and the drawn width shown to miss; the segment length round trip; the filter targets and garbled copies; the gate area of the buffer and of the whole filter against the built netlists; the filter's VDD current, input noise and the buffer's operating point against ngspice on the schematic at tt_027C_0v80, with one multiplier, no buffer, a dropped multiplier, doubled noise power and misread stacks shown to miss; and the `tail_quarter` patch applied to a copy |
+| `tile.test` | the tiler's netlist reader with a missing file, a line it cannot read and a subcircuit without `.ends`; the flattening of two levels, and a kit device it does not draw, a width off the grid or not a number and an instance short of a port, which must fail; the fingers of a wide device and the row kind of each body; a device too narrow or too short; the track assignment at and 1 nm short of the track gap, in three orders, and an interval that ends before it starts or a net twice in a channel, which must fail; the pins of every built cell at least the stub pitch apart; a width changed in a schematic reaching the fingers; the multiplier's plan with all its MIM units and its spines; a net with one pin; Magic drawing `cm_amp` with six ports and failing on a netlist it cannot read; and the `cap_short` patch applied to a copy of the tiler |
 | `size.test` | every sizing check just inside and just past its limit, the worst row of each in both orders, the mirror error, the floors, the junction ratios and the filter's VDD current by hand, the bias sets against x1 and the filter's cut-offs with R at the corner's temperature, the floor-bound mirror, the area rule, the reference's feed and the tie of the source unit, the verdict against the pending list, and garbled targets, chosen sizes the cells do not have, fits without a corner of the limits file and a missing pending list, which must fail |
 
 A case that fails is kept and listed in `signoff/pending` as `miss:tests:CASE`, which the runner does not count against CI, and a listed case that passes fails the run so that its row is removed.
