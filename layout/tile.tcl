@@ -14,6 +14,7 @@ namespace eval tile {
     variable diff_extension 290
     variable finger_margin 450
     variable finger_least 2700
+    variable dummy_width 1500
     variable finger_widest 10000
 
     # Row rules
@@ -280,18 +281,19 @@ proc tile::by_width {first second} {
     return [expr {[dict get $first wf] - [dict get $second wf]}]
 }
 
-# A dummy finger of the least length beside an end finger of a group, every
-# terminal on the group's body, which LVS drops as a shorted device
+# A dummy gate beside an end finger of a group: a poly stripe as tall as that
+# finger, on no diffusion and tied down to the group's body tap, so that it is
+# no device in the extracted netlist
 proc tile::dummy {finger body} {
-    variable finger_least
+    variable dummy_width
     dict create name dummy type [dict get $finger type] d $body g $body s $body b $body \
-        wf [dict get $finger wf] l 500 width $finger_least class [dict get $finger class]
+        wf [dict get $finger wf] l 500 width $dummy_width class [dict get $finger class]
 }
 
 # Fill rows class by class with the well groups, each row no longer than length
 proc tile::pack {groups length} {
     variable ring
-    variable finger_least
+    variable dummy_width
     foreach fingers [dict values $groups] {
         foreach finger $fingers {
             set length [expr {max($length, [dict get $finger width] + 4000)}]
@@ -309,7 +311,7 @@ proc tile::pack {groups length} {
             }
             set piece {}
             foreach finger $members {
-                set need [expr {[group_lead $class] + 2 * $finger_least + [dict get $finger width] \
+                set need [expr {[group_lead $class] + 2 * $dummy_width + [dict get $finger width] \
                     + [group_trail $class]}]
                 if {[llength $piece]} {
                     set need [dict get $finger width]
@@ -322,7 +324,7 @@ proc tile::pack {groups length} {
                     set row {}
                     set piece {}
                     set x $start
-                    set need [expr {[group_lead $class] + 2 * $finger_least + [dict get $finger width] \
+                    set need [expr {[group_lead $class] + 2 * $dummy_width + [dict get $finger width] \
                         + [group_trail $class]}]
                 }
                 lappend piece $finger
@@ -394,6 +396,14 @@ proc tile::place {fingers row_length {mim_units 0}} {
             foreach finger $members {
                 set l [dict get $finger l]
                 set width [dict get $finger width]
+                if {[dict get $finger name] eq "dummy"} {
+                    dict set finger x $x
+                    dict set finger a [expr {$x + ($width - $l) / 10 * 5}]
+                    dict set finger pins {}
+                    lappend placed_fingers $finger
+                    set x [expr {$x + $width}]
+                    continue
+                }
                 set a [expr {$x + ($width - $l - 580) / 10 * 5}]
                 set gate [expr {$a + 290 + $l / 2}]
                 set source_x [expr {min($a + 145, $gate - $pin_pitch)}]
@@ -704,6 +714,19 @@ proc tile::via {via lower upper x y} {
     rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# A dummy gate tied by a poly contact to the tap strip at the row's foot
+proc tile::paint_dummy {finger levels y} {
+    set l [dict get $finger l]
+    set x0 [dict get $finger a]
+    set x1 [expr {$x0 + $l}]
+    set centre [expr {$x0 + $l / 2}]
+    set diff0 [expr {$y + [dict get $levels diff]}]
+    set strip [expr {$diff0 - 400}]
+    rect poly $x0 [expr {$strip + 110}] $x1 [expr {$diff0 + [dict get $finger wf] + 130}]
+    rect polycont [expr {$centre - 85}] [expr {$strip + 250}] [expr {$centre + 85}] [expr {$strip + 420}]
+    rect locali [expr {$centre - 85}] [expr {$strip - 290}] [expr {$centre + 85}] [expr {$strip + 500}]
+}
+
 # One finger: diffusion, gate, contacts and its three pins brought to the row top
 proc tile::paint_finger {finger class levels y top} {
     set wf [dict get $finger wf]
@@ -837,7 +860,11 @@ proc tile::paint_row {row left_bar} {
 
     foreach group [dict get $row groups] {
         foreach finger [dict get $group fingers] {
-            paint_finger $finger $class $levels $y $top
+            if {[dict get $finger name] eq "dummy"} {
+                paint_dummy $finger $levels $y
+            } else {
+                paint_finger $finger $class $levels $y $top
+            }
         }
     }
 

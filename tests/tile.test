@@ -136,6 +136,24 @@ test plan-pins {every row of every cell keeps its pins at least the stub pitch a
     set least
 } -result {1 1 1 1 1 1}
 
+test plan-dummies {every well group in every row of the multiplier starts and ends with a dummy gate on its body, which has no pins} -body {
+    set bad 0
+    set groups 0
+    foreach row [dict get [built_plan cmult] rows] {
+        foreach group [dict get $row groups] {
+            incr groups
+            set body [dict get $group body]
+            foreach finger [list [lindex [dict get $group fingers] 0] [lindex [dict get $group fingers] end]] {
+                if {[dict get $finger name] ne "dummy" || [dict get $finger b] ne $body
+                        || [llength [dict get $finger pins]]} {
+                    incr bad
+                }
+            }
+        }
+    }
+    list [expr {$groups > 10}] $bad
+} -result {1 0}
+
 test plan-sizes {a width changed in the schematic reaches the fingers without a change of code} -body {
     set subckts [tile::read_netlists $netlists]
     set widths {}

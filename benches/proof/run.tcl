@@ -29,11 +29,14 @@ proc deck {header netlist predictions bias steps nodesets} {
     set handle [open $netlist]
     set text [read $handle]
     close $handle
+    # Hold currents to 1 fA, a thousandth of the least leakage in the cell:
+    # with 0.1 fA the extracted netlist's operating point failed to converge in
+    # one mismatch sample and fell back to ngspice's transient op
     set lines [list "* Multiplier proof at $::env(SIGNOFF_CORNER)" \
         ".include $header" ".include $netlist" \
         "* C1's multiplier, the same cell with twice the base capacitance" \
         [string trimright [susize::proof::doubled_multiplier $text cmult_c1] \n] \
-        ".option gmin=1e-15 abstol=1e-16 reltol=1e-4" \
+        ".option gmin=1e-15 abstol=1e-15 reltol=1e-4" \
         ".param ib1=1e-9 ib2=1e-9 ib3=1e-9 rfilter=[format %.15g $resistance]\
 step_current=[format %.15g [expr {1e-3 / $resistance}]] step_start=1 step_rise=1m" \
         "XDUT X REF VDD 0 IB1 IB2 IB3 cmult" \
