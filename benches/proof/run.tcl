@@ -29,9 +29,9 @@ proc deck {header netlist predictions bias steps nodesets} {
     set handle [open $netlist]
     set text [read $handle]
     close $handle
-    # Hold currents to 1 fA, a thousandth of the least leakage in the cell:
-    # with 0.1 fA the extracted netlist's operating point failed to converge in
-    # one mismatch sample and fell back to ngspice's transient op
+    # Hold currents to 1 fA, a fifty-thousandth of the lowest setting's IB1,
+    # because with 0.1 fA the extracted netlist's operating point failed to
+    # converge in one mismatch sample and fell back to ngspice's transient op
     set lines [list "* Multiplier proof at $::env(SIGNOFF_CORNER)" \
         ".include $header" ".include $netlist" \
         "* C1's multiplier, the same cell with twice the base capacitance" \

@@ -192,7 +192,7 @@ The bench prints one row a point, with the stage outputs, X less REF in mV, the 
 
 ### Proof bench
 
-The proof bench compares the multiplier that `signoff` hands over with the prediction of `susize::model` at the same corner. `signoff` runs `tclsh benches/proof/run.tcl` once for each corner and mismatch sample, with the schematic, and later the extracted netlist, in `$SIGNOFF_NETLIST`. The command predicts each bias set of `designs/cmult/bias.tcl` from `models/sky130A.fits.tcl` and `designs/cmult/sizes.tcl`, writes one ngspice deck that takes the bias sets in turn through `alterparam` and `reset`, and reads the raw files with `susize::proof`. A failed analysis or an unread file makes the command exit non-zero. The deck places R between an input source at REF's level and X, and drives X with 1 A of AC current and with a current step that moves X by 1 mV.
+The proof bench compares the multiplier that `signoff` hands over with the prediction of `susize::model` at the same corner. `signoff` runs `tclsh benches/proof/run.tcl` once for each corner and mismatch sample, with the schematic, and later the extracted netlist, in `$SIGNOFF_NETLIST`. The command predicts each bias set of `designs/cmult/bias.tcl` from `models/sky130A.fits.tcl` and `designs/cmult/sizes.tcl`, writes one ngspice deck that takes the bias sets in turn through `alterparam` and `reset`, and reads the raw files with `susize::proof`. A failed analysis or an unread file makes the command exit non-zero. The deck places R between an input source at REF's level and X, and drives X with 1 A of AC current and with a current step that moves X by 1 mV. It guides the common-mode loops, the first two OTAs' outputs and the fold's bias nets (PB, PC and NW) to the model's operating point of the first bias set with `.nodeset`. It holds currents to 1 fA (`abstol`), because with 0.1 fA the extracted netlist's operating point did not converge in one mismatch sample, and a run whose operating point comes from ngspice's transient fallback fails.
 
 The bench also simulates C1's multiplier beside C2's in the same deck. Its subcircuit `cmult_c1` is derived from the netlist that `signoff` hands over by doubling every MIM device from X to Y (one line in the schematic, many in an extracted netlist) and every extracted capacitor between X and Y, most of which the MIM units' own plates and contacts give, and it has its own bias sources, DC-path resistor and 1 A AC source. An AC sweep from 0.01 Hz to 10 kHz at 50 points a decade gives each multiplier's admittance less the DC-path resistor, and `fc_filter_hz` is the filter's cut-off as defined above, with R_T from the corner's temperature.
 
