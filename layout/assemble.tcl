@@ -29,7 +29,8 @@ proc assemble {} {
     tile::draw $plan
     save [file rootname $env(OUT)]
     puts "assemble: $cell, [llength [dict get $plan rows]] rows,\
-        [expr {([dict get $plan width] - [dict get $plan origin]) / 1000.0}] x [expr {[dict get $plan height] / 1000.0}] um"
+        [expr {([dict get $plan width] - [dict get $plan origin]) / 1000.0}] x\
+        [expr {([dict get $plan height] - [dict get $plan bottom]) / 1000.0}] um"
 }
 
 if {[catch assemble message]} {

@@ -525,7 +525,8 @@ proc tile::plan {elements ports cell} {
     set best {}
     for {set step 0} {$step <= 30} {incr step} {
         set plan [plan_rows $elements $fingers $ports $cell [expr {int($middle * (0.6 + $step * 0.05))}]]
-        set size [expr {double([dict get $plan width] - [dict get $plan origin]) * [dict get $plan height]}]
+        set size [expr {double([dict get $plan width] - [dict get $plan origin]) \
+            * ([dict get $plan height] - [dict get $plan bottom])}]
         if {![llength $best] || $size < [lindex $best 0]} {
             set best [list $size $plan]
         }
@@ -670,7 +671,7 @@ proc tile::plan_rows {elements fingers ports cell row_length} {
         set shield [dict get $shielded $cell]
     }
     return [dict create cell $cell rows $stacked spines $spine_x ports $ports \
-        mim $mim units $units origin $origin width $width height $y shield $shield]
+        mim $mim units $units origin $origin bottom -1500 width $width height $y shield $shield]
 }
 
 # Track centre in a channel
@@ -952,8 +953,8 @@ proc tile::paint_mim {plan left_bar} {
 # Draw a planned cell into the current Magic cell
 proc tile::draw {plan} {
     set left_bar -1200
-    set bar_y0 -1500
-    set bar_y1 -700
+    set bar_y0 [dict get $plan bottom]
+    set bar_y1 [expr {$bar_y0 + 800}]
     set origin [dict get $plan origin]
     set width [dict get $plan width]
     set height [dict get $plan height]
