@@ -4,7 +4,8 @@
 # tile::draw and the procedures it calls use Magic. Every length is in integer nm.
 
 namespace eval tile {
-    # Least pitch of the pins along a row's top edge, and of routing tracks
+    # Pitches of the pins along a row's top edge, the tracks and the spines,
+    # and the least gap between two nets on one track
     variable pin_pitch 900
     variable track_pitch 700
     variable track_gap 900
@@ -345,7 +346,6 @@ proc tile::pack {groups length} {
 proc tile::place {fingers row_length {mim_units 0}} {
     variable pin_pitch
     variable mim_row_least
-    variable mim_unit_width
     variable ring
 
     # Gather the well groups in order of first use, widest fingers first so
