@@ -883,14 +883,16 @@ proc tile::paint_channel {plan row left_bar} {
     set bottom [dict get $channel y]
 
     # Shields of neighbouring tracks abut, so that no gap under the spacing
-    # rule is left between them
+    # rule is left between them. A shield joins VSS through its net's spine
+    # plate, or through the frame on the left for a net without a spine.
     set shield [dict get $plan shield]
     foreach interval [dict get $channel intervals] {
         lassign $interval net x0 x1
         set ty [track_y $channel [dict get $tracks $net]]
         rect metal3 [expr {$x0 - 220}] [expr {$ty - 150}] [expr {$x1 + 220}] [expr {$ty + 150}]
         if {$net in $shield} {
-            rect metal1 [expr {min($left_bar, $x0 - 300)}] [expr {max($ty - 350, $bottom + 400)}] \
+            set from [expr {[dict exists [dict get $plan spines] $net] ? $x0 - 300 : $left_bar}]
+            rect metal1 $from [expr {max($ty - 350, $bottom + 400)}] \
                 [expr {$x1 + 300}] [expr {min($ty + 350, $bottom + [dict get $channel height] - 450)}]
         }
         if {[dict exists [dict get $plan spines] $net]} {

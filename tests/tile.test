@@ -226,6 +226,43 @@ test assemble-garbled {Magic exits non-zero on a netlist it cannot read} -body {
     list $status [regexp {cannot read line: Q1} $output]
 } -result {1 1}
 
+test shield-under-tracks {Magic finds metal1 under the middle of every track of the second OTA's outputs, and none under its tail node's tracks} -body {
+    cd $root
+    set out [file join $scratch shield ota_gain.mag]
+    lassign [assemble ota_gain [lrange $netlists 0 2] $out] status output
+    set plan [built_plan ota_gain]
+    set points {}
+    foreach row [dict get $plan rows] {
+        set channel [dict get $row channel]
+        foreach interval [dict get $channel intervals] {
+            lassign $interval net x0 x1
+            if {$net in {OUTP OUTN S}} {
+                set y [tile::track_y $channel [dict get $channel tracks $net]]
+                lappend points $net [expr {($x0 + $x1) / 2000.0}] [expr {$y / 1000.0}]
+            }
+        }
+    }
+    set script [file join $scratch shield probe.tcl]
+    set handle [open $script w]
+    puts $handle "addpath [file dirname $out]"
+    puts $handle "load ota_gain -silent"
+    puts $handle "foreach {net x y} [list $points] {"
+    puts $handle "    box \${x}um \${y}um \[expr {\$x + 0.01}\]um \[expr {\$y + 0.01}\]um"
+    puts $handle "    select area"
+    puts $handle "    puts \"probe \$net \[expr {\"metal1\" in \[lindex \[what -list\] 0\]}\]\""
+    puts $handle "}"
+    puts $handle "exit 0"
+    close $handle
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set probed [exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1]
+    set found {}
+    foreach {- net under} [regexp -all -inline -line {^probe (\S+) (\d)$} $probed] {
+        dict lappend found $net $under
+    }
+    list $status [lsort -unique [dict get $found OUTP]] [lsort -unique [dict get $found OUTN]] \
+        [lsort -unique [dict get $found S]] [expr {[llength [dict get $found S]] > 0}]
+} -result {0 1 1 0 1}
+
 test cap-short-applies {the cap_short patch applies to a copy of the tiler, which still draws the multiplier} -body {
     set copy [file join $scratch cap_short]
     file delete -force $copy

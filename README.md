@@ -282,7 +282,7 @@ The area is an estimate until the layout exists: the gate area of every device t
 | `operating.test` | the operating-point bench's judging at and just past 2·UT and 4·UT, the least stack with unequal values in both orders, shifted and unshifted points, the probes, targets and bias files, the cell hierarchy and a stale netlist, and corner logs with a missing corner, a missing or shifted point, a missing figure, a garbled value or VDD current, an index past a vector and a solution from ngspice's transient fallback, which must fail; the deck on an ideal network against hand figures, the bench on the sized multiplier at all 21 corners, and its VDD current at one point against the model's |
 | `proof.test` | the proof bench's reading limit and a reading just past it, k from the admittance of an ideal multiplied capacitor, the settling of a damped and a growing pole pair, the noise integral of a 1/f density and of a resistor divider, the C1 derivation on the schematic and on an extracted-style netlist, its doubled admittance in ngspice, a netlist without a base capacitor, a hand-written run and copies of it with missing, garbled, short and failed outputs and filter sweeps, and a bench run that ngspice cannot finish |
 | `lowpass.test` | the segment resistance against an ngspice `.op` of one segment and the kit's own value at 10 um, with twice the length and the drawn width shown to miss; the segment length round trip; the filter targets and garbled copies; the gate area of the buffer and of the whole filter against the built netlists; the filter's VDD current, input noise and the buffer's operating point against ngspice on the schematic at tt_027C_0v80, with one multiplier, no buffer, a dropped multiplier, doubled noise power and misread stacks shown to miss; and the `tail_quarter` patch applied to a copy |
-| `tile.test` | the tiler's netlist reader with a missing file, a line it cannot read and a subcircuit without `.ends`; the flattening of two levels, and a kit device it does not draw, a width off the grid or not a number and an instance short of a port, which must fail; the fingers of a wide device and the row kind of each body; a device too narrow or too short; the track assignment at and 1 nm short of the track gap, in three orders, and an interval that ends before it starts or a net twice in a channel, which must fail; the pins of every built cell at least the stub pitch apart; a width changed in a schematic reaching the fingers; the multiplier's plan with all its MIM units and its spines, and a dummy gate at each end of every well group; a net with one pin; Magic drawing `cm_amp` with six ports and failing on a netlist it cannot read; and the `cap_short` patch applied to a copy of the tiler |
+| `tile.test` | the tiler's netlist reader with a missing file, a line it cannot read and a subcircuit without `.ends`; the flattening of two levels, and a kit device it does not draw, a width off the grid or not a number and an instance short of a port, which must fail; the fingers of a wide device and the row kind of each body; a device too narrow or too short; the track assignment at and 1 nm short of the track gap, in three orders, and an interval that ends before it starts or a net twice in a channel, which must fail; the pins of every built cell at least the stub pitch apart; a width changed in a schematic reaching the fingers; the multiplier's plan with all its MIM units and its spines, and a dummy gate at each end of every well group; a net with one pin; Magic drawing `cm_amp` with six ports and failing on a netlist it cannot read; metal1 found under the middle of every track of the second OTA's outputs and under none of its tail node's; and the `cap_short` patch applied to a copy of the tiler |
 | `size.test` | every sizing check just inside and just past its limit, the worst row of each in both orders, the mirror error, the floors, the junction ratios and the filter's VDD current by hand, the bias sets against x1 and the filter's cut-offs with R at the corner's temperature, the floor-bound mirror, the area rule, the reference's feed and the tie of the source unit, the verdict against the pending list, and garbled targets, chosen sizes the cells do not have, fits without a corner of the limits file and a missing pending list, which must fail |
 
 A case that fails is kept and listed in `signoff/pending` as `miss:tests:CASE`, which the runner does not count against CI, and a listed case that passes fails the run so that its row is removed.

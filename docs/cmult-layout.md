@@ -22,8 +22,8 @@ The pins reach metal3 tracks in a channel above their row on metal2 stubs. The t
 
 The multiplier's high-impedance nets (Y, the first OTA's outputs P1 and N1, the second OTA's outputs P2 and N2, and X) are shielded on VSS:
 
-- a metal1 strip under each of their tracks, neighbouring strips abutting, joined to the metal1 frame on VSS down the left side and along the foot;
-- one metal1 plate under their spines on each side;
+- a metal1 strip under each of their tracks, neighbouring strips abutting, joined to VSS through the plate under the net's spine;
+- one metal1 plate under their spines on each side, joined to the metal1 frame on VSS along the cell's foot;
 - a metal2 plane between the MIM bottom plates (Y) and the devices below them.
 
 The base capacitor is tiled from the `mim_unit` leaf over the tallest rows, and rows are raised to 12.2 um where more room is needed. The units of a row abut, so their bottom plates form one metal3 plate, which runs to Y's spine. A via4 on each unit's top contact joins the tops on a metal5 strap to X's spine.
@@ -75,6 +75,8 @@ The rows over every corner on the extracted netlist:
 `fc_filter_highest` keeps 1 % of margin, against 43.2 Hz on the schematic. The base capacitor's own plate capacitance lowers the cut-off by about 6 %, so the filter's bias settings will need to count it before the filter's layout is judged at its mismatch corners.
 
 ## Capacitance on X and Y
+
+The capacitors below are summed from the extracted netlist of that run (`build/signoff/lowpass/netlists/cmult.spice`), the MIM devices left out.
 
 | Net | Wiring capacitance | To the other plate | To VSS | Largest other |
 |---|---|---|---|---|
