@@ -269,6 +269,20 @@ test figures-wrong-plot {an AC plot where the noise spectrum belongs fails} -bod
     susize::proof::figures $folder lowest $prediction 3e-3
 } -returnCodes error -match glob -result {*holds the plot unknown, not Noise Spectral Density Curves}
 
+test figures-sampled {a mismatch sample's run without noise or transient gives k and the DC shift of the whole run} -body {
+    set folder [case_run sampled]
+    file delete [file join $folder noise-lowest.raw] [file join $folder tran-lowest.raw]
+    set whole [susize::proof::figures [file join $cases good] lowest $prediction 3e-3]
+    set sampled [susize::proof::figures $folder lowest $prediction 3e-3 {shift ac}]
+    list [lsort [dict keys $sampled]] [expr {[dict get $sampled k_ratio] == [dict get $whole k_ratio]}] \
+        [expr {[dict get $sampled x_shift_mv] == [dict get $whole x_shift_mv]}]
+} -result {{k k_ratio tau x_shift_mv} 1 1}
+
+test figures-sampled-missing {a sampled run without its shift analysis fails, and so does an unknown analysis} -body {
+    list [catch {susize::proof::figures [file join $cases good] lowest $prediction 3e-3 {ac}} message] $message \
+        [catch {susize::proof::figures [file join $cases good] lowest $prediction 3e-3 {shift ac sweep}} message] $message
+} -result {1 {the figures need the shift analysis} 1 {no analysis sweep in the proof deck}}
+
 test figures-no-key {a prediction without fc_hz fails} -body {
     susize::proof::figures [file join $cases good] lowest [dict remove $prediction fc_hz] 3e-3
 } -returnCodes error -result {the prediction has no fc_hz}

@@ -23,7 +23,7 @@ proc fail {message} {
 
 # Write the deck: one ngspice session for every bias set, each set through
 # alterparam and reset
-proc deck {header netlist predictions bias steps nodesets} {
+proc deck {header netlist predictions bias steps nodesets sampled} {
     set first [lindex [dict keys $predictions] 0]
     set resistance [dict get $predictions $first resistance]
     set handle [open $netlist]
@@ -33,10 +33,12 @@ proc deck {header netlist predictions bias steps nodesets} {
     # because with 0.1 fA the extracted netlist's operating point failed to
     # converge in one mismatch sample and fell back to ngspice's transient op
     set lines [list "* Multiplier proof at $::env(SIGNOFF_CORNER)" \
-        ".include $header" ".include $netlist" \
-        "* C1's multiplier, the same cell with twice the base capacitance" \
-        [string trimright [susize::proof::doubled_multiplier $text cmult_c1] \n] \
-        ".option gmin=1e-15 abstol=1e-15 reltol=1e-4" \
+        ".include $header" ".include $netlist"]
+    if {!$sampled} {
+        lappend lines "* C1's multiplier, the same cell with twice the base capacitance" \
+            [string trimright [susize::proof::doubled_multiplier $text cmult_c1] \n]
+    }
+    lappend lines ".option gmin=1e-15 abstol=1e-15 reltol=1e-4" \
         ".param ib1=1e-9 ib2=1e-9 ib3=1e-9 rfilter=[format %.15g $resistance]\
 step_current=[format %.15g [expr {1e-3 / $resistance}]] step_start=1 step_rise=1m" \
         "XDUT X REF VDD 0 IB1 IB2 IB3 cmult" \
@@ -50,17 +52,21 @@ step_current=[format %.15g [expr {1e-3 / $resistance}]] step_start=1 step_rise=1
         "IB3 0 IB3 'ib3'" \
         "* 1 A into X for the impedance, and a step of 1 mV across R" \
         "IAC 0 X dc 0 ac 1" \
-        "ISTEP 0 X pulse(0 'step_current' 'step_start' 'step_rise' 'step_rise' 1e9 2e9)" \
-        "* C1's multiplier beside it, on its own bias sources, DC path and 1 A at X_C1" \
-        "XDUT_C1 X_C1 REF VDD 0 IB1_C1 IB2_C1 IB3_C1 cmult_c1" \
-        "RF_C1 IN X_C1 'rfilter'" \
-        "IB1_C1 0 IB1_C1 'ib1'" \
-        "IB2_C1 0 IB2_C1 'ib2'" \
-        "IB3_C1 0 IB3_C1 'ib3'" \
-        "IAC_C1 0 X_C1 dc 0 ac 1"]
+        "ISTEP 0 X pulse(0 'step_current' 'step_start' 'step_rise' 'step_rise' 1e9 2e9)"
+    if {!$sampled} {
+        lappend lines "* C1's multiplier beside it, on its own bias sources, DC path and 1 A at X_C1" \
+            "XDUT_C1 X_C1 REF VDD 0 IB1_C1 IB2_C1 IB3_C1 cmult_c1" \
+            "RF_C1 IN X_C1 'rfilter'" \
+            "IB1_C1 0 IB1_C1 'ib1'" \
+            "IB2_C1 0 IB2_C1 'ib2'" \
+            "IB3_C1 0 IB3_C1 'ib3'" \
+            "IAC_C1 0 X_C1 dc 0 ac 1"
+    }
     foreach {path value} $nodesets {
         lappend lines ".nodeset v([susize::proof::inner_net $text $path])=$value"
-        lappend lines ".nodeset v([susize::proof::inner_net $text $path xdut_c1])=$value"
+        if {!$sampled} {
+            lappend lines ".nodeset v([susize::proof::inner_net $text $path xdut_c1])=$value"
+        }
     }
     lappend lines "" ".control" "set filetype=ascii"
 
@@ -97,6 +103,11 @@ step_current=[format %.15g [expr {1e-3 / $resistance}]] step_start=1 step_rise=1
             "let z_imag = {\$ac_plot}.z_imag" \
             "setscale frequency" \
             "write ac-$setting.raw frequency z_real z_imag"
+
+        # A mismatch sample is judged on k and the DC shift alone
+        if {$sampled} {
+            continue
+        }
 
         # Take the input noise a little past the predicted cut-off
         lappend lines "noise v(x) vin dec 50 0.5 [format %.15g [expr {1.05 * [dict get $prediction fc_hz]}]]" \
@@ -183,15 +194,26 @@ proc run {argv} {
 
     # Simulate in a folder of its own under signoff's
     set run [file join $folder ngspice]
-    set job [dict create name proof dir $run deck [deck $header $netlist $predictions $bias $steps $nodesets]]
+    set sampled [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
+    set job [dict create name proof dir $run deck [deck $header $netlist $predictions $bias $steps $nodesets $sampled]]
     set result [dict get [susize::spice::pool [list $job] 1] proof]
     if {$result ne "ok"} {
         fail "ngspice at $corner: $result (see [file join $run run.log])"
     }
 
-    # Print the figures of each bias set
+    # Print the figures of each bias set, k and the DC shift alone for a
+    # mismatch sample
     foreach setting $chosen {
         set prediction [dict get $predictions $setting]
+        if {$sampled} {
+            set figures [susize::proof::figures $run $setting $prediction [dict get $steps $setting start] {shift ac}]
+            puts "proof $corner $setting, sample $::env(SIGNOFF_SEED): k [format %.4g [dict get $figures k]]\
+against [format %.4g [dict get $prediction k]]"
+            foreach name {k_ratio x_shift_mv} {
+                puts "$name = [format %.6g [dict get $figures $name]]"
+            }
+            continue
+        }
         set figures [susize::proof::figures $run $setting $prediction [dict get $steps $setting start]]
         puts "proof $corner $setting: k [format %.4g [dict get $figures k]] against [format %.4g [dict get $prediction k]],\
 noise [format %.4g [expr {sqrt([dict get $figures noise_v2]) * 1e6}]] uVrms against\

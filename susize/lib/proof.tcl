@@ -356,8 +356,19 @@ proc susize::proof::x_shift_mv {plot} {
 # Return the figures of one bias set from the raw files that the proof deck
 # wrote in a folder, after checking its log. The prediction is a dict of k,
 # gm1, fc_hz, noise_v2, resistance and capacitance, and step the time of the
-# current step.
-proc susize::proof::figures {folder setting prediction step} {
+# current step. A mismatch sample's deck runs the shift and ac analyses alone,
+# which give k and the DC shift.
+proc susize::proof::figures {folder setting prediction step {analyses {shift ac noise tran}}} {
+    foreach analysis $analyses {
+        if {$analysis ni {shift ac noise tran}} {
+            error "no analysis $analysis in the proof deck"
+        }
+    }
+    foreach analysis {shift ac} {
+        if {$analysis ni $analyses} {
+            error "the figures need the $analysis analysis"
+        }
+    }
     set status [susize::spice::check_log [file join $folder run.log]]
     if {$status ne "ok"} {
         error "[file join $folder run.log]: $status"
@@ -373,6 +384,9 @@ proc susize::proof::figures {folder setting prediction step} {
 
     # Read each analysis from its raw file
     foreach {analysis kind} {shift "Operating Point" ac "" noise "Noise Spectral Density Curves" tran "Transient Analysis"} {
+        if {$analysis ni $analyses} {
+            continue
+        }
         set plot [lindex [susize::spice::read_raw [file join $folder $analysis-$setting.raw]] 0]
         if {$kind ne "" && [dict get $plot name] ne $kind} {
             error "[file join $folder $analysis-$setting.raw] holds the plot [dict get $plot name], not $kind"
@@ -384,13 +398,17 @@ proc susize::proof::figures {folder setting prediction step} {
     set reading [lindex [Vector $plots(ac) frequency] 0]
     set k [k_from_admittance $plots(ac) $reading [dict get $prediction gm1] $capacitance]
     set tau [expr {$resistance * (1 + $k) * $capacitance}]
-    set noise [noise_power $plots(noise) 0.5 [dict get $prediction fc_hz]]
-    return [dict create k $k \
-        k_ratio [expr {$k / [dict get $prediction k]}] \
-        noise_error_db [error_db $noise [dict get $prediction noise_v2]] \
-        settle_ratio [settle_ratio $plots(tran) x $step $tau] \
-        x_shift_mv [x_shift_mv $plots(shift)] \
-        noise_v2 $noise tau $tau]
+    set figures [dict create k $k k_ratio [expr {$k / [dict get $prediction k]}] \
+        x_shift_mv [x_shift_mv $plots(shift)] tau $tau]
+    if {"noise" in $analyses} {
+        set noise [noise_power $plots(noise) 0.5 [dict get $prediction fc_hz]]
+        dict set figures noise_error_db [error_db $noise [dict get $prediction noise_v2]]
+        dict set figures noise_v2 $noise
+    }
+    if {"tran" in $analyses} {
+        dict set figures settle_ratio [settle_ratio $plots(tran) x $step $tau]
+    }
+    return $figures
 }
 
 # Return the cut-off of the Sallen-Key of the two multipliers from the sweep

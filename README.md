@@ -204,7 +204,7 @@ The bench also simulates C1's multiplier beside C2's in the same deck. Its subci
 | `x_shift_mv` | operating point with 2R in place of R | X less REF in mV |
 | `fc_filter_hz` | AC sweep of both multipliers | the −3 dB point of the Sallen-Key built from their admittances |
 
-Each figure is printed once for each bias set, lowest first. A row with `at = {setting = 1}` runs the lowest set alone (2 is the middle set and 3 the highest), as the mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` and the row `fc_filter_lowest` do; `fc_filter_highest` runs the highest set. The value must be a number, because `signoff` also writes it into `$SIGNOFF_HEADER` as a `.param`. `signoff sim signoff/lowpass.toml proof --schematic --corner tt_027C_0v80` prints the figures of one corner. The `[[fault]]` `factor_four` drops the 4 from k in a copy of the project, which the proof must catch.
+Each figure is printed once for each bias set, lowest first. A mismatch sample (a run with `SIGNOFF_SEED` set) is judged on `k_ratio` and `x_shift_mv` alone, so its deck leaves out C1's multiplier, the noise, the transient and the sweep, and it prints those two figures. In `signoff sim signoff/lowpass.toml proof --corner tt_027C_0v80 --samples 2`, run at the commit that made this change, the two samples took 2.3 and 2.8 s against 12.2 s for the corner's lowest set alone. A row with `at = {setting = 1}` runs the lowest set alone (2 is the middle set and 3 the highest), as the mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` and the row `fc_filter_lowest` do; `fc_filter_highest` runs the highest set. The value must be a number, because `signoff` also writes it into `$SIGNOFF_HEADER` as a `.param`. `signoff sim signoff/lowpass.toml proof --schematic --corner tt_027C_0v80` prints the figures of one corner. The `[[fault]]` `factor_four` drops the 4 from k in a copy of the project, which the proof must catch.
 
 ## Low-pass filter
 
@@ -280,7 +280,7 @@ The area is an estimate until the layout exists: the gate area of every device t
 | `devices.test` | the fits of four variants at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 against a second ngspice run (the bias, the EKV current, the current at VGS = 0, gm/ID, the Early voltage, the junction current and its slope, and the noise at 1 Hz and 1 kHz), and a DTMOS sweep with its body left on the rail, which must fail |
 | `model.test` | `susize predict` on synthetic fits against hand figures for k with the folded OTA's cascode share and the nfet mirror's ratio, Z, the cut-off, every noise source and the mismatch current into X; the fold's operating point by hand (the clamp and the well's junctions, the reference, the sources at their drop, the folded current, the cascode diode and the top stack); the well-biased device's current, floor, body gain and junction; the filter's resistance at −40 and 85 °C and its cut-off against the model's own impedance; R·k·go1 and the reported γ by hand; a pair's drain conductance short of saturation and the thermal coefficient by current, the integration of the noise, the phase margin against an ngspice AC of an ideal loop with the same poles, the device lookup, the EKV gate voltage and stack, the `factor_four` patch applied to a copy, and missing corners, bias sets, fits keys, supplies, a starved fold, a fold bias unlike its sources and garbled design files, which must fail |
 | `operating.test` | the operating-point bench's judging at and just past 2·UT and 4·UT, the least stack with unequal values in both orders, shifted and unshifted points, the probes, targets and bias files, the cell hierarchy and a stale netlist, and corner logs with a missing corner, a missing or shifted point, a missing figure, a garbled value or VDD current, an index past a vector and a solution from ngspice's transient fallback, which must fail; the deck on an ideal network against hand figures, the bench on the sized multiplier at all 21 corners, and its VDD current at one point against the model's |
-| `proof.test` | the proof bench's reading limit and a reading just past it, k from the admittance of an ideal multiplied capacitor, the settling of a damped and a growing pole pair, the noise integral of a 1/f density and of a resistor divider, the C1 derivation on the schematic and on an extracted-style netlist, its doubled admittance in ngspice, a netlist without a base capacitor, a hand-written run and copies of it with missing, garbled, short and failed outputs and filter sweeps, and a bench run that ngspice cannot finish |
+| `proof.test` | the proof bench's reading limit and a reading just past it, k from the admittance of an ideal multiplied capacitor, the settling of a damped and a growing pole pair, the noise integral of a 1/f density and of a resistor divider, a mismatch sample's run read from its shift and AC analyses alone, and one without the shift or with an unknown analysis, which must fail; the C1 derivation on the schematic and on an extracted-style netlist, with the X–Y wiring capacitors doubled and one of them garbled, its doubled admittance in ngspice, a netlist without a base capacitor, a hand-written run and copies of it with missing, garbled, short and failed outputs and filter sweeps, and a bench run that ngspice cannot finish |
 | `lowpass.test` | the segment resistance against an ngspice `.op` of one segment and the kit's own value at 10 um, with twice the length and the drawn width shown to miss; the segment length round trip; the filter targets and garbled copies; the gate area of the buffer and of the whole filter against the built netlists; the filter's VDD current, input noise and the buffer's operating point against ngspice on the schematic at tt_027C_0v80, with one multiplier, no buffer, a dropped multiplier, doubled noise power and misread stacks shown to miss; and the `tail_quarter` patch applied to a copy |
 | `tile.test` | the tiler's netlist reader with a missing file, a line it cannot read and a subcircuit without `.ends`; the flattening of two levels, and a kit device it does not draw, a width off the grid or not a number and an instance short of a port, which must fail; the fingers of a wide device and the row kind of each body; a device too narrow or too short; the track assignment at and 1 nm short of the track gap, in three orders, and an interval that ends before it starts or a net twice in a channel, which must fail; the pins of every built cell at least the stub pitch apart; a width changed in a schematic reaching the fingers; the multiplier's plan with all its MIM units and its spines, and a dummy gate at each end of every well group; a net with one pin; Magic drawing `cm_amp` with six ports and failing on a netlist it cannot read; metal1 found under the middle of every track of the second OTA's outputs and under none of its tail node's; and the `cap_short` patch applied to a copy of the tiler |
 | `size.test` | every sizing check just inside and just past its limit, the worst row of each in both orders, the mirror error, the floors, the junction ratios and the filter's VDD current by hand, the bias sets against x1 and the filter's cut-offs with R at the corner's temperature, the floor-bound mirror, the area rule, the reference's feed and the tie of the source unit, the verdict against the pending list, and garbled targets, chosen sizes the cells do not have, fits without a corner of the limits file and a missing pending list, which must fail |
