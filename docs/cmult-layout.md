@@ -1,6 +1,6 @@
 # Multiplier layout
 
-The multiplier is laid out by the tiler in `layout/tile.tcl`, which reads each cell's built schematic, so the sizes that `susize size cmult` writes reach the layout through the same file that LVS compares it with. This page describes how a cell is tiled, gives the cells' sizes and the extracted figures, and lists what the layout does not do yet. The figures come from `signoff run signoff/lowpass.toml` at commit c7eaa30, whose layouts `make views` draws unchanged at later commits, and from `signoff sim signoff/lowpass.toml proof --schematic` for the schematic columns, unless a figure says otherwise.
+The multiplier is laid out by the tiler in `layout/tile.tcl`, which reads each cell's built schematic, so the sizes that `susize size cmult` writes reach the layout through the same file that LVS compares it with. This page describes how a cell is tiled, gives the cells' sizes and the extracted figures, and lists what the layout does not do yet. The figures come from `signoff run signoff/lowpass.toml` at commit 92aef1e, and from `signoff sim signoff/lowpass.toml proof --schematic` at commit 2974763 for the schematic columns, unless a figure says otherwise.
 
 ![The multiplier layout, 267.6 by 161.3 um](cmult-layout.png)
 
@@ -34,10 +34,10 @@ The base capacitor is tiled from the `mim_unit` leaf over the tallest rows, and 
 |---|---|---|---|---|---|---|
 | `cm_amp` | 5 | 4 | 39.2 × 37.0 | 1,450 | 41 | 106 |
 | `ota_sense` | 23 | 6 | 130.4 × 85.9 | 11,207 | 2,102 | 1,401 |
-| `ota_gain` | 14 | 6 | 95.8 × 92.1 | 8,828 | 1,871 | 1,187 |
+| `ota_gain` | 14 | 6 | 95.8 × 92.1 | 8,828 | 1,871 | 1,183 |
 | `ota_out` | 31 | 10 | 112.7 × 119.1 | 13,420 | 4,338 | 1,159 |
 | `fold_bias` | 17 | 5 | 103.6 × 43.8 | 4,537 | 964 | 385 |
-| `cmult` | 97 and 75 MIM units | 11 | 267.6 × 161.3 | 43,166 | 9,729 | 7,410 |
+| `cmult` | 97 and 75 MIM units | 11 | 267.6 × 161.3 | 43,166 | 9,729 | 7,385 |
 | `buffer` | 18 | 7 | 107.6 × 85.7 | 9,224 | 2,407 | 680 |
 
 Each cell is clean in `drc` and `lvs` and extracted by `pex` in that run. The gate area is the sum of W·L over the cell's transistors in its built schematic.
@@ -70,7 +70,7 @@ The rows over every corner on the extracted netlist:
 | `x_shift_mismatch` | x_shift_mv, 120 samples | −13.5 mV (−13.5 to 11.9 mV) | ss_n40C_0v72, sample 13 |
 | `k_prediction_mismatch` | k_ratio, 120 samples | 0.843 (0.843 to 1.062) | ss_n40C_0v72, sample 25 |
 | `fc_filter_lowest` | fc_filter_hz, lowest set | 1.773 Hz (1.466 to 1.773 Hz) | sf_085C_0v72 |
-| `fc_filter_highest` | fc_filter_hz, highest set | 40.40 Hz (40.40 to 48.96 Hz) | ss_n40C_0v88 |
+| `fc_filter_highest` | fc_filter_hz, highest set | 40.41 Hz (40.41 to 48.96 Hz) | ss_n40C_0v88 |
 
 `fc_filter_highest` keeps 1 % of margin, against 43.2 Hz on the schematic. The base capacitor's own plate capacitance lowers the cut-off by about 6 %, so the filter's bias settings will need to count it before the filter's layout is judged at its mismatch corners.
 
@@ -80,10 +80,10 @@ The capacitors below are summed from the extracted netlist of that run (`build/s
 
 | Net | Wiring capacitance | To the other plate | To VSS | Largest other |
 |---|---|---|---|---|
-| X | 1,047 fF | 850 fF | 164 fF | 6.0 fF to the third OTA's drain D1 |
-| Y | 1,940 fF | 850 fF | 960 fF | 25.7 fF to IB1 |
+| X | 1,047 fF | 850 fF | 163 fF | 6.0 fF to the third OTA's drain D1 |
+| Y | 1,939 fF | 850 fF | 959 fF | 25.7 fF to IB1 |
 
-Most of Y's capacitance to VSS is the metal2 plane under the MIM units. Without that plane, the layout of commit 811d9f1 put 37 fF between Y and P1 and 41 fF between Y and the third OTA's mirror gate (`signoff run signoff/lowpass.toml --only pex` at that commit). At Y the 960 fF to VSS takes about Cp/(x1·C), some 2 %, of the base capacitor's current at the cut-off.
+Most of Y's capacitance to VSS is the metal2 plane under the MIM units. Without that plane, the layout of commit 811d9f1 put 37 fF between Y and P1 and 41 fF between Y and the third OTA's mirror gate (`signoff run signoff/lowpass.toml --only pex` at that commit). At Y the 959 fF to VSS takes about Cp/(x1·C), some 2 %, of the base capacitor's current at the cut-off.
 
 ## Area against the plan
 

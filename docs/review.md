@@ -6,7 +6,7 @@ This table follows every finding against the plan to the test or run that covers
 
 | ID | Finding | Covered by |
 |---|---|---|
-| R1 | k cannot be read from the phase of Z at X while a DC-path resistor sits in parallel | The proof bench (`benches/proof`, `susize/lib/proof.tcl`) reads k from the admittance, C_eq = Im(1/Z)/ω, at a tenth of Gm1/(2π·C) or below. `tests/proof.test` compares that reading with a hand calculation on an ideal network, a capacitor C·(1+k) in series with 1/(Gm1·(1+k)) and a parallel resistor (`admittance-hand`), and refuses a reading asked for just above a tenth (`admittance-above`). `signoff run signoff/lowpass.toml` at commit c7eaa30 judges `k_prediction` on the extracted multiplier at every corner and bias set: k_ratio 0.891 to 1.125 over 63 values (`docs/cmult-layout.md`). |
+| R1 | k cannot be read from the phase of Z at X while a DC-path resistor sits in parallel | The proof bench (`benches/proof`, `susize/lib/proof.tcl`) reads k from the admittance, C_eq = Im(1/Z)/ω, at a tenth of Gm1/(2π·C) or below. `tests/proof.test` compares that reading with a hand calculation on an ideal network, a capacitor C·(1+k) in series with 1/(Gm1·(1+k)) and a parallel resistor (`admittance-hand`), and refuses a reading asked for just above a tenth (`admittance-above`). `signoff run signoff/lowpass.toml` at commit 92aef1e judges `k_prediction` on the extracted multiplier at every corner and bias set: k_ratio 0.891 to 1.125 over 63 values (`docs/cmult-layout.md`). |
 | R2 | A DTMOS slope factor checked against ID/(gm·UT) fails a correct fit by 27 % | `tests/devices.test` compares the ID/(gm·UT) of each fitted EKV curve at 1 nA with ID/((gm + gmbs)·UT) from `.op` for the DTMOS variants, and with ID/(gm·UT) for the rail variants, at tt_027C_0v80, ff_085C_0v88 and ss_n40C_0v72 (`check-CORNER-VARIANT`, within 10 %). `check-dtmos-body-on-rail` applies `tests/faults/dtmos_body_on_rail.patch` to a copy of susize, sweeps and fits that copy, and requires the comparison to fail. `check-dtmos-needs-gmbs` requires a correct DTMOS fit to miss ID/(gm·UT) alone. In `models/sky130A.fits.tcl` the W 4 / L 0.35 nfet has n = 1.13 as DTMOS and 1.40 with its body on the rail at tt_027C_0v80. |
 | R3 | Noise judged at the highest setting hides a 40 Hz setting that is about 1.2 times noisier | `susize size lowpass` writes the filter's three settings to `designs/lowpass/bias.spice`, the middle one placed at 40 Hz at tt_027C_0v80, and judges the predicted input noise from 0.5 to 40 Hz at that setting at every −40 °C corner (`noise_uvrms`, 246 uVrms at ss_n40C_0v72, a listed miss, `docs/lowpass-study.md`). `tests/lowpass.test` (`noise-ngspice`) compares that prediction with an ngspice `.noise` of the filter's schematic at tt_027C_0v80, within 3 dB, and shows that dropping one multiplier or doubling the power misses. `input_uvrms` at the 40 Hz and the highest setting waits for the noise bench (`unbuilt:bench:noise`). |
 | R4 | Views written in place let a stale commit pass `[[rebuilt]]`, and sign-off ran twice | Every Makefile target writes under `build/`, and `make update` is the only step that copies to committed views. `.ci/run` fails when `make` or `make test` changes any file in the work tree, and it calls `signoff run` once. `[[rebuilt]]` entries compare the committed fits (`models/sky130A.fits.tcl`) and the multiplier's sizes and bias sets (`designs/cmult/sizes.tcl`, `designs/cmult/bias.tcl`) with the ones that `make` writes under `build/`. |
@@ -15,7 +15,7 @@ This table follows every finding against the plan to the test or run that covers
 | L2 | No headroom at ss, −40 °C and 0.72 V, and mismatch sampled only at typical | `susize size cmult` checks `headroom_ut` and `stack_ut`, at least 4·UT across every sink, pair, source and feed, at every corner and bias set with REF at its level and 50 mV above and below it (`tests/size.test`, `limit-headroom_ut`, `limit-stack_ut`, `worst-min-both-orders`). The operating bench (`benches/operating`, `tests/operating.test`) judges every stack in ngspice at 147 points, seven a corner. Neither is met after three recorded searches: the model's least figure is 1.98·UT at the first OTA's sink (fs_n40C_0v72, highest, REF 50 mV low), and ngspice finds 76 failures at 55 points, all in the first and second OTAs, the least 1.93·UT at the second pair (sf_085C_0v88, highest) (`size:cmult:headroom_ut`, `size:cmult:stack_ut`, `miss:tests:operating-pass`; `docs/cmult-sizing.md`, "The stack searches"). The proof's mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` run 40 fixed-seed samples at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, the corners of the locked mismatch rows; the locked rows stay pending until the tune bench exists. |
 | L3 | One ngspice start a sweep point does not fit CI | `susize sweep` runs one ngspice session a corner that holds all 32 variants, 21 starts in all, in a pool of `nproc` workers. `tests/sweep.test` checks that the deck holds every variant and its noise run (`devices-count`, `deck-noise`). `docs/benchmarks.md` gives the times at 2 and at `nproc` workers and the ratio against one start a corner and variant. |
 | B1 | A 1/x stopband floor overspent Gm1 | `susize size lowpass` takes fc, the peaking and the stopband from the full response with both multipliers' admittances, C1's at twice the base capacitance, and R at each corner's temperature (`susize::filter::figures`, `susize::lowpass::response`). `tests/filter.test` (`ideal-ngspice-figures`) compares fc, peaking and stopband of two ideal multiplied capacitors with an ngspice AC of the same Sallen-Key, and a factor of √2 in ω0, a missing zero and C1 and C2 swapped miss all three. The tune bench (`benches/tune`) judges `stopband` on the schematic at every corner: it is missed, 7.81 dB at sf_085C_0v88, because k falls away above the second OTA's pole, not because of a 1/x floor (`docs/lowpass-study.md`). |
-| B2 | The second OTA's input noise was left out | `susize predict` sums every OTA's noise through its own transfer, the second pair's input noise divided by Ro1 and multiplied by k among them (`tests/model.test`, `noise-hand`, every source by hand at one point). `noise_prediction` compares the predicted input noise of the first-order low-pass with ngspice's on the extracted multiplier and is met at every corner and bias set, −2.55 to −0.79 dB (`signoff run signoff/lowpass.toml` at commit c7eaa30). `susize size lowpass` sums both multipliers' noise through the filter, the second OTAs' included, and finds the second OTAs' pair and loads the largest share (162 uVrms each of 246 at ss_n40C_0v72). Their area is still set by the DC shift, and the study shows why no bias or area of this second OTA alone brings the filter under 100 uVrms (`docs/lowpass-study.md`, `size:lowpass:noise_uvrms`). |
+| B2 | The second OTA's input noise was left out | `susize predict` sums every OTA's noise through its own transfer, the second pair's input noise divided by Ro1 and multiplied by k among them (`tests/model.test`, `noise-hand`, every source by hand at one point). `noise_prediction` compares the predicted input noise of the first-order low-pass with ngspice's on the extracted multiplier and is met at every corner and bias set, −2.55 to −0.79 dB (`signoff run signoff/lowpass.toml` at commit 92aef1e). `susize size lowpass` sums both multipliers' noise through the filter, the second OTAs' included, and finds the second OTAs' pair and loads the largest share (162 uVrms each of 246 at ss_n40C_0v72). Their area is still set by the DC shift, and the study shows why no bias or area of this second OTA alone brings the filter under 100 uVrms (`docs/lowpass-study.md`, `size:lowpass:noise_uvrms`). |
 | B3 | The DAC's configuration was missing from CI | Not built yet. `signoff/cdac.toml` joins `.ci/run` with the DAC (`unbuilt:config:cdac`). |
 
 ## Second review
@@ -42,11 +42,11 @@ The multiplier study (`docs/cmult-study.md`) ran the plan's circuit and a circui
 
 | Case | Run | Figure | Open as |
 |---|---|---|---|
-| 1. DC shift at the lowest setting | `shift` at ff_085C_0v72, ff_085C_0v88, ss_085C_0v72 and fs_085C_0v72, 40 samples, 2R from X to REF | 3σ span of X less REF: 19.4 mV at most for the chosen circuit, within the 25 mV share of a multiplier, and 53.5 mV for the plan's. `susize size cmult` sizes the matched areas to 0.8 of 25 mV for the 3σ shift (`tests/model.test`, `mismatch-hand`; `tests/size.test`, `scale-grows-to-goal`) and reaches 20.4 mV at fs_085C_0v72. The proof's `x_shift_mismatch` row, 40 samples with 2R at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, gives −13.5 to 11.9 mV on the extracted multiplier (`signoff run signoff/lowpass.toml` at commit c7eaa30) | `x_shift_mismatch` |
-| 2. The loop can oscillate unseen | `response` and `step` at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v88, three bias sets | Phase margin at the upper crossing 84° at least and settling ratio 0.0024 at most for the chosen circuit. The plan's falls to 23° at ss_n40C_0v72, highest. The sizing's `margin_deg` is at least 76.9° with R at each corner's temperature (`tests/model.test`, `margin-ideal-network`, against ngspice within 1°). The proof's `loop_settles` row gives `settle_ratio` 0.0031 at most over every corner and bias set on the extracted multiplier (`signoff run signoff/lowpass.toml` at commit c7eaa30); `tests/proof.test` checks the figure on a damped and a growing pole pair (`settle-damped`, `settle-growing`) | `loop_settles` |
+| 1. DC shift at the lowest setting | `shift` at ff_085C_0v72, ff_085C_0v88, ss_085C_0v72 and fs_085C_0v72, 40 samples, 2R from X to REF | 3σ span of X less REF: 19.4 mV at most for the chosen circuit, within the 25 mV share of a multiplier, and 53.5 mV for the plan's. `susize size cmult` sizes the matched areas to 0.8 of 25 mV for the 3σ shift (`tests/model.test`, `mismatch-hand`; `tests/size.test`, `scale-grows-to-goal`) and reaches 20.4 mV at fs_085C_0v72. The proof's `x_shift_mismatch` row, 40 samples with 2R at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, gives −13.5 to 11.9 mV on the extracted multiplier (`signoff run signoff/lowpass.toml` at commit 92aef1e) | `x_shift_mismatch` |
+| 2. The loop can oscillate unseen | `response` and `step` at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v88, three bias sets | Phase margin at the upper crossing 84° at least and settling ratio 0.0024 at most for the chosen circuit. The plan's falls to 23° at ss_n40C_0v72, highest. The sizing's `margin_deg` is at least 76.9° with R at each corner's temperature (`tests/model.test`, `margin-ideal-network`, against ngspice within 1°). The proof's `loop_settles` row gives `settle_ratio` 0.0031 at most over every corner and bias set on the extracted multiplier (`signoff run signoff/lowpass.toml` at commit 92aef1e); `tests/proof.test` checks the figure on a damped and a growing pole pair (`settle-damped`, `settle-growing`) | `loop_settles` |
 | 3. DC feedback through C1's multiplier | `feedback`, X held at REF while REF moves by 10 mV, same corners and bias sets | R·k·go1 0.009 at most for the chosen circuit, 0.013 for the plan's. The chosen circuit's two sinks see the same move of REF, so their currents change together | |
 | 6. The pfet window | `models/sky130A.fits.tcl` and `shift` | At 85 °C the low-threshold pfets carry 0.57 to 5.1 nA a square at VGS = 0, against 11 to 21 pA a branch at the lowest setting. The plan's copies then carry their leakage and its copy ratio is off by 39 %. The chosen circuit keeps pfets at fixed currents only, at 20 nA a square | |
-| M1. The rule undercounted B | `shift` with 2R | The runs hold C2's multiplier to 25 mV with the 2R that it sees. The sizing's `shift_mv` and the proof's `x_shift_mv` both take 2R from X to REF. Over the same samples, `k_prediction_mismatch` gives k_ratio 0.843 to 1.062 on the extracted multiplier (`signoff run signoff/lowpass.toml` at commit c7eaa30), so no sample passes the shift row with its multiplication lost | `k_prediction_mismatch` |
+| M1. The rule undercounted B | `shift` with 2R | The runs hold C2's multiplier to 25 mV with the 2R that it sees. The sizing's `shift_mv` and the proof's `x_shift_mv` both take 2R from X to REF. Over the same samples, `k_prediction_mismatch` gives k_ratio 0.843 to 1.062 on the extracted multiplier (`signoff run signoff/lowpass.toml` at commit 92aef1e), so no sample passes the shift row with its multiplication lost | `k_prediction_mismatch` |
 | M2. The second OTA's gates swamp the first OTA's loads | `shift` | Junction conductance over load conductance 0.55 at ss_085C_0v72 for the plan's circuit. The chosen circuit's second and third pairs have their bodies on their sources, so no junction sits on a stage output. The sizing's `junction_ratio` also counts the folded third OTA's cascode and well junctions, 0.093 at sf_085C_0v72 for the sized circuit (L1 above) | |
 | M3. Tuning by I1 alone brings the stacks to the limit | `headroom` at ss_n40C_0v72 and fs_n40C_0v72, highest, REF ±50 mV | Least margin 1.5·UT at the first OTA's sink with REF 50 mV low (fs_n40C_0v72) for the chosen circuit, 3.7·UT with REF at its level. The plan's third OTA's tail keeps 1.3·UT. For the sized circuit the model gives 1.98·UT at the same sink and corner after three searches, and ngspice 2.31·UT (`headroom_ut`, L2 above) | `size:cmult:headroom_ut` |
 | M4. Fixed-current pfets face the same floor | `headroom` at the lowest and highest settings | The first choice's third-OTA pfets ran at ten times their floor at fs, 85 °C, but once sized its third pair fell into triode at sf_085C_0v72, lowest. In the folded circuit every pfet of the third OTA and its bias runs at 10.5 times its floor or more at the 85 °C corners, the floor taken with the well's forward bias (`floor_ratio`; `tests/size.test`, `floors-hand`), and the operating bench finds the third OTA and its bias at 4.24·UT or more at every point (`stack_ut`, `mirror_error`; L2 above) | `size:cmult:stack_ut`, `miss:tests:operating-pass` |
@@ -64,9 +64,9 @@ The plan's section "The stack chain at 0.72 V" and its review (five findings, S1
 
 | ID | Finding | Covered by | Open as |
 |---|---|---|---|
-| S1 | The rows could not pass at 85 °C whatever the stacks, because R falls by 13 % there and the lowest setting was placed from typical | `susize size cmult` places every bias set from the filter's cut-off with R at each corner's temperature (`bias_sets`; `tests/size.test`, `bias-hand`, `bias-corners-warm-first`, `bias-corners-cold-first`), and checks `fc_filter_lowest_hz` and `fc_filter_highest_hz` at every corner. R_T takes the kit's coefficients (`susize::filter`; `tests/filter.test`, R at −40 and 85 °C by hand). The proof bench's rows `fc_filter_lowest` and `fc_filter_highest` give 1.466 to 1.773 Hz and 40.40 to 48.96 Hz on the extracted multiplier (`signoff run signoff/lowpass.toml` at commit c7eaa30), against 1.56 to 1.89 Hz and 43.2 to 52.2 Hz on the schematic; the MIM units' own plate capacitance lowers the cut-off by about 6 % (`docs/cmult-layout.md`) | `fc_filter_lowest`, `fc_filter_highest` |
+| S1 | The rows could not pass at 85 °C whatever the stacks, because R falls by 13 % there and the lowest setting was placed from typical | `susize size cmult` places every bias set from the filter's cut-off with R at each corner's temperature (`bias_sets`; `tests/size.test`, `bias-hand`, `bias-corners-warm-first`, `bias-corners-cold-first`), and checks `fc_filter_lowest_hz` and `fc_filter_highest_hz` at every corner. R_T takes the kit's coefficients (`susize::filter`; `tests/filter.test`, R at −40 and 85 °C by hand). The proof bench's rows `fc_filter_lowest` and `fc_filter_highest` give 1.466 to 1.773 Hz and 40.41 to 48.96 Hz on the extracted multiplier (`signoff run signoff/lowpass.toml` at commit 92aef1e), against 1.56 to 1.89 Hz and 43.2 to 52.2 Hz on the schematic; the MIM units' own plate capacitance lowers the cut-off by about 6 % (`docs/cmult-layout.md`) | `fc_filter_lowest`, `fc_filter_highest` |
 | S2 | DTMOS pfets starve the fold at sf, 85 °C | The fold's sources sit in a well held by a clamp, not on their gates, so their junctions draw from VDD into the clamp's feed (`tests/model.test`, `fold-clamp`, `fold-sources`). `source_ratio` holds the sources at 1.5 times the pair's branch current or more: 1.60 at every corner. The cascodes are DTMOS, and `junction_ratio` bounds their junctions at 0.093 of the folded current at sf_085C_0v72 | |
-| S3 | The folded sources' mismatch lands on X | `susize::model::mismatch` counts both sides' sources and the nfet mirror (`tests/model.test`, `mismatch-hand`), and the sizing grows the sources with the other matched devices to 832 um² a side. The 3σ shift is 20.4 mV at most, and `x_shift_mismatch` gives −13.5 to 11.9 mV over 120 samples on the extracted multiplier (`signoff run signoff/lowpass.toml` at commit c7eaa30) | `x_shift_mismatch` |
+| S3 | The folded sources' mismatch lands on X | `susize::model::mismatch` counts both sides' sources and the nfet mirror (`tests/model.test`, `mismatch-hand`), and the sizing grows the sources with the other matched devices to 832 um² a side. The 3σ shift is 20.4 mV at most, and `x_shift_mismatch` gives −13.5 to 11.9 mV over 120 samples on the extracted multiplier (`signoff run signoff/lowpass.toml` at commit 92aef1e) | `x_shift_mismatch` |
 | S4 | The current budget is exceeded | The sizing checks `filter_supply_na`, two multipliers sharing one fold bias and the buffer's 10 nA, at every corner and setting: 49.4 nA at fs_085C_0v88, highest (`tests/size.test`, `limit-filter_supply_na`, `checks-supply-hand`). The operating bench prints every point's VDD current, and `operating-supply` compares one with the model. The design study chooses R = 20 Mohm with the VDD current among its candidates (`docs/lowpass-study.md`) | `unbuilt:bench:supply` |
 | S5 | A row on ω0 is looser than the −3 dB point | The proof bench simulates C1's multiplier beside C2's and prints `fc_filter_hz` from both admittances (`tests/proof.test`; `tests/filter.test`, against an ngspice AC of the same Sallen-Key built from ideal elements) | as S1 |
 
