@@ -16,13 +16,13 @@ The tiler flattens a cell to its transistors and MIM units, and draws each trans
 | pocket | nfets with any other body | one deep n-well a row with an n-well ring and separators on VDD, one isolated p-well pocket a body net, its p-tap along the pocket's foot and up one side |
 | n-well | pfets | one n-well a body net, its n-tap along the well's foot and up one side |
 
-Within a well group the fingers are ordered by width, so that matched devices of one size stay side by side and rows hold fingers of like width. Each group has a dummy gate at each end, a poly stripe of 0.5 um tied to the group's body tap, which is no device in the extracted netlist. Every finger's diffusion is the same island with the same ends, so the dummies matter for the poly pattern only.
+Within a well group the fingers are ordered by width, so that matched devices of one size stay side by side and rows hold fingers of like width. Each group has a dummy gate at each end, a poly stripe of 0.5 um tied to the group's body tap, which is no device in the extracted netlist. Every finger sits on an island of diffusion with the same ends, so the dummies matter for the poly pattern only.
 
 The pins reach metal3 tracks in a channel above their row on metal2 stubs. The tracks are assigned by the left-edge rule, 0.7 um apart. A net that reaches two rows, a port and the base capacitor's plates also take a metal4 spine on the side of the cell nearer their pins, and every port is labelled at the top of its spine. The channel between two rows with deep n-well is at least 5.6 um, so that the deep n-wells keep their spacing. The tiler packs the rows at 31 lengths around that of a square cell and keeps the smallest cell.
 
 The multiplier's high-impedance nets (Y, the first OTA's outputs P1 and N1, the second OTA's outputs P2 and N2, and X) are shielded on VSS:
 
-- a metal1 strip under each of their tracks, neighbouring strips abutting, joined to VSS through the plate under the net's spine;
+- a metal1 strip under each of their tracks, neighbouring strips abutting, joined to VSS through the plate under the net's spine (or through the frame, for a net without a spine);
 - one metal1 plate under their spines on each side, joined to the metal1 frame on VSS along the cell's foot;
 - a metal2 plane between the MIM bottom plates (Y) and the devices below them.
 
