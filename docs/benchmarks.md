@@ -25,15 +25,15 @@ Each row runs `signoff run signoff/lowpass.toml -j WORKERS` after `make`. The ru
 
 ## CI on 2 cores
 
-This section is written by `scripts/ci-time.tcl`. It ran `.ci/run` on a clean clone of commit e3a5137, pinned to cores 0 and 1 with `taskset` (so `nproc` gives 2), with an empty HOME. The whole run took 1988 s (33.1 min) and exited 0. The plan gives CI 60 minutes on 2 cores.
+This section is written by `scripts/ci-time.tcl`. It ran `.ci/run` on a clean clone of commit 0702281, pinned to cores 0 and 1 with `taskset` (so `nproc` gives 2), with an empty HOME. The whole run took 2566 s (42.8 min) and exited 0. The plan gives CI 60 minutes on 2 cores.
 
 | Step | Started at (s) |
 |---|---|
 | make | 0 |
-| make test | 434 |
-| work tree unchanged by the build | 731 |
-| signoff run signoff/lowpass.toml | 731 |
-| open items in signoff/pending | 1988 |
-| exit 0 | 1988 |
+| make test | 628 |
+| work tree unchanged by the build | 912 |
+| signoff run signoff/lowpass.toml | 912 |
+| open items in signoff/pending | 2566 |
+| exit 0 | 2566 |
 
 The sign-off's last line was `SIGNOFF OPEN lowpass (not signed off): 5 passed; open: spec; not applicable: lock, lef, goals`.
