@@ -35,7 +35,11 @@ CMULT_SIZES := $(CMULT_DIR)/sizes.tcl
 CMULT_BIAS := $(CMULT_DIR)/bias.tcl
 CMULT_CELLS := cm_amp ota_sense ota_gain ota_out fold_bias cmult
 CMULT_VIEWS := $(CMULT_CELLS:%=build/cells/%.spice)
-TILE_VIEWS := $(CMULT_CELLS:%=build/mag/%.mag)
+# Cells the tiler draws, each from the schematics that NETLISTS_OF_cell names
+TILE_CELLS := $(CMULT_CELLS) buffer
+TILE_VIEWS := $(TILE_CELLS:%=build/mag/%.mag)
+$(foreach cell,$(CMULT_CELLS),$(eval NETLISTS_OF_$(cell) := $(CMULT_VIEWS)))
+NETLISTS_OF_buffer := build/cells/buffer.spice
 MODEL_CODE := susize/lib/model.tcl susize/lib/size.tcl susize/lib/cell.tcl susize/lib/fit.tcl susize/lib/spec.tcl \
 	susize/lib/filter.tcl susize/lib/spice.tcl
 LOWPASS_DIR := build/designs/lowpass
@@ -51,7 +55,7 @@ STUDY_CELLS := cm_amp ota_sense ota_gain ota_out fold_bias cmult ota_out_mirror 
 
 all: fits sizes views
 
-views: $(CELL_VIEWS) $(MAG_VIEWS) $(CMULT_VIEWS) $(TILE_VIEWS) $(LOWPASS_VIEWS) build/mag/buffer.mag
+views: $(CELL_VIEWS) $(MAG_VIEWS) $(CMULT_VIEWS) $(TILE_VIEWS) $(LOWPASS_VIEWS)
 
 fits: $(FITS)
 
@@ -103,18 +107,11 @@ build/mag/%.mag: layout/leaf/$$(LEAF_OF_$$*).tcl layout/leaf/common.tcl layout/d
 		|| { tail -n 20 build/log/draw-$*.log; exit 1; }
 
 # Layouts tiled from the built schematics, the base capacitor from the MIM leaf
-$(TILE_VIEWS): build/mag/%.mag: layout/tile.tcl layout/assemble.tcl $(CMULT_VIEWS) build/mag/mim_unit.mag
+$(TILE_VIEWS): build/mag/%.mag: layout/tile.tcl layout/assemble.tcl $$(NETLISTS_OF_$$*) build/mag/mim_unit.mag
 	@mkdir -p build/mag build/log
-	CELL=$* NETLISTS="$(CMULT_VIEWS)" OUT=$@ $(MAGIC) layout/assemble.tcl </dev/null >build/log/assemble-$*.log 2>&1 \
+	CELL=$* NETLISTS="$(NETLISTS_OF_$*)" OUT=$@ $(MAGIC) layout/assemble.tcl </dev/null >build/log/assemble-$*.log 2>&1 \
 		|| { tail -n 20 build/log/assemble-$*.log; exit 1; }
 	@grep '^assemble:' build/log/assemble-$*.log
-
-# The filter's output buffer, tiled from its own schematic
-build/mag/buffer.mag: layout/tile.tcl layout/assemble.tcl build/cells/buffer.spice
-	@mkdir -p build/mag build/log
-	CELL=buffer NETLISTS=build/cells/buffer.spice OUT=$@ $(MAGIC) layout/assemble.tcl </dev/null >build/log/assemble-buffer.log 2>&1 \
-		|| { tail -n 20 build/log/assemble-buffer.log; exit 1; }
-	@grep '^assemble:' build/log/assemble-buffer.log
 
 # GDS of a laid-out cell, as signoff judges it
 build/gds/%.gds: build/mag/%.mag layout/gds.tcl

@@ -27,7 +27,6 @@ view.load_layout(gds, True)
 view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-layout = view.cellview(0).layout()
 top = view.cellview(0).cell
 box = top.dbbox()
 height = max(1, round(width * box.height() / box.width()))
