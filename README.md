@@ -219,6 +219,8 @@ The filter (`cells/lowpass.spice`) is a unity-gain Sallen-Key low-pass with two 
 | VSS | ground | |
 | IB1, IB2, IB3 | current input | bias reference currents, sourced into the pin and returned to VSS inside the block |
 
+The cut-off follows IB1/IB3, so IB1 and IB3 must come from one reference that holds their ratio. The margins of `fc_lowest` and `fc_highest` at their worst corners (`docs/lowpass-study.md`) are the whole allowance for that ratio's error. The settings in `designs/lowpass/bias.spice` are fixed for typical resistors and capacitors. With both passives at the kit's corners (ss with low, ff with high), the lowest setting misses `fc_lowest` and the highest setting misses `fc_highest`, so the 2 to 40 Hz band holds with typical passives only.
+
 ### Output buffer
 
 The buffer (`cells/buffer.spice`) is a folded OTA in unity gain. Its DTMOS nfet pair (each device in its own isolated p-well, its body on its gate) drains into one current-source unit a side in the well NW, gated by PB, and DTMOS cascodes at PC fold one side into an nfet mirror and the other into VOUT, as in the third OTA. Its tail is two devices beside the five of the third bias reference, so it carries 0.4·IB3. VOUT is the OTA's output node, so no compensation capacitor is needed, and the pair's drains sit a few UT below VDD whatever its VGS.

@@ -18,7 +18,7 @@ The filter is the unity-gain Sallen-Key of the plan, built from two copies of th
 | middle (40 Hz) | 1.69 nA | 0.2 nA | 8.4 nA | fc = 40 Hz at tt_027C_0v80 |
 | highest | 2.07 nA | 0.2 nA | 8.4 nA | fc = 40 Hz plus 10 % (44 Hz) at its lowest corner, fs_n40C_0v88 |
 
-The settings are placed from the −3 dB point of H = 1/(1 + 2·R_T·Y2 + R_T²·Y1·Y2), with both multipliers' full admittances and R_T, R at the corner's temperature. Tuning is by IB1 alone. IB3 is fixed and sets x1 together with R.
+The settings are placed from the −3 dB point of H = 1/(1 + 2·R_T·Y2 + R_T²·Y1·Y2), with both multipliers' full admittances and R_T, R at the corner's temperature. Tuning is by IB1 alone. IB3 is fixed and sets x1 together with R. The cut-off follows IB1/IB3, so IB1 and IB3 must come from one reference that holds their ratio, and the margins of fc_lowest and fc_highest at their worst corners are the whole allowance for that ratio's error. The settings are placed with typical resistors and capacitors. With both passives at the kit's corners (ss with low, ff with high), the lowest setting misses fc_lowest and the highest setting misses fc_highest, so the 2 to 40 Hz band holds with typical passives only.
 
 ## Choice of R, C and x1
 
@@ -62,7 +62,9 @@ Each multiplied capacitor is C·(1 + k) in series with 1/(Gm1·(1 + k)) only bel
 | peaking | ≤ 1 dB | 3.74 dB, sf_n40C_0v88, lowest, at 398 Hz | 3.59 dB, fs_n40C_0v88, lowest |
 | stopband | ≥ 20 dB | 7.81 dB, sf_085C_0v88, highest | 8.0 dB, sf_085C_0v72, highest |
 
-The 40 fixed-seed samples at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72 give the following on the schematic.
+The schematic figures come from the tune bench, so R is at its nominal value. With R at the corner's temperature, peaking and stopband both miss by more.
+
+The 40 fixed-seed samples at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72 give the following on the schematic, also with R at its nominal value.
 
 | Row | Limit | Worst sample |
 |---|---|---|
@@ -100,4 +102,4 @@ The second OTA dominates. Its input noise vn2 reaches the input as x1/A1·vn2, w
 
 ## Conclusion
 
-With the multiplier as sized, the filter meets `fc_lowest`, `fc_highest` and `passband_gain` on the schematic at every corner, its VDD current is within 50 nA, and the buffer keeps 4·UT on every stack with VIN at VREF ±50 mV (least 4.02·UT, its cascode at ss_085C_0v72 with VIN 50 mV high). It misses `peaking`, `stopband`, the noise budget and the area budget, and the study shows that no choice of R, C2, x1 or IB2 within this multiplier meets them together. The misses come from the multiplier, its second OTA's pole and noise gain, not from the Sallen-Key, so the plan's fallback topology (a two-integrator loop with grounded multiplied capacitors) would carry them too, apart from the share that C1's positive feedback adds to the peaking. The next change is therefore to the multiplier: a first OTA with voltage gain ahead of the second, and a second OTA whose pole sits a decade above the highest setting's stopband frequency. Each miss is listed in `signoff/pending` with its worst figure.
+With the multiplier as sized, the filter meets `fc_lowest`, `fc_highest` and `passband_gain` on the schematic at every corner, its VDD current is within 50 nA, and the buffer keeps 4·UT on every stack with VIN at VREF ±50 mV (least 4.02·UT, its cascode at ss_085C_0v72 with VIN 50 mV high). It misses `peaking`, `stopband`, the noise budget and the area budget, and the study shows that no choice of R, C2, x1 or IB2 within this multiplier meets them together. The misses come from the multiplier, its second OTA's pole and noise gain, not from the Sallen-Key, so the plan's fallback topology (a two-integrator loop with grounded multiplied capacitors) would carry them too, apart from the share that C1's positive feedback adds to the peaking. The next change is therefore to the multiplier: a first OTA with voltage gain ahead of the second, and a second OTA whose pole sits a decade above the highest setting's stopband frequency. The schematic also fails `supply_rejection`, for another reason. With the extracted multiplier and buffer cells, VDD ripple of a few kHz reaches VOUT unattenuated, because the n-well NW of the folded OTAs' current sources carries its capacitance to VSS and does not follow VDD there. Each miss is listed in `signoff/pending` with its worst figure.

@@ -14,7 +14,7 @@ This table follows every finding against the plan to the test or run that covers
 | L1 | The DTMOS source-body junction current was missing from the model | Measured at the device level by `make review` (`dtmos_gate`, table below). The fits give the gate current of every DTMOS variant at 1 nA and its slope (`ij_1n`, `gj_1n`), which `tests/devices.test` compares with the gate current of an `.op` and its slope over ±1 mV at tt_027C_0v80 and ff_085C_0v88. `susize predict` adds the junction conductance of the gates that each stage output drives to Ro1 and Ro2, which is none in the chosen circuit, whose second and third pairs have their bodies on their sources. The junctions that stay are in the folded third OTA: the DTMOS cascodes' source junctions, which take a share of the folded current and load the pair's drains, and the forward junctions of the sources' well NW, which the clamp's feed carries. `tests/model.test` checks each by hand (`fold-clamp`, `fold-folded`, `k-hand`), and `susize size cmult` bounds them by `junction_ratio`, 0.093 at sf_085C_0v72 against 0.1. The `dtmos_pair` template carries the drain and source areas and perimeters of its layout. |
 | L2 | No headroom at ss, −40 °C and 0.72 V, and mismatch sampled only at typical | `susize size cmult` checks `headroom_ut` and `stack_ut`, at least 4·UT across every sink, pair, source and feed, at every corner and bias set with REF at its level and 50 mV above and below it (`tests/size.test`, `limit-headroom_ut`, `limit-stack_ut`, `worst-min-both-orders`). The operating bench (`benches/operating`, `tests/operating.test`) judges every stack in ngspice at 147 points, seven a corner. Neither is met after three recorded searches: the model's least figure is 1.98·UT at the first OTA's sink (fs_n40C_0v72, highest, REF 50 mV low), and ngspice finds 76 failures at 55 points, all in the first and second OTAs, the least 1.93·UT at the second pair (sf_085C_0v88, highest) (`size:cmult:headroom_ut`, `size:cmult:stack_ut`, `miss:tests:operating-pass`; `docs/cmult-sizing.md`, "The stack searches"). The proof's mismatch rows `x_shift_mismatch` and `k_prediction_mismatch` run 40 fixed-seed samples at tt_027C_0v80, ss_n40C_0v72 and ff_085C_0v72, the corners of the locked mismatch rows; the locked rows stay pending until the tune bench exists. |
 | L3 | One ngspice start a sweep point does not fit CI | `susize sweep` runs one ngspice session a corner that holds all 32 variants, 21 starts in all, in a pool of `nproc` workers. `tests/sweep.test` checks that the deck holds every variant and its noise run (`devices-count`, `deck-noise`). `docs/benchmarks.md` gives the times at 2 and at `nproc` workers and the ratio against one start a corner and variant. |
-| B1 | A 1/x stopband floor overspent Gm1 | `susize size lowpass` takes fc, the peaking and the stopband from the full response with both multipliers' admittances, C1's at twice the base capacitance, and R at each corner's temperature (`susize::filter::figures`, `susize::lowpass::response`). `tests/filter.test` (`ideal-ngspice-figures`) compares fc, peaking and stopband of two ideal multiplied capacitors with an ngspice AC of the same Sallen-Key, and a factor of √2 in ω0, a missing zero and C1 and C2 swapped miss all three. The tune bench (`benches/tune`) judges `stopband` on the schematic at every corner: it is missed, 7.81 dB at sf_085C_0v88, because k falls away above the second OTA's pole, not because of a 1/x floor (`docs/lowpass-study.md`). |
+| B1 | A 1/x stopband floor overspent Gm1 | `susize size lowpass` takes fc, the peaking and the stopband from the full response with both multipliers' admittances, C1's at twice the base capacitance, and R at each corner's temperature (`susize::filter::figures`, `susize::lowpass::response`). `tests/filter.test` (`ideal-ngspice-figures`) compares fc, peaking and stopband of two ideal multiplied capacitors with an ngspice AC of the same Sallen-Key, and a factor of √2 in ω0, a missing zero and C1 and C2 swapped miss all three. The tune bench (`benches/tune`) judges `stopband` on the schematic at every corner: it is missed, 7.81 dB at sf_085C_0v88 with R at its nominal value, because k falls away above the second OTA's pole, not because of a 1/x floor (`docs/lowpass-study.md`). |
 | B2 | The second OTA's input noise was left out | `susize predict` sums every OTA's noise through its own transfer, the second pair's input noise divided by Ro1 and multiplied by k among them (`tests/model.test`, `noise-hand`, every source by hand at one point). `noise_prediction` compares the predicted input noise of the first-order low-pass with ngspice's on the extracted multiplier and is met at every corner and bias set, −2.55 to −0.79 dB (`signoff run signoff/lowpass.toml` at commit 92aef1e). `susize size lowpass` sums both multipliers' noise through the filter, the second OTAs' included, and finds the second OTAs' pair and loads the largest share (162 uVrms each of 246 at ss_n40C_0v72). Their area is still set by the DC shift, and the study shows why no bias or area of this second OTA alone brings the filter under 100 uVrms (`docs/lowpass-study.md`, `size:lowpass:noise_uvrms`). |
 | B3 | The DAC's configuration was missing from CI | Not built yet. `signoff/cdac.toml` joins `.ci/run` with the DAC (`unbuilt:config:cdac`). |
 
